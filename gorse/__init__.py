@@ -1,0 +1,1 @@
+"""gorse: radiation-hardened 3.3 V row cells for IHP SG13G2."""

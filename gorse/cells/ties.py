@@ -1,0 +1,28 @@
+"""Solid tie blocks for one-site cells, where the side bars of two neighbours would stand 0.18 apart (Act.b)."""
+
+from gorse import template as t
+
+
+def solid_ties(cell, middle_contacts):
+    left, length = t.SIDE_BAR.low, round(cell.width + t.TIE_WIDTH, 3)
+    p_height = round(t.P_TIE_BAR.high - t.VSS_TIE.low, 3)
+    n_height = round(t.VDD_TIE.high - t.N_TIE_BAR.low, 3)
+
+    # Blocks
+    cell.place("tap_row", left, t.VSS_TIE.low, type="ptap1", length=length, width=p_height, contacted=False)
+    cell.place("tap_row", left, t.N_TIE_BAR.low, type="ntap1", length=length, width=n_height, contacted=False)
+
+    # Contacted rows under the VSS rail and the VDD strap
+    cell.place("tap_row", left, t.VSS_TIE.low, type="ptap1", length=length)
+    cell.place("tap_row", left, t.VDD_TIE.low, type="ntap1", length=length)
+    if not middle_contacts:
+        return
+
+    # Middle bars, each tied to its rail by a strap at the site centre
+    cell.place("tap_row", left, t.P_TIE_BAR.low, type="ptap1", length=length)
+    cell.place("tap_row", left, t.N_TIE_BAR.low, type="ntap1", length=length)
+    centre, half, cap = cell.width / 2, 0.08, 0.05
+    middle_p = (t.P_TIE_BAR.low + t.P_TIE_BAR.high) / 2
+    middle_n = (t.N_TIE_BAR.low + t.N_TIE_BAR.high) / 2
+    cell.add("Metal1", centre - half, 0.0, centre + half, round(middle_p + half + cap, 3))
+    cell.add("Metal1", centre - half, round(middle_n - half - cap, 3), centre + half, t.VDD_TIE.low)

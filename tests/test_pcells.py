@@ -1,0 +1,185 @@
+import math
+
+import klayout.db as db
+import pytest
+
+from gorse import template
+from gorse.cells.frame import CellDrawing
+from gorse.layers import layer
+from gorse.pcells import library, parameters, validate
+from gorse.pcells.draw import nm
+from gorse.pcells.ring import draw_ring
+from gorse.pcells.stack import draw_stack
+from gorse.rules import rule
+
+P_RING_HEIGHT = round(template.P_TIE_BAR.low - template.VSS_TIE.high, 3)
+N_RING_HEIGHT = round(template.VDD_TIE.low - template.N_TIE_BAR.high, 3)
+
+RINGS = [
+    ("ptap1", 2.10, P_RING_HEIGHT, "bottom"),
+    ("ntap1", 2.10, N_RING_HEIGHT, "top"),
+    ("ptap1", 0.66, P_RING_HEIGHT, "bottom"),
+    ("ntap1", 0.66, N_RING_HEIGHT, "top"),
+    ("ptap1", 3.54, P_RING_HEIGHT, "bottom"),
+    ("ntap1", 1.62, 1.20, "left"),
+]
+
+
+# Drawing helpers
+
+def fresh_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout
+
+
+def region(layout, name):
+    return db.Region(layout.top_cell().begin_shapes_rec(layer(layout, name))).merged()
+
+
+def ring(kind, width, height, contacted):
+    layout = fresh_layout()
+    draw_ring(layout.create_cell("ring"), kind, width, height, template.TIE_CONTACT_PITCH, contacted)
+    return layout
+
+
+def stack(kind, gates, width, length, contacted="all"):
+    layout = fresh_layout()
+    draw_stack(layout.create_cell("stack"), kind, gates, width, length, contacted)
+    return layout
+
+
+def contacts(layout):
+    return [polygon.bbox() for polygon in region(layout, "Cont").each()]
+
+
+def farthest_from_contact(layout):
+    """Largest distance in um from a point on the Activ outline to the nearest Cont, sampled every 10 nm."""
+    cuts = contacts(layout)
+    assert cuts, "no Cont drawn"
+    worst = 0.0
+    for edge in region(layout, "Activ").edges().each():
+        steps = max(1, math.ceil(edge.length() / 10))
+        for k in range(steps + 1):
+            x = edge.p1.x + (edge.p2.x - edge.p1.x) * k / steps
+            y = edge.p1.y + (edge.p2.y - edge.p1.y) * k / steps
+            nearest = min(math.hypot(max(cut.left - x, 0, x - cut.right), max(cut.bottom - y, 0, y - cut.top))
+                          for cut in cuts)
+            worst = max(worst, nearest)
+    return worst / 1000
+
+
+# Ring
+
+@pytest.mark.parametrize("kind, width, height, side", RINGS)
+def test_ring_activ_is_one_closed_loop(kind, width, height, side):
+    activ = region(ring(kind, width, height, side), "Activ")
+    assert activ.count() == 1
+    assert next(activ.each()).holes() == 1
+
+
+@pytest.mark.parametrize("kind, width, height, side", RINGS)
+def test_ring_contact_pitch(kind, width, height, side):
+    cuts = contacts(ring(kind, width, height, side))
+    along = [cut.center().x if side in ("bottom", "top") else cut.center().y for cut in cuts]
+    across = {cut.center().y if side in ("bottom", "top") else cut.center().x for cut in cuts}
+    assert len(cuts) >= 2 and len(across) == 1
+    along.sort()
+    assert max(b - a for a, b in zip(along, along[1:])) <= nm(template.TIE_CONTACT_PITCH)
+
+
+@pytest.mark.parametrize("kind, width, height, side", RINGS)
+def test_ring_activ_stays_near_a_contact(kind, width, height, side):
+    assert farthest_from_contact(ring(kind, width, height, side)) <= template.MAX_TIE_DISTANCE
+
+
+@pytest.mark.parametrize("height, within", [(2.610, True), (2.615, False)])
+def test_tie_distance_measure_catches_a_tall_ring(height, within):
+    # Contacted at the bottom only, the far top corner sits 3.0 um from the first Cont
+    # at a hole height of about 2.614 um.
+    distance = farthest_from_contact(ring("ptap1", 0.66, height, "bottom"))
+    assert (distance <= template.MAX_TIE_DISTANCE) == within
+
+
+# Stack
+
+@pytest.mark.parametrize("kind, width, length", [("n", template.WIDEST_N, template.LENGTH_N),
+                                                 ("p", template.WIDEST_P, template.LENGTH_P)])
+@pytest.mark.parametrize("gates", [1, 2, 3])
+def test_stack_draws_gates_w_and_l(kind, gates, width, length):
+    drawn = stack(kind, gates, width, length)
+    channels = region(drawn, "GatPoly") & region(drawn, "Activ")
+    assert channels.count() == gates
+    for channel in channels.each():
+        assert channel.is_box()
+        assert (channel.bbox().width(), channel.bbox().height()) == (nm(length), nm(width))
+
+
+@pytest.mark.parametrize("kind, limit", [("n", "Gat.a3"), ("p", "Gat.a4")])
+def test_stack_accepts_length_at_the_limit(kind, limit):
+    drawn = stack(kind, 1, 0.90, rule(limit))
+    channels = region(drawn, "GatPoly") & region(drawn, "Activ")
+    assert next(channels.each()).bbox().width() == nm(rule(limit))
+
+
+def test_stack_select():
+    p_stack, n_stack = stack("p", 2, 1.70, 0.40), stack("n", 2, 0.90, 0.45)
+    assert not region(p_stack, "pSD").is_empty()
+    assert (region(p_stack, "Activ") - region(p_stack, "pSD")).is_empty()
+    assert region(n_stack, "pSD").is_empty()
+
+
+@pytest.mark.parametrize("pattern, expected", [("101", [True, False, True]), ("111", [True, True, True])])
+def test_stack_contacted_pattern(pattern, expected):
+    drawn = stack("n", 2, 0.90, 0.45, pattern)
+    diffusions = sorted((region(drawn, "Activ") - region(drawn, "GatPoly")).each(), key=lambda d: d.bbox().left)
+    cuts = region(drawn, "Cont")
+    assert [not (cuts & db.Region(diffusion)).is_empty() for diffusion in diffusions] == expected
+
+
+# Refusals
+
+REFUSALS = [
+    pytest.param(lambda: stack("n", 1, 0.90, 0.44), r"Gat\.a3", id="n-length"),
+    pytest.param(lambda: stack("p", 1, 0.90, 0.39), r"Gat\.a4", id="p-length"),
+    pytest.param(lambda: stack("n", 1, 0.25, 0.45), r"Cnt\.a", id="width-without-contact"),
+    pytest.param(lambda: stack("x", 1, 0.90, 0.45), "neither n nor p", id="stack-type"),
+    pytest.param(lambda: stack("n", 2, 0.90, 0.45, "1x1"), "contacted pattern", id="pattern"),
+    pytest.param(lambda: stack("n", 1, 0.903, 0.45), "5 nm grid", id="off-grid"),
+    pytest.param(lambda: ring("ntap1", 0.20, 1.0, "bottom"), r"Act\.b", id="ntap-hole"),
+    pytest.param(lambda: ring("ptap1", 0.36, 1.0, "bottom"), r"pSD\.b", id="ptap-hole"),
+    pytest.param(lambda: ring("nwell", 2.10, 1.0, "bottom"), "neither ptap1 nor ntap1", id="ring-type"),
+    pytest.param(lambda: ring("ptap1", 2.10, 1.0, "middle"), "unknown side 'middle'", id="side"),
+    pytest.param(lambda: validate("via", {}), "no PCell via", id="pcell-name"),
+    pytest.param(lambda: parameters("ring", {"radius": 1.0}), "unknown parameter 'radius'", id="parameter"),
+]
+
+
+@pytest.mark.parametrize("request_drawing, message", REFUSALS)
+def test_refusal(request_drawing, message):
+    with pytest.raises(ValueError, match=message):
+        request_drawing()
+
+
+def test_refusal_reaches_the_cell_drawing():
+    # KLayout catches errors inside produce_impl and leaves an empty variant,
+    # so the refusal must come out of place() itself.
+    drawing = CellDrawing("scratch", 2)
+    with pytest.raises(ValueError, match=r"Gat\.a3"):
+        drawing.place("stack", 0.0, 0.0, type="n", l=0.44)
+
+
+# Registered PCells
+
+@pytest.mark.parametrize("pcell, given", [
+    ("ring", {"type": "ntap1", "inner_width": 0.66, "inner_height": N_RING_HEIGHT, "contacted": "top"}),
+    ("stack", {"type": "p", "gates": 2, "w": 1.70, "l": 0.40}),
+    ("tap_row", {"type": "ptap1", "length": 0.78}),
+])
+def test_registered_pcell_draws(pcell, given):
+    library()
+    layout = fresh_layout()
+    cell = layout.create_cell(pcell, "gorse", given)
+    assert cell is not None and cell.is_proxy()
+    assert not cell.bbox().empty()
+    assert not region(layout, "Activ").is_empty() and not region(layout, "Cont").is_empty()

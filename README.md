@@ -1,0 +1,24 @@
+# gorse
+
+gorse is a library of radiation-hardened row cells for IHP SG13G2, made only of `sg13_hv_nmos` and `sg13_hv_pmos` and supplied at 3.3 V. It is meant for the slow-control registers of a detector front-end: triple-modular-redundant flip-flops with voters, transient filters, C-elements and the cells around them. Every cell sits on one row template of 7.56 µm, keeps its transistors inside tie rings of their own well type, and draws the kit's RadHard marker over its outline. The template is explained in doc/template.rst, and the review of the plan in doc/design_review.rst.
+
+## Set-up
+
+    make          # builds the library: GDS into build/gds, the LEF abstract into build/lef
+    make test     # runs every test and the sign-off
+
+`make update` copies the built LEF over the committed one in `lef/`, which is then committed as a generated file.
+
+## Tools
+
+The project needs these tools on PATH and the IHP SG13G2 kit under `$PDK_ROOT`:
+
+| tool | used for |
+|---|---|
+| Python 3.11 with `klayout` and `pytest` | cell generators, PCells, unit tests |
+| Magic | LEF abstracts (`lef/write.tcl`) |
+| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality and the specification rows |
+
+`signoff run signoff/gorse.toml` judges the library. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each row with its reason, and CI prints that list at every run.
+
+`.ci/run` installs what it uses (the Debian packages `make` and `time` where missing, and the Python packages into `build/venv`), then runs `make test`. It prints `signoff/pending` and the core-seconds of each stage next to the plan's budget, with the time projected on 2 cores.
