@@ -149,6 +149,9 @@ Cells
    * - ``gorse_inv_1``
      - 5
      - one NMOS W 0.90 L 0.45 and one PMOS W 1.70 L 0.40
+   * - ``gorse_maj3_1``
+     - 13
+     - a mirror majority gate of five NMOS W 0.90 and five PMOS W 1.60 on an internal node, then an inverter like ``gorse_inv_1``
    * - ``gorse_tap_1``
      - 1
      - solid ties with all four bars contacted
@@ -160,3 +163,5 @@ Cells
      - both rings and nothing else
 
 The inverter uses the full height of both device bands with one finger each. That costs no area, because the width of the cell is set by its gates, contacts and keep-outs and not by W, and it gives the output node more charge to upset. Its P to N width ratio of 1.9 is meant to offset the lower hole mobility, and characterisation will show how well rise and fall balance. We chose five sites so that both gates sit on the Metal2 track at x = 1.20, which crosses pin A, and the output strap on the track at x = 1.68, which crosses pin Y. A four-site inverter has not been tried.
+
+In ``gorse_maj3_1`` the voter's PMOS are 1.60 wide rather than 1.70, which leaves room for a Metal1 run along the top of the PMOS band that joins its two A gates. Every input is joined on Metal1 alone. Magic writes a pin's top layer only, so an input joined on Metal2 would reach the LEF without its Metal1, and ``tests/test_cells.py`` fails on such a pin.

@@ -98,3 +98,23 @@ def test_spice_ports_match_verilog(name):
                 for direction, names in re.findall(r"^\s*(input|output|inout)\s+([^;]+);", verilog, re.M)
                 for port in names.split(",")}
     assert declared == {port: DIRECTIONS[pin_info(name)[port]] for port in signals}
+
+
+def test_lef_signal_pins_reach_metal1():
+    # Magic's lef write -toplayer keeps only a pin's top layer, so a pin joined on Metal2 loses its Metal1.
+    macro = pin = None
+    layers = {}
+    for line in (ROOT / "lef" / "gorse.lef").read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["MACRO"]:
+            macro = words[1]
+        elif words[:1] == ["PIN"]:
+            pin = words[1]
+            layers[(macro, pin)] = set()
+        elif words[:1] == ["LAYER"] and pin is not None:
+            layers[(macro, pin)].add(words[1])
+        elif words[:1] == ["END"] and len(words) > 1 and words[1] == pin:
+            pin = None
+    signal = {key: found for key, found in layers.items() if key[1] not in ("VDD", "VSS")}
+    assert {macro for macro, _ in signal} >= {"gorse_inv_1", "gorse_maj3_1"}
+    assert all("Metal1" in found for found in signal.values()), signal

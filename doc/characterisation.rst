@@ -1,0 +1,145 @@
+Characterisation
+================
+
+We characterise every logic cell on the netlist that ``signoff extract`` writes to ``build/extracted/CELL.spice``, because sign-off re-simulates exactly that netlist and other extractions differ by more than its 5 % tolerance. ``make characterise`` runs ``python3 -m gorse.characterise`` at each corner, writes one JSON file per cell and corner under ``build/characterise/``, and then ``gorse.characterise.liberty`` turns them into ``build/lib/gorse_tt.lib`` and ``build/lib/gorse_ss.lib``. ``make update`` copies both to ``lib/``, where they are committed as generated files.
+
+Corners
+-------
+
+The corners come from the locked limits file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - models
+     - VDD
+     - temperature
+   * - tt
+     - ``mos_tt`` of ``cornerMOShv.lib``
+     - 3.3 V
+     - 25 °C
+   * - ss
+     - ``mos_ss`` of ``cornerMOShv.lib``
+     - 3.0 V
+     - 125 °C
+
+Runs
+----
+
+A job is one arc with one side state, or the leakage of one cell. Each job runs in its own folder under ``build/characterise/CORNER/CELL/`` as one ngspice process with one thread. It loops over all 25 grid points with ``alter`` on the load and the input source, so the models load once. The input is a straight ramp that spans the full swing in the table's transition divided by 0.6, and each point applies one pulse, which gives both output edges. The jobs of all cells run in parallel on a pool of workers.
+
+Any failure ends the run with a message that names the cell, the arc and the corner, and no JSON or Liberty is written. This covers a missing or garbled netlist, an ngspice error or non-zero exit, a results file that is short or has an unparsed line, a threshold that is never crossed, and an output that has not settled within its window.
+
+Measurements
+------------
+
+The Liberty header declares the thresholds that the measurements use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - delay
+     - input at 50 % to output at 50 %
+   * - slew
+     - output from 20 % to 80 % of the swing
+   * - internal energy
+     - energy drawn from VDD over the edge, less leakage over the same window, and for a rising output less the load's C·VDD²
+   * - pin capacitance
+     - charge delivered by the input source over an edge divided by the swing, at the smallest load and 0.3 ns transition
+   * - leakage
+     - VDD times the supply current in an operating point, for every input state
+
+Where an arc has more than one side state (for ``gorse_maj3_1`` the arc A to X with B = 0, C = 1 and with B = 1, C = 0), each is simulated and every table entry keeps the larger value. Sign-off asks that a table hold the slowest side state that its ``when`` allows, and our tables have no ``when``. The pin capacitance is also the largest over the side states. Note that the falling-output energy of the inverter is negative at fast inputs, because the PMOS gate hands charge back to VDD as A rises. The sum of rise and fall, which sign-off compares, stays positive.
+
+Tables are 5 by 5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - index
+     - values
+   * - input transition (ns)
+     - 0.03, 0.1, 0.3, 0.8, 2.0
+   * - output load (pF)
+     - 0.002, 0.007, 0.02, 0.05, 0.12
+
+The inverter's input is about 5.6 fF, so the middle load of 0.02 pF is close to four inverter inputs, and its output slew at that load falls between the 0.1 and 0.3 ns transitions. The largest load is about 21 inverter inputs, which is as much as a single-finger cell should drive. Output slews over the whole table stay inside the transition index at both corners.
+
+Results
+-------
+
+The figures below were printed by ``python3 -m gorse.characterise.datasheet`` on ``lib/gorse_tt.lib``, ``lib/gorse_ss.lib`` and the kit's ``sg13g2_stdcell_typ_1p20V_25C.lib``. The FO4 load is four times the cell's own largest input capacitance, and the input slew is the cell's own output slew at that load. The delay is the mean of rise and fall, taken from the slowest arc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - area (µm²)
+     - input (fF)
+     - FO4 delay (ps)
+     - leakage (pW)
+   * - ``gorse_inv_1``
+     - tt
+     - 18.14
+     - 5.58
+     - 145
+     - 0.56
+   * - ``gorse_inv_1``
+     - ss
+     - 18.14
+     - 5.37
+     - 216
+     - 63
+   * - ``gorse_maj3_1``
+     - tt
+     - 47.17
+     - 10.85
+     - 384
+     - 1.42
+   * - ``gorse_maj3_1``
+     - ss
+     - 47.17
+     - 10.45
+     - 576
+     - 184
+   * - kit ``sg13g2_inv_1``
+     - typical, 1.2 V
+     - 5.44
+     - 2.87
+     - 61
+     - 63
+
+The 3.3 V inverter is 3.3 times the area of the kit's 1.2 V inverter and about 2.4 times slower at FO4. Its leakage at 25 °C is about a hundredth of the thin-oxide cell's.
+
+Second simulation
+-----------------
+
+``tests/test_crosscheck.py`` runs two plain ngspice decks of its own (``tests/cases/crosscheck/``) with ``.meas`` on the extracted inverter at tt. The delay deck checks rise and fall delay and slew at 0.8 ns and 7 fF, a point that sign-off did not pick at tt in our runs, and the capacitance deck checks the charge over swing of pin A. Each must agree within 3 % for timing and 5 % for capacitance. Rise and fall delay at that point differ by a factor of two, so a swapped edge fails the test.
+
+Budget
+------
+
+The plan allows 2,000 core-seconds for the characterisation of the whole first release. The table gives what ``python3 -m gorse.characterise`` printed in the run of ``make all`` with 8 jobs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - transients per corner
+     - ngspice processes per corner
+     - core-seconds at tt
+     - core-seconds at ss
+   * - ``gorse_inv_1``
+     - 25
+     - 2
+     - 1.4
+     - 1.5
+   * - ``gorse_maj3_1``
+     - 150
+     - 7
+     - 32.0
+     - 33.7

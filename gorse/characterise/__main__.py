@@ -1,0 +1,161 @@
+"""Characterise cells at one corner into build/characterise/CORNER/CELL.json."""
+
+import argparse
+import json
+import os
+import re
+import sys
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from gorse.cells import CELLS as DRAWN
+from gorse.characterise import grid, measure, simulate
+from gorse.characterise.cells import CELLS, arcs
+
+TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+ENERGY = {"rise": "rise_energy_pj", "fall": "fall_energy_pj"}
+
+
+def dumps(data):
+    """JSON with each innermost list of numbers on one line."""
+    text = json.dumps(data, indent=1)
+    return re.sub(r"\[\s*([^\[\]{}\"]*?)\s*\]", lambda found: "[" + " ".join(found.group(1).split()) + "]", text) + "\n"
+
+
+def significant(value):
+    if isinstance(value, list):
+        return [significant(item) for item in value]
+    return float(f"{value:.6g}")
+
+
+def less_leakage(result, leakage_nw, inputs):
+    """Energy tables of one side state with the leakage of the settled state taken off."""
+    tables = {}
+    for edge, key in ENERGY.items():
+        power = leakage_nw[tuple(result["after"][edge][pin] for pin in inputs)]
+        tables[key] = [
+            [energy - power * window * 1e-6 for energy, window in zip(energies, windows)]
+            for energies, windows in zip(result["tables"][key], result["windows_ns"][edge])
+        ]
+    return tables
+
+
+def assemble(cell_name, corner, results):
+    cell = CELLS[cell_name]
+    leakage = next(result for result in results if result["job"] == "leakage")["leakage_nw"]
+    leakage_nw = {tuple(entry["state"][pin] for pin in cell.inputs): entry["value"] for entry in leakage}
+
+    timing = []
+    for arc in arcs(cell):
+        sides = [result for result in results if result.get("related") == arc.related and result.get("pin") == arc.pin]
+        if len(sides) != len(arc.side_states):
+            raise simulate.CharacteriseError(cell_name, f"arc {arc.related}->{arc.pin}", corner.name,
+                                             f"{len(sides)} results for {len(arc.side_states)} side states")
+        entry = {"related": arc.related, "pin": arc.pin, "sense": arc.sense}
+        for key in TIMING:
+            entry[key] = significant(measure.worst(side["tables"][key] for side in sides))
+        energies = [less_leakage(side, leakage_nw, cell.inputs) for side in sides]
+        for key in ENERGY.values():
+            entry[key] = significant(measure.worst(energy[key] for energy in energies))
+        timing.append(entry)
+
+    pins = {}
+    for pin in cell.inputs:
+        sides = [result for result in results if result.get("related") == pin]
+        if not sides:
+            raise simulate.CharacteriseError(cell_name, f"pin {pin}", corner.name, "no arc starts at this input")
+        pins[pin] = {f"{edge}_capacitance_pf": significant(max(side["capacitance_pf"][edge] for side in sides))
+                     for edge in ("rise", "fall")}
+
+    return {
+        "cell": cell_name,
+        "corner": corner.name,
+        "process": corner.process,
+        "vdd": corner.vdd,
+        "temp": corner.temp,
+        "index_transition_ns": list(grid.TRANSITIONS_NS),
+        "index_load_pf": list(grid.LOADS_PF),
+        "pins": pins,
+        "arcs": timing,
+        "leakage_nw": [{"state": entry["state"], "value": significant(entry["value"])} for entry in leakage],
+        "runs": {"transients": sum(result["transients"] for result in results),
+                 "ngspice_processes": sum(result["processes"] for result in results)},
+        "core_seconds": round(sum(result["core_seconds"] for result in results), 2),
+    }
+
+
+def simulate_all(work, netlists, out, workers):
+    """Results of every job by cell, and the errors of those that failed."""
+    results, errors = {}, []
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(simulate.run, job, netlists, out): job for job in work}
+        for future in as_completed(futures):
+            if future.cancelled():
+                continue
+            job = futures[future]
+            try:
+                results.setdefault(job.cell, []).append(future.result())
+            except simulate.CharacteriseError as error:
+                errors.append(str(error))
+            except Exception as error:
+                errors.append(f"{job.cell}, {job.arc}, corner {job.corner.name}: {type(error).__name__}: {error}")
+            if errors:
+                for other in futures:
+                    other.cancel()
+    return results, errors
+
+
+def main(argv=None):
+    corners = simulate.read_corners()
+    parser = argparse.ArgumentParser(prog="python3 -m gorse.characterise")
+    parser.add_argument("--corner", required=True, choices=sorted(corners))
+    parser.add_argument("--cells", nargs="+", help="default: every drawn cell")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--out", type=Path, default=Path("build/characterise"))
+    parser.add_argument("--netlists", type=Path, default=Path("build/extracted"))
+    arguments = parser.parse_args(argv)
+    corner = corners[arguments.corner]
+    names = arguments.cells or list(DRAWN)
+    unknown = [name for name in names if name not in CELLS]
+    if unknown:
+        parser.error(f"no logic is known for {', '.join(unknown)}")
+    if arguments.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    logic = [name for name in dict.fromkeys(names) if not CELLS[name].physical]
+
+    # A failed run must not leave an older table behind
+    folder = arguments.out / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in logic:
+        (folder / f"{name}.json").unlink(missing_ok=True)
+
+    work = [job for name in logic for job in simulate.jobs(name, corner)]
+    results, errors = simulate_all(work, arguments.netlists.resolve(), arguments.out.resolve(), arguments.jobs)
+    written = {}
+    if not errors:
+        try:
+            written = {name: assemble(name, corner, results[name]) for name in logic}
+        except simulate.CharacteriseError as error:
+            errors.append(str(error))
+    if errors:
+        for error in errors:
+            print(f"gorse.characterise: {error}", file=sys.stderr)
+        print(f"gorse.characterise: no tables written for corner {corner.name}", file=sys.stderr)
+        return 1
+
+    for name, data in written.items():
+        (folder / f"{name}.json.part").write_text(dumps(data))
+    for name in written:
+        (folder / f"{name}.json.part").replace(folder / f"{name}.json")
+
+    rows = [(name, data["runs"]["transients"], data["runs"]["ngspice_processes"], data["core_seconds"])
+            for name, data in written.items()]
+    rows.append((f"corner {corner.name}", *(sum(row[i] for row in rows) for i in (1, 2, 3))))
+    print(f"{'cell':<20}{'transients':>11}{'processes':>10}{'core-s':>9}")
+    for name, transients, processes, core_seconds in rows:
+        print(f"{name:<20}{transients:>11}{processes:>10}{core_seconds:>9.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

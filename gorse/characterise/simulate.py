@@ -1,0 +1,377 @@
+"""ngspice runs on the extracted netlist of one cell at one corner."""
+
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from gorse.characterise import grid, measure
+from gorse.characterise.cells import CELLS, arcs, evaluate, states
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "gorse.limits.toml"
+NETLISTS = ROOT / "build" / "extracted"
+MODEL_LIBRARY = "cornerMOShv.lib"
+
+# Window timing. The time step follows a guessed output edge, 5 kohm into the load plus a tenth of
+# the input ramp, since a slow ramp gives a sharp output edge somewhere inside it. After its ramp,
+# each edge has 0.5 ns plus four time constants of 12 kohm to come within 2 % of its rail, about
+# twice what gorse_maj3_1 needs at ss. A weaker cell fails the settling check instead.
+START_NS = 0.1
+DRIVE_KOHM = 5.0
+RAMP_SHARE = 0.1
+STEPS_PER_EDGE = 50
+WEAK_KOHM = 12.0
+SETTLE_NS = 0.5
+SETTLE_CONSTANTS = 4
+SETTLED_SHARE = 0.02
+STOP_SHARE = 2 ** 0.5 - 1
+
+ERROR_LINE = re.compile(r"\berror\b|\bfatal\b|aborted|interrupted|timestep too small", re.I)
+
+
+class CharacteriseError(Exception):
+    def __init__(self, cell, arc, corner, reason):
+        super().__init__(cell, arc, corner, reason)
+        self.cell, self.arc, self.corner, self.reason = cell, arc, corner, reason
+
+    def __str__(self):
+        return f"{self.cell}, {self.arc}, corner {self.corner}: {self.reason}"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    kit: str
+
+
+def read_corners(path=LIMITS):
+    with open(path, "rb") as handle:
+        limits = tomllib.load(handle)
+    return {
+        entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]), entry["temp"], limits["kit"])
+        for entry in limits["corner"]
+    }
+
+
+@dataclass(frozen=True)
+class Job:
+    cell: str
+    corner: Corner
+    related: str = ""
+    pin: str = ""
+    side: dict = field(default_factory=dict, hash=False)
+
+    @property
+    def leakage(self):
+        return not self.related
+
+    @property
+    def name(self):
+        if self.leakage:
+            return "leakage"
+        return "_".join([f"{self.related}-{self.pin}"] + [f"{pin}{value}" for pin, value in self.side.items()])
+
+    @property
+    def arc(self):
+        if self.leakage:
+            return "leakage"
+        levels = " ".join(f"{pin}={value}" for pin, value in self.side.items())
+        return f"arc {self.related}->{self.pin}" + (f" ({levels})" if levels else "")
+
+    def error(self, reason):
+        return CharacteriseError(self.cell, self.arc, self.corner.name, reason)
+
+
+def jobs(cell_name, corner):
+    cell = CELLS[cell_name]
+    found = [Job(cell_name, corner, arc.related, arc.pin, side) for arc in arcs(cell) for side in arc.side_states]
+    return found + [Job(cell_name, corner)]
+
+
+# Netlist and run folder
+
+def subcircuit_ports(job, netlist):
+    lines = netlist.read_text().splitlines()
+    for number, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0].lower() != ".subckt":
+            continue
+        for more in lines[number + 1:]:
+            if not more.startswith("+"):
+                break
+            words += more[1:].split()
+        if words[1] != job.cell:
+            raise job.error(f"{netlist.name} defines {words[1]}, not {job.cell}")
+        return words[2:]
+    raise job.error(f"{netlist.name} has no .subckt line")
+
+
+def prepare(job, netlists, folder):
+    cell = CELLS[job.cell]
+    netlist = Path(netlists) / f"{job.cell}.spice"
+    if not netlist.is_file():
+        raise job.error(f"no netlist at {netlist}; run signoff extract first")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise job.error("PDK_ROOT is not set")
+    spiceinit = Path(root) / job.corner.kit / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise job.error(f"no ngspice set-up at {spiceinit}")
+
+    ports = subcircuit_ports(job, netlist)
+    expected = set(cell.inputs) | set(cell.outputs) | {"VDD", "VSS"}
+    if len(ports) != len(expected) or set(ports) != expected:
+        raise job.error(f"{netlist.name} has ports {' '.join(ports)}, expected {' '.join(sorted(expected))}")
+
+    # Old results must not be read as new ones
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    shutil.copy(netlist, folder / netlist.name)
+    return ports
+
+
+def header(job, ports):
+    corner = job.corner
+    return [
+        f"* {job.cell}, {job.arc}, corner {corner.name}",
+        f".lib {MODEL_LIBRARY} mos_{corner.process}",
+        f".include {job.cell}.spice",
+        f".temp {corner.temp}",
+        "",
+        f"Vrail_VDD VDD 0 {corner.vdd}",
+        "Vrail_VSS VSS 0 0",
+    ], f"X0 {' '.join(ports)} {job.cell}"
+
+
+CONTROL_START = [
+    ".control",
+    "set num_threads=1",
+    "set wr_singlescale",
+    "set wr_vecnames",
+    "option numdgt=12",
+]
+
+
+def ngspice(job, folder):
+    """Runs deck.sp in the folder; returns the core-seconds of the ngspice process."""
+    environment = dict(os.environ, PDK=job.corner.kit, OMP_NUM_THREADS="1")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        with open(folder / "ngspice.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                    stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    except OSError as error:
+        raise job.error(f"ngspice did not start: {error}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    core_seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    bad = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+    if result.returncode != 0:
+        detail = f": {bad[0]}" if bad else ""
+        raise job.error(f"ngspice exited with code {result.returncode}{detail} (see {folder / 'ngspice.log'})")
+    if bad:
+        raise job.error(f"ngspice reported '{bad[0]}' (see {folder / 'ngspice.log'})")
+    return core_seconds
+
+
+def read_columns(job, path, names, least_rows=1):
+    """Columns of a wrdata file, by name, after checking its header and every row."""
+    if not path.is_file():
+        raise job.error(f"ngspice wrote no {path.name}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise job.error(f"{path.name} is empty")
+    found = [name.lower() for name in lines[0].split()]
+    wanted = [name.lower() for name in names]
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise job.error(f"{path.name} has no column {missing[0]} (header: {lines[0].strip()})")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            row = []
+        if len(row) != len(found) or not all(math.isfinite(value) for value in row):
+            raise job.error(f"{path.name} line {number} does not parse: {line.strip()[:80]!r}")
+        rows.append(row)
+    if len(rows) < least_rows:
+        raise job.error(f"{path.name} holds {len(rows)} rows, expected at least {least_rows}")
+    return {name: [row[found.index(key)] for row in rows] for name, key in zip(names, wanted)}
+
+
+# Leakage
+
+def leakage(job, netlists, out):
+    cell = CELLS[job.cell]
+    folder = Path(out) / job.corner.name / job.cell / job.name
+    ports = prepare(job, netlists, folder)
+    vdd = job.corner.vdd
+
+    lines, instance = header(job, ports)
+    lines += [f"Vpin_{pin} {pin} 0 0" for pin in cell.inputs]
+    lines += [instance, ""] + CONTROL_START
+    every = list(states(cell.inputs))
+    for number, state in enumerate(every):
+        lines += [f"alter Vpin_{pin} = {vdd * value}" for pin, value in state.items()]
+        lines += ["op", f"wrdata state_{number}.txt i(Vrail_VDD)", "destroy all"]
+    lines += [".endc", ".end", ""]
+    (folder / "deck.sp").write_text("\n".join(lines))
+
+    core_seconds = ngspice(job, folder)
+    values = []
+    for number, state in enumerate(every):
+        current = read_columns(job, folder / f"state_{number}.txt", ["i(Vrail_VDD)"])["i(Vrail_VDD)"][-1]
+        values.append({"state": state, "value": -current * vdd * 1e9})
+    return {"job": job.name, "leakage_nw": values, "transients": 0, "processes": 1, "core_seconds": core_seconds}
+
+
+# Arcs
+
+@dataclass(frozen=True)
+class Timing:
+    """Input pulse of one grid point in seconds: up at `start`, down at `second`, windows end at `end`."""
+    ramp: float
+    start: float
+    second: float
+    end: float
+    stop: float
+    step: float
+
+    @classmethod
+    def of(cls, transition_ns, load_pf):
+        ramp = grid.ramp_ns(transition_ns)
+        edge = RAMP_SHARE * ramp + DRIVE_KOHM * (load_pf + grid.LOADS_PF[0])
+        step = edge / STEPS_PER_EDGE
+        hold = ramp + SETTLE_NS + SETTLE_CONSTANTS * WEAK_KOHM * load_pf
+        second = START_NS + hold
+        end = second + hold
+
+        ramp, start, second, end, step = (float(f"{value * 1e-9:.6g}") for value in (ramp, START_NS, second, end, step))
+
+        # ngspice gives up a few hundred ulps short of a stop time that lies a whole number of
+        # steps after a source corner. Stopping an irrational share of a step after the last
+        # window, with every digit written out, keeps the stop off that lattice.
+        return cls(ramp, start, second, end, end + STOP_SHARE * step, step)
+
+
+def arc_deck(job, ports, vdd):
+    lines, instance = header(job, ports)
+    first = Timing.of(grid.TRANSITIONS_NS[0], grid.LOADS_PF[0])
+    lines += [f"Vpin_{job.related} {job.related} 0 pulse(0 {vdd} {first.start} {first.ramp} {first.ramp} 0 1)"]
+    lines += [f"Vpin_{pin} {pin} 0 {vdd * value}" for pin, value in job.side.items()]
+    lines += [f"Cload {job.pin} 0 {grid.LOADS_PF[0]}p", instance, ""] + CONTROL_START
+
+    probes = f"v({job.related}) v({job.pin}) i(Vpin_{job.related}) i(Vrail_VDD)"
+    for row, column, transition, load in grid.points():
+        timing = Timing.of(transition, load)
+        width = timing.second - timing.start - timing.ramp
+        lines += [
+            f"alter Cload = {load * 1e-12:.6g}",
+            f"alter @Vpin_{job.related}[pulse] = [ 0 {vdd} {timing.start} {timing.ramp} {timing.ramp} {width:.6g} 1 ]",
+            f"tran {timing.step} {timing.stop} 0 {timing.step}",
+            f"wrdata point_{row}_{column}.txt {probes}",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def edge(job, waves, vdd, load_pf, rising_input, begin, end):
+    """Delay, slew, energy and input charge of the output edge that one input edge causes."""
+    function = CELLS[job.cell].outputs[job.pin]
+    after = {**job.side, job.related: int(rising_input)}
+    before = {**job.side, job.related: int(not rising_input)}
+    output_rises = evaluate(function, after) > evaluate(function, before)
+    source = "rise" if rising_input else "fall"
+    target = "rise" if output_rises else "fall"
+
+    time, vin, vout = waves["time"], waves[f"v({job.related})"], waves[f"v({job.pin})"]
+    delay = measure.delay(time, vin, vout, vdd, source, target, begin)
+    slew = measure.slew(time, vout, vdd, target, begin)
+
+    final = measure.value_at(time, vout, min(end, time[-1]))
+    rail = vdd if output_rises else 0.0
+    if abs(final - rail) > SETTLED_SHARE * vdd:
+        raise measure.MeasureError(f"output {target} ends at {final:.4g} V, not within "
+                                   f"{SETTLED_SHARE:.0%} of {rail:g} V; the window is too short")
+
+    supply = -vdd * measure.integral(time, waves["i(Vrail_VDD)"], begin, end)
+    if output_rises:
+        start = measure.value_at(time, vout, begin)
+        supply -= load_pf * 1e-12 * vdd * (final - start)
+    charge = -measure.integral(time, waves[f"i(Vpin_{job.related})"], begin, end)
+    return target, {
+        "delay": delay * 1e9,
+        "slew": slew * 1e9,
+        "energy": supply * 1e12,
+        "window_ns": (end - begin) * 1e9,
+        "after": after,
+        "capacitance": (charge if rising_input else -charge) / vdd * 1e12,
+        "input": source,
+    }
+
+
+def arc(job, netlists, out):
+    folder = Path(out) / job.corner.name / job.cell / job.name
+    ports = prepare(job, netlists, folder)
+    vdd = job.corner.vdd
+    (folder / "deck.sp").write_text(arc_deck(job, ports, vdd))
+    core_seconds = ngspice(job, folder)
+
+    size = (len(grid.TRANSITIONS_NS), len(grid.LOADS_PF))
+
+    def blank():
+        return [[None] * size[1] for _ in range(size[0])]
+
+    keys = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy_pj", "fall_energy_pj"]
+    tables = {key: blank() for key in keys}
+    windows = {"rise": blank(), "fall": blank()}
+    after, capacitance = {}, {}
+    names = ["time", f"v({job.related})", f"v({job.pin})", f"i(Vpin_{job.related})", "i(Vrail_VDD)"]
+
+    for row, column, transition, load in grid.points():
+        timing = Timing.of(transition, load)
+        path = folder / f"point_{row}_{column}.txt"
+        waves = read_columns(job, path, names, least_rows=10)
+        if waves["time"][-1] < timing.stop * (1 - 1e-6):
+            raise job.error(f"{path.name} ends at {waves['time'][-1]:.4g} s, before {timing.stop:.4g} s")
+        where = f"transition {transition} ns, load {load} pF"
+        try:
+            for rising_input, begin, end in ((True, timing.start, timing.second),
+                                             (False, timing.second, timing.end)):
+                target, found = edge(job, waves, vdd, load, rising_input, begin, end)
+                tables[f"cell_{target}"][row][column] = found["delay"]
+                tables[f"{target}_transition"][row][column] = found["slew"]
+                tables[f"{target}_energy_pj"][row][column] = found["energy"]
+                windows[target][row][column] = found["window_ns"]
+                after[target] = found["after"]
+                if (row, column) == (grid.CAPACITANCE_TRANSITION, grid.CAPACITANCE_LOAD):
+                    capacitance[found["input"]] = found["capacitance"]
+        except measure.MeasureError as error:
+            raise job.error(f"{where}: {error}") from None
+
+    return {
+        "job": job.name, "related": job.related, "pin": job.pin, "side": job.side,
+        "tables": tables, "windows_ns": windows, "after": after, "capacitance_pf": capacitance,
+        "transients": size[0] * size[1], "processes": 1, "core_seconds": core_seconds,
+    }
+
+
+def run(job, netlists=NETLISTS, out=ROOT / "build" / "characterise"):
+    if job.leakage:
+        return leakage(job, netlists, out)
+    return arc(job, netlists, out)

@@ -1,0 +1,102 @@
+import json
+import shutil
+
+import pytest
+from liberty.parser import parse_liberty
+
+from gorse.characterise.liberty import LibertyError, library_text
+
+CASES = "tests/cases/characterise"
+CELLS = ["gorse_inv_1", "gorse_tap_1", "gorse_fill_8"]
+
+
+def results():
+    with open(f"{CASES}/tt/gorse_inv_1.json") as handle:
+        return json.load(handle)
+
+
+def library(folder=f"{CASES}/tt"):
+    return parse_liberty(library_text("tt", folder, CELLS))
+
+
+def garbled(tmp_path, change):
+    data = results()
+    change(data)
+    (tmp_path / "gorse_inv_1.json").write_text(json.dumps(data))
+    return tmp_path
+
+
+def test_header_declares_units_thresholds_and_corner():
+    lib = library()
+    assert lib["nom_voltage"] == 3.3 and lib["nom_temperature"] == 25
+    assert lib["time_unit"] == "1ns" and lib["leakage_power_unit"] == "1nW"
+    for edge in ("rise", "fall"):
+        assert lib[f"input_threshold_pct_{edge}"] == 50
+        assert lib[f"slew_lower_threshold_pct_{edge}"] == 20
+        assert lib[f"slew_upper_threshold_pct_{edge}"] == 80
+    conditions = lib.get_groups("operating_conditions")[0]
+    assert conditions["voltage"] == 3.3 and conditions["temperature"] == 25
+
+
+def test_tables_read_back_as_written():
+    data = results()["arcs"][0]
+    cell = library().get_groups("cell", "gorse_inv_1")[0]
+    output = cell.get_groups("pin", "Y")[0]
+    timing = output.get_groups("timing")[0]
+    assert timing["timing_sense"] == "negative_unate"
+    for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert timing.get_groups(key)[0].get_array("values").tolist() == data[key]
+    power = output.get_groups("internal_power")[0]
+    assert power.get_groups("rise_power")[0].get_array("values").tolist() == data["rise_energy_pj"]
+    assert power.get_groups("fall_power")[0].get_array("values").tolist() == data["fall_energy_pj"]
+
+
+def test_capacitance_is_the_larger_edge():
+    pin = library().get_groups("cell", "gorse_inv_1")[0].get_groups("pin", "A")[0]
+    assert pin["capacitance"] == 0.0061 and pin["fall_capacitance"] == 0.0058
+
+
+def test_leakage_per_state_and_mean():
+    cell = library().get_groups("cell", "gorse_inv_1")[0]
+    states = {group["when"]: group["value"] for group in cell.get_groups("leakage_power")}
+    assert states == {"!A": 0.41, "A": 0.27}
+    assert cell["cell_leakage_power"] == pytest.approx(0.34)
+
+
+def test_physical_cells_have_area_only():
+    cell = library().get_groups("cell", "gorse_fill_8")[0]
+    assert cell["area"] == pytest.approx(29.0304)
+    assert not cell.get_groups("pin")
+
+
+def test_missing_results_fail(tmp_path):
+    with pytest.raises(LibertyError, match="no results"):
+        library_text("tt", tmp_path, CELLS)
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(LibertyError, match="nokit"):
+        library_text("nokit", f"{CASES}/tt", CELLS)
+
+
+def test_garbled_json_fails(tmp_path):
+    shutil.copy(f"{CASES}/tt/gorse_inv_1.json", tmp_path)
+    path = tmp_path / "gorse_inv_1.json"
+    path.write_text(path.read_text()[:200])
+    with pytest.raises(LibertyError, match="not JSON"):
+        library_text("tt", tmp_path, CELLS)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: d["arcs"][0]["cell_rise"].pop(), "not 5 by 5"),
+    (lambda d: d["arcs"][0]["cell_fall"][2].__setitem__(1, float("nan")), "not a finite number"),
+    (lambda d: d["arcs"][0].__setitem__("sense", "positive_unate"), "the function says negative_unate"),
+    (lambda d: d["arcs"][0].pop("rise_energy_pj"), "no rise_energy_pj"),
+    (lambda d: d["leakage_nw"].pop(), "not every input state"),
+    (lambda d: d["pins"].clear(), "no capacitance"),
+    (lambda d: d.__setitem__("vdd", 3.0), "differs from corner"),
+    (lambda d: d.__setitem__("corner", "ss"), "holds gorse_inv_1 at ss"),
+])
+def test_bad_results_fail(tmp_path, change, message):
+    with pytest.raises(LibertyError, match=message):
+        library_text("tt", garbled(tmp_path, change), CELLS)
