@@ -100,3 +100,9 @@ def test_garbled_json_fails(tmp_path):
 def test_bad_results_fail(tmp_path, change, message):
     with pytest.raises(LibertyError, match=message):
         library_text("tt", garbled(tmp_path, change), CELLS)
+
+
+def test_power_template_names_the_transition_axis_for_power():
+    template = library().get_groups("power_lut_template")[0]
+    assert template["variable_1"] == "input_transition_time"
+    assert library().get_groups("lu_table_template")[0]["variable_1"] == "input_net_transition"

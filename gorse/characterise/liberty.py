@@ -103,10 +103,12 @@ def header(library, conditions, entry, index_transition, index_load):
         "  default_cell_leakage_power : 0;",
         "  default_leakage_power_density : 0;",
     ]
-    for kind, name in (("lu_table_template", DELAY_TEMPLATE), ("power_lut_template", ENERGY_TEMPLATE)):
+    # Power templates name the slew axis input_transition_time, which OpenSTA needs for report_power
+    for kind, name, slew in (("lu_table_template", DELAY_TEMPLATE, "input_net_transition"),
+                             ("power_lut_template", ENERGY_TEMPLATE, "input_transition_time")):
         lines += [
             f"  {kind} ({name}) {{",
-            "    variable_1 : input_net_transition;",
+            f"    variable_1 : {slew};",
             "    variable_2 : total_output_net_capacitance;",
             f'    index_1 ("{row(index_transition)}");',
             f'    index_2 ("{row(index_load)}");',

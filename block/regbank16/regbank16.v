@@ -1,0 +1,54 @@
+// Voted write strobe and reset trees of the 16-bit TMR register bank
+module regbank16 (
+    input  strobe0,
+    input  strobe1,
+    input  strobe2,
+    input  reset_b0,
+    input  reset_b1,
+    input  reset_b2,
+    output strobe_n0_lo,
+    output strobe_n0_hi,
+    output strobe_n1_lo,
+    output strobe_n1_hi,
+    output strobe_n2_lo,
+    output strobe_n2_hi,
+    output bank_reset_b0,
+    output bank_reset_b1,
+    output bank_reset_b2
+);
+
+    wire strobe0_n, strobe1_n, strobe2_n;
+    wire strobe0_in, strobe1_in, strobe2_in;
+    wire strobe_voted0, strobe_voted1, strobe_voted2;
+    wire reset_n0, reset_n1, reset_n2;
+
+    // Strobe inputs
+    gorse_inv_1 strobe0_inv0 (.A(strobe0), .Y(strobe0_n));
+    gorse_inv_1 strobe0_inv1 (.A(strobe0_n), .Y(strobe0_in));
+    gorse_inv_1 strobe1_inv0 (.A(strobe1), .Y(strobe1_n));
+    gorse_inv_1 strobe1_inv1 (.A(strobe1_n), .Y(strobe1_in));
+    gorse_inv_1 strobe2_inv0 (.A(strobe2), .Y(strobe2_n));
+    gorse_inv_1 strobe2_inv1 (.A(strobe2_n), .Y(strobe2_in));
+
+    // One voter for each register copy
+    gorse_maj3_1 voter0 (.A(strobe0_in), .B(strobe1_in), .C(strobe2_in), .X(strobe_voted0));
+    gorse_maj3_1 voter1 (.A(strobe0_in), .B(strobe1_in), .C(strobe2_in), .X(strobe_voted1));
+    gorse_maj3_1 voter2 (.A(strobe0_in), .B(strobe1_in), .C(strobe2_in), .X(strobe_voted2));
+
+    // Strobe fan-out, bits 7:0 and 15:8 of each copy
+    gorse_inv_1 strobe0_lo (.A(strobe_voted0), .Y(strobe_n0_lo));
+    gorse_inv_1 strobe0_hi (.A(strobe_voted0), .Y(strobe_n0_hi));
+    gorse_inv_1 strobe1_lo (.A(strobe_voted1), .Y(strobe_n1_lo));
+    gorse_inv_1 strobe1_hi (.A(strobe_voted1), .Y(strobe_n1_hi));
+    gorse_inv_1 strobe2_lo (.A(strobe_voted2), .Y(strobe_n2_lo));
+    gorse_inv_1 strobe2_hi (.A(strobe_voted2), .Y(strobe_n2_hi));
+
+    // Reset trees
+    gorse_inv_1 reset0_inv0 (.A(reset_b0), .Y(reset_n0));
+    gorse_inv_1 reset0_inv1 (.A(reset_n0), .Y(bank_reset_b0));
+    gorse_inv_1 reset1_inv0 (.A(reset_b1), .Y(reset_n1));
+    gorse_inv_1 reset1_inv1 (.A(reset_n1), .Y(bank_reset_b1));
+    gorse_inv_1 reset2_inv0 (.A(reset_b2), .Y(reset_n2));
+    gorse_inv_1 reset2_inv1 (.A(reset_n2), .Y(bank_reset_b2));
+
+endmodule

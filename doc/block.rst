@@ -1,0 +1,91 @@
+Register bank block
+===================
+
+The register bank ``regbank16`` is placed and routed with OpenROAD-flow-scripts on a platform of our own, so that sign-off's ``routed`` check sees every row cell in a real block. For now it holds the part of the bank that the existing cells can build, the voted write strobe and the three reset trees, and every later cell joins it when it is added.
+
+Design
+------
+
+Each of the three strobe copies enters through two ``gorse_inv_1`` and feeds three ``gorse_maj3_1`` voters, one for each register copy, so that no single voter serves all three copies. Each voter drives two inverters, one for bits 7 to 0 and one for bits 15 to 8 of its copy. The three active-low resets pass through separate inverter pairs and stay three trees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - meaning
+   * - ``strobe0``, ``strobe1``, ``strobe2``
+     - input
+     - write strobe copies
+   * - ``reset_b0``, ``reset_b1``, ``reset_b2``
+     - input
+     - reset copies, active low
+   * - ``strobe_n0_lo`` to ``strobe_n2_hi``
+     - output
+     - voted strobe, inverted, for each copy and half of the bank
+   * - ``bank_reset_b0`` to ``bank_reset_b2``
+     - output
+     - the three reset trees
+
+The voters and the reset inverters are marked ``dont_touch`` after the netlist is read (``block/regbank16/dont_touch.tcl``), so no repair step can remove, resize or merge them.
+
+The constraints use a virtual 20 MHz clock, because the bank has no flip-flop yet. Inputs and outputs each take up to 20 ns of the 50 ns period. Inputs are driven by ``gorse_inv_1`` and each output carries 0.02 pF.
+
+Platform
+--------
+
+``make block-platform`` writes ``build/platform/gorse`` from the templates in ``block/platform``. It uses the kit's technology LEF and the ORFS IHP platform's layer map, KLayout technology, RC settings and extraction rules where they lie, together with our LEF, Liberty and GDS from ``build``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - value
+   * - site
+     - ``gorse_site``
+   * - Metal1 tracks
+     - horizontal, pitch 0.42, offset 0
+   * - Metal2 tracks
+     - vertical, pitch 0.48, offset 0.24
+   * - core origin
+     - (6.72, 7.56), on the site and row grids
+   * - power
+     - Metal1 followpins 0.30 wide on the rails, Metal4 straps
+   * - taps
+     - ``gorse_tap_1`` at both ends of every row
+   * - fill
+     - ``gorse_fill_8``, ``_4``, ``_2``, ``_1``
+
+The library has no buffer, tie or diode cell yet, and several ORFS steps stop without one. We therefore switch off tie repair, port buffering, timing-driven placement, the repairs after CTS and after global routing, and antenna repair. Floorplanning calls ``repair_timing``, which stops with RSZ-0022 unless ``REMOVE_ABC_BUFFERS`` is set. The resize step always runs ``repair_design``, and the CTS step needs a clock buffer, so both are replaced by OpenROAD scripts of our own (``block/platform/resize.tcl`` and ``cts.tcl``) that pass the database on unchanged. ``global_connect`` skips instances that are already ``dont_touch``, so the supplies are connected before the voters are marked.
+
+Checks
+------
+
+After routing, ``python3 -m gorse.block.tracks`` reads the routed DEF and our LEF. It fails unless the DEF's Metal1 and Metal2 tracks match the template and every signal pin of every placed cell has a Metal2 track that crosses its Metal1 with room for a Via1 landing. OpenSTA then reads our Liberty at each corner, the routed netlist and its SPEF, and reports the worst setup and hold slack (``block/sta.tcl``). Sign-off's ``routed`` check runs the kit's DRC and LVS on the block's GDS and checks that it uses every row cell as now drawn.
+
+Results
+-------
+
+The figures come from ``make block`` (the ``block`` stage of ``make test``) on this change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - die
+     - 40.32 by 45.36 µm
+   * - core
+     - 26.88 by 30.24 µm, 4 rows of 56 sites
+   * - instances
+     - 18 ``gorse_inv_1``, 3 ``gorse_maj3_1``, 8 ``gorse_tap_1``, 22 fill (7, 4, 4 and 7 of sizes 1, 2, 4 and 8)
+   * - utilisation
+     - 61 % with taps
+   * - pins with on-track access
+     - 48 of 48
+   * - worst setup slack, tt and ss
+     - 9.373 ns and 9.068 ns
+   * - worst hold slack, tt and ss
+     - 0.180 ns and 0.269 ns
+
+The flow runs with one thread, router seed 7 and at most 32 detailed routing iterations, and two runs gave identical DEFs. The plan allows 600 core-seconds for this stage, and CI prints what it took.

@@ -1,0 +1,11 @@
+VERSION 5.8 ;
+DESIGN unplaced ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 9600 15120 ) ;
+TRACKS Y 0 DO 37 STEP 420 LAYER Metal1 ;
+TRACKS X 240 DO 20 STEP 480 LAYER Metal2 ;
+COMPONENTS 2 ;
+    - inv gorse_inv_1 + PLACED ( 0 0 ) N ;
+    - maj gorse_maj3_1 + UNPLACED ;
+END COMPONENTS
+END DESIGN

@@ -1,10 +1,10 @@
 # gorse
 
-gorse is a library of radiation-hardened row cells for IHP SG13G2, made only of `sg13_hv_nmos` and `sg13_hv_pmos` and supplied at 3.3 V. It is meant for the slow-control registers of a detector front-end: triple-modular-redundant flip-flops with voters, transient filters, C-elements and the cells around them. Every cell sits on one row template of 7.56 µm, keeps its transistors inside tie rings of their own well type, and draws the kit's RadHard marker over its outline. The template is explained in doc/template.rst, the characterisation in doc/characterisation.rst, and the review of the plan in doc/design_review.rst.
+gorse is a library of radiation-hardened row cells for IHP SG13G2, made only of `sg13_hv_nmos` and `sg13_hv_pmos` and supplied at 3.3 V. It is meant for the slow-control registers of a detector front-end: triple-modular-redundant flip-flops with voters, transient filters, C-elements and the cells around them. Every cell sits on one row template of 7.56 µm, keeps its transistors inside tie rings of their own well type, and draws the kit's RadHard marker over its outline. The template is explained in doc/template.rst, the characterisation in doc/characterisation.rst, the routed register bank in doc/block.rst, and the review of the plan in doc/design_review.rst.
 
 ## Set-up
 
-    make          # builds the library: GDS, LEF, Liberty at tt and ss, Verilog delays, all in build/
+    make          # builds the library (GDS, LEF, Liberty at tt and ss, Verilog delays) and the routed block, all in build/
     make test     # runs every test and the sign-off
 
 `make update` copies the built LEF, Liberty and Verilog models over the committed ones in `lef/`, `lib/` and `cells/`, which are committed as generated files.
@@ -18,6 +18,7 @@ The project needs these tools on PATH and the IHP SG13G2 kit under `$PDK_ROOT`:
 | Python 3.11 with `klayout`, `liberty-parser` and `pytest` | cell generators, PCells, Liberty read-back, unit tests |
 | Magic | LEF abstracts (`lef/write.tcl`) |
 | ngspice | characterisation (`gorse/characterise`) and the cross-check decks |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, OpenROAD, OpenSTA | the routed register bank (`block/`) |
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality and the specification rows |
 
 `signoff run signoff/gorse.toml` judges the library. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each row with its reason, and CI prints that list at every run.
