@@ -42,7 +42,7 @@ characterise: gds
 	done
 	$(PYTHON) -m gorse.characterise.specify --lib build/lib/gorse_tt.lib $(CELLS)
 
-# Committed views are refreshed by hand, so that sign-off's rebuilt check can catch a stale one
+# Committed views change only through make update, so that sign-off's rebuilt check can catch a stale one
 update: all
 	cp build/lef/gorse.lef lef/gorse.lef
 	mkdir -p lib && cp $(foreach corner,$(CORNERS),build/lib/gorse_$(corner).lib) lib/
@@ -107,7 +107,7 @@ block-timing:
 		BLOCK=$(BLOCK) CORNER=$$corner RESULTS=$(BLOCK_RESULTS) sta -no_init -no_splash -exit block/sta.tcl || exit 1; \
 	done
 
-# Review benches, run by hand
+# Review benches, not part of make test
 review:
 	signoff extract signoff/gorse.toml gorse_inv_1
 	mkdir -p build/review

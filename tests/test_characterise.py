@@ -15,8 +15,18 @@ NETLIST = ROOT / "build" / "extracted" / "gorse_inv_1.spice"
 VDD = 3.3
 MILLIVOLT = 1e-3
 
-needs_kit = pytest.mark.skipif(not os.environ.get("PDK_ROOT") or not shutil.which("ngspice"),
-                               reason="needs ngspice and PDK_ROOT")
+
+
+@pytest.fixture
+def kit():
+    if not os.environ.get("PDK_ROOT") or not shutil.which("ngspice"):
+        pytest.fail("these tests need ngspice on PATH and PDK_ROOT")
+
+
+@pytest.fixture
+def inverter(kit):
+    if not NETLIST.is_file():
+        pytest.fail("build/extracted/gorse_inv_1.spice comes from signoff extract (make characterise)")
 
 
 def edge(peak, falling=False):
@@ -134,31 +144,25 @@ def test_missing_netlist(tmp_path, capsys):
     assert "gorse_inv_1, arc A->Y, corner tt" in error and "no netlist" in error
 
 
-@needs_kit
-def test_garbled_netlist(tmp_path, capsys):
+def test_garbled_netlist(tmp_path, capsys, kit):
     error = failed_run(tmp_path, capsys, (CASES / "garbled.spice").read_text())
     assert "gorse_inv_1, arc A->Y, corner tt: ngspice exited with code 1" in error
 
 
-@needs_kit
-def test_unknown_model(tmp_path, capsys):
+def test_unknown_model(tmp_path, capsys, kit):
     netlist = ".subckt gorse_inv_1 A Y VDD VSS\nX0 Y A VDD VDD sg13_hv_pmos_x w=1.7u l=0.4u\n" \
               "X1 Y A VSS VSS sg13_hv_nmos w=0.9u l=0.45u\n.ends gorse_inv_1\n"
     error = failed_run(tmp_path, capsys, netlist)
     assert "gorse_inv_1, arc A->Y, corner tt" in error and "unknown subckt" in error
 
 
-@needs_kit
-def test_output_that_never_switches(tmp_path, capsys):
+def test_output_that_never_switches(tmp_path, capsys, kit):
     netlist = ".subckt gorse_inv_1 A Y VDD VSS\nR0 Y VSS 1k\nC0 A VSS 1f\n.ends gorse_inv_1\n"
     error = failed_run(tmp_path, capsys, netlist)
     assert "gorse_inv_1, arc A->Y, corner tt" in error and "no fall through" in error
 
 
-@needs_kit
-def test_one_failed_cell_keeps_every_table_back(tmp_path, capsys):
-    if not NETLIST.is_file():
-        pytest.skip("build/extracted/gorse_inv_1.spice comes from signoff extract")
+def test_one_failed_cell_keeps_every_table_back(tmp_path, capsys, inverter):
     error = failed_run(tmp_path, capsys, NETLIST.read_text(), cells=("gorse_inv_1", "gorse_maj3_1"))
     assert "gorse_maj3_1" in error and "no netlist" in error
 
@@ -168,8 +172,7 @@ def inverter_job():
     return simulate.jobs("gorse_inv_1", corner)[0]
 
 
-@pytest.mark.skipif(not shutil.which("ngspice"), reason="needs ngspice")
-def test_error_line_with_exit_code_zero(tmp_path):
+def test_error_line_with_exit_code_zero(tmp_path, kit):
     (tmp_path / ".spiceinit").write_text("osdi 'missing.osdi'\n")
     (tmp_path / "deck.sp").write_text("* missing model library\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n")
     with pytest.raises(simulate.CharacteriseError, match="gorse_inv_1, arc A->Y, corner tt: ngspice reported"):
@@ -193,10 +196,7 @@ def test_results_file_is_checked(tmp_path, text, problem):
 
 # The inverter end to end
 
-@needs_kit
-def test_inverter_at_tt(tmp_path):
-    if not NETLIST.is_file():
-        pytest.skip("build/extracted/gorse_inv_1.spice comes from signoff extract")
+def test_inverter_at_tt(tmp_path, inverter):
     out = tmp_path / "out"
     assert main(["--corner", "tt", "--cells", "gorse_inv_1", "gorse_fill_1", "--jobs", "2",
                  "--out", str(out), "--netlists", str(NETLIST.parent)]) == 0
