@@ -104,6 +104,8 @@ Five more cases came from reading the plan and the specification. All concern pa
      - The study measures only pulses that idle low, while the bank's reset idles high, so the dangerous 1-0-1 pulse, which uses the other stack, is never measured.
      - The glitch study measures both polarities for the filters and the latch, counts a crossing of VDD/2 away from the idle level as a failure, and reports the smaller window.
 
+The first routed bank (see the register bank document) already shows the bank branches case. In its routed DEF, ``voter0`` and ``voter1`` abut in one row and so share one NWell, and so do an inverter of reset tree 0 and one of reset tree 2. The bank does not yet place branches in regions of their own, and the deck that would flag them is not written. The same bank already marks its voters and reset inverters ``dont_touch``, which is the part of the filter protection case that the existing cells allow.
+
 For the filter strike width we ran the one part that exists. ``make review`` strikes the extracted ``gorse_inv_1`` output with 1 pC (rise 50 ps, fall 200 ps) while it drives four inverters at tt. The results below are from that run.
 
 .. list-table::
