@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from gorse import template
+from gorse.block.tracks import read_lef
 from gorse.cells import CELLS
 from gorse.layers import layer
 from gorse.pcells.draw import nm
@@ -102,19 +103,8 @@ def test_spice_ports_match_verilog(name):
 
 def test_lef_signal_pins_reach_metal1():
     # Magic's lef write -toplayer keeps only a pin's top layer, so a pin joined on Metal2 loses its Metal1.
-    macro = pin = None
-    layers = {}
-    for line in (ROOT / "lef" / "gorse.lef").read_text().splitlines():
-        words = line.split()
-        if words[:1] == ["MACRO"]:
-            macro = words[1]
-        elif words[:1] == ["PIN"]:
-            pin = words[1]
-            layers[(macro, pin)] = set()
-        elif words[:1] == ["LAYER"] and pin is not None:
-            layers[(macro, pin)].add(words[1])
-        elif words[:1] == ["END"] and len(words) > 1 and words[1] == pin:
-            pin = None
-    signal = {key: found for key, found in layers.items() if key[1] not in ("VDD", "VSS")}
-    assert {macro for macro, _ in signal} >= {"gorse_inv_1", "gorse_maj3_1"}
-    assert all("Metal1" in found for found in signal.values()), signal
+    macros = read_lef(ROOT / "lef" / "gorse.lef")
+    assert {"gorse_inv_1", "gorse_maj3_1"} <= set(macros)
+    bare = [(macro.name, pin.name) for macro in macros.values() for pin in macro.pins.values()
+            if not pin.supply and not pin.rects]
+    assert not bare
