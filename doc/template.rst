@@ -1,7 +1,7 @@
 Row template
 ============
 
-Every gorse row cell is 7.56 µm high and a whole number of sites wide. The site ``gorse_site`` is 0.48 by 7.56 with SYMMETRY Y, and rows are flipped in the usual way, so neighbouring rows share a rail. All numbers below are in micrometres. The values live once in ``gorse/template.py``, the kit rule values that they rest on in ``gorse/rules.py``, and rule sections refer to the SG13G2 Layout Rules.
+Every gorse row cell is 7.56 µm high and a whole number of sites wide. The site ``gorse_site`` is 0.48 by 7.56 with SYMMETRY Y, and rows are flipped in the usual way, so neighbouring rows share a rail. All numbers below are in micrometres. The values live once in ``gorse/template.py``, the kit rule values that they rest on in ``gorse/kit_rules.py``, and rule sections refer to the SG13G2 Layout Rules.
 
 Design
 ------
@@ -107,7 +107,7 @@ Every row cell ties its own wells through its rings, and no P+ or N+ Activ lies 
 Checks of the template
 ----------------------
 
-``gorse/stackup.py`` derives every enclosure and spacing above from ``gorse/template.py`` and ``gorse/rules.py``, and ``python3 -m gorse.stackup`` prints them. ``tests/test_template.py`` passes the template, passes a case moved exactly to each limit, and fails a case moved 0.01 past it, one number at a time.
+``gorse/stackup.py`` derives every enclosure and spacing above from ``gorse/template.py`` and ``gorse/kit_rules.py``, and ``python3 -m gorse.stackup`` prints them. ``tests/test_template.py`` passes the template, passes a case moved exactly to each limit, and fails a case moved 0.01 past it, one number at a time.
 
 Metal1 tracks
 -------------

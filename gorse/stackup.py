@@ -1,11 +1,11 @@
-"""Enclosures and spacings of the row template, derived from gorse.template and gorse.rules."""
+"""Enclosures and spacings of the row template, derived from gorse.template and gorse.kit_rules."""
 
 import math
 from dataclasses import dataclass
 from typing import Callable
 
 from gorse import template
-from gorse.rules import RULES, rule
+from gorse.kit_rules import RULES, rule
 
 TOLERANCE = 1e-6
 

@@ -10,7 +10,7 @@ from gorse.pcells import library, parameters, validate
 from gorse.pcells.draw import nm
 from gorse.pcells.ring import draw_ring
 from gorse.pcells.stack import draw_stack
-from gorse.rules import rule
+from gorse.kit_rules import rule
 
 P_RING_HEIGHT = round(template.P_TIE_BAR.low - template.VSS_TIE.high, 3)
 N_RING_HEIGHT = round(template.VDD_TIE.low - template.N_TIE_BAR.high, 3)

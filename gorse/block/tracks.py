@@ -10,7 +10,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 from gorse import template
-from gorse.rules import rule
+from gorse.kit_rules import rule
 
 
 class Refusal(Exception):

@@ -6,7 +6,7 @@ from gorse import template as t
 from gorse.layers import layer
 from gorse.pcells import LIBRARY, library, validate
 from gorse.pcells.draw import box, nm
-from gorse.rules import rule
+from gorse.kit_rules import rule
 
 
 class CellDrawing:

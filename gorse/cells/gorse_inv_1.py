@@ -2,6 +2,8 @@ from gorse import template as t
 from gorse.cells.frame import CellDrawing
 
 SITES = 5
+INPUTS = ("A",)
+OUTPUTS = {"Y": "!A"}
 
 
 def draw():

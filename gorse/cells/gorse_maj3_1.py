@@ -2,6 +2,8 @@ from gorse import template as t
 from gorse.cells.frame import CellDrawing
 
 SITES = 13
+INPUTS = ("A", "B", "C")
+OUTPUTS = {"X": "(A&B)|(B&C)|(C&A)"}
 
 # Sizes. Every NMOS is 0.90, the full band, and the output PMOS is 1.70 as in gorse_inv_1. The voter PMOS
 # are 1.60, which leaves room for the A run between their contacts and the VDD strap. The gate columns set the

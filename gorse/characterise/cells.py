@@ -5,6 +5,7 @@ import itertools
 from dataclasses import dataclass, field
 
 from gorse import template
+from gorse.cells import CELLS as LIBRARY
 
 
 @dataclass(frozen=True)
@@ -12,10 +13,7 @@ class Cell:
     name: str
     inputs: tuple = ()
     outputs: dict = field(default_factory=dict)
-
-    @property
-    def sites(self):
-        return importlib.import_module(f"gorse.cells.{self.name}").SITES
+    sites: int = 0
 
     @property
     def area(self):
@@ -34,18 +32,13 @@ class Arc:
     side_states: tuple
 
 
-CELLS = {
-    cell.name: cell
-    for cell in [
-        Cell("gorse_inv_1", ("A",), {"Y": "!A"}),
-        Cell("gorse_maj3_1", ("A", "B", "C"), {"X": "(A&B)|(B&C)|(C&A)"}),
-        Cell("gorse_tap_1"),
-        Cell("gorse_fill_1"),
-        Cell("gorse_fill_2"),
-        Cell("gorse_fill_4"),
-        Cell("gorse_fill_8"),
-    ]
-}
+def from_generator(name):
+    """The cell as its generator states it: sites, inputs and output functions."""
+    generator = importlib.import_module(f"gorse.cells.{name}")
+    return Cell(name, tuple(getattr(generator, "INPUTS", ())), dict(getattr(generator, "OUTPUTS", {})), generator.SITES)
+
+
+CELLS = {name: from_generator(name) for name in LIBRARY}
 
 
 def evaluate(function, state):

@@ -2,7 +2,7 @@ import klayout.db as db
 
 from gorse import template
 from gorse.pcells.draw import add_nm, centred_row, nm, on_grid
-from gorse.rules import rule
+from gorse.kit_rules import rule
 
 SIDES = ("bottom", "top", "left", "right")
 

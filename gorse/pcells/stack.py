@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from gorse.pcells.draw import add_nm, centred_row, nm, on_grid
-from gorse.rules import rule
+from gorse.kit_rules import rule
 
 
 def diffusion_widths(gates, contacted):
