@@ -88,4 +88,4 @@ The figures come from ``make block`` (the ``block`` stage of ``make test``) on t
    * - worst hold slack, tt and ss
      - 0.180 ns and 0.269 ns
 
-The flow runs with one thread, router seed 7 and at most 32 detailed routing iterations, and two runs gave identical DEFs. The plan allows 600 core-seconds for this stage, and CI prints what it took.
+The flow runs with one thread, router seed 7 and at most 32 detailed routing iterations, and two runs gave identical DEFs. Our budget gives this stage 300 core-seconds, counted twice because it runs on one thread, and CI prints what it took. ``make test`` runs the flow beside characterisation, so it reads the committed Liberty. The slack above is taken afterwards from the Liberty just built.

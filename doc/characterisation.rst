@@ -29,7 +29,9 @@ Runs
 
 A job is one arc with one side state, or the leakage of one cell. Each job runs in its own folder under ``build/characterise/CORNER/CELL/`` as one ngspice process with one thread. It loops over all 25 grid points with ``alter`` on the load and the input source, so the models load once. The input is a straight ramp that spans the full swing in the table's transition divided by 0.6, and each point applies one pulse, which gives both output edges. The jobs of all cells run in parallel on a pool of workers.
 
-Any failure ends the run with a message that names the cell, the arc and the corner, and no JSON or Liberty is written. This covers a missing or garbled netlist, an ngspice error or non-zero exit, a results file that is short or has an unparsed line, a threshold that is never crossed, and an output that has not settled within its window.
+Before any ngspice run, each netlist must be the one that ``signoff extract`` wrote for the cell. Every device line must be an ``sg13_hv_nmos`` or ``sg13_hv_pmos`` with the parameters that extraction writes (w, l, ad, as, pd and ps), and the widths of each model and length must add up to those of the cell's schematic, so that fingers pass and a dropped or cut device does not. Without this check, a netlist cut short inside a device line still simulated and gave wrong delays and leakage. Now it is refused with the line that is wrong. The check does not compare connections, which sign-off's LVS of the layout does.
+
+Any other failure ends the run with a message that names the cell, the arc and the corner, and no JSON or Liberty is written. This covers a missing or garbled netlist, an ngspice error or non-zero exit, a results file that is short or has an unparsed line, a threshold that is never crossed, and an output that has not settled within its window.
 
 Measurements
 ------------
@@ -123,7 +125,7 @@ Second simulation
 Budget
 ------
 
-The plan allows 2,000 core-seconds for the characterisation of the whole first release. The table gives what ``python3 -m gorse.characterise`` printed in the run of ``make all`` with 8 jobs.
+Our budget allows 900 core-seconds for the characterisation of the whole first release (``gorse/stages.py``). The table gives what ``python3 -m gorse.characterise`` printed in the run of ``make all`` with 8 jobs.
 
 .. list-table::
    :header-rows: 1

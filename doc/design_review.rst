@@ -1,7 +1,9 @@
 Design review
 =============
 
-The review of the plan found the cases below by reading the plan against the layout rules, the sign-off manual and a prototype cell. We keep each finding here with the case that showed it, what we changed, and the test or run that covers it. Where that test does not exist yet, the last column names the part of the library that will bring it, and ``signoff/pending`` holds a row for that part.
+Before the first cells were drawn, three reviewers who had no part in the design read it with the requirements and worked concrete cases through it. One took ordinary operation, one limits, errors and mode changes, and one the budgets. A second and a third reading followed, the third after the first bank was routed. We keep each finding here with the case that showed it, what we changed, and the test or run that covers it. Where that test does not exist yet, the last column names the part of the library that will bring it, and ``signoff/pending`` holds a row for that part.
+
+A case is serious when, as written, it ends in wrong register contents, in a check that passes a faulty part, or in a build or CI run that cannot pass. It is moderate when it makes a figure or a rule misleading but loses no data by itself.
 
 First review
 ------------
@@ -32,7 +34,7 @@ First review
      - The ``seu`` bench (row ``tmr_copy_strike``) at both corners, which comes with the single-event study.
    * - R4
      - moderate
-     - The plan could be read as giving the paper's keeper-gating transistors to the semi-static C-element, which would make the comparison meaningless.
+     - The design text could be read as giving the keeper-gating transistors of the static C-element in *TDTB Error Detecting Latches: Timing Violation Sensitivity Analysis and Optimization* (section 4, Figure 7) to the semi-static element of its Figure 2, which would make the comparison meaningless.
      - ``gorse_cel2w_1`` has the stacks and an ungated long-channel keeper. The static ``gorse_cel2_1`` adds four gating transistors.
      - Sign-off's LVS of both cells and the comparison bench, which come with the two C-elements.
    * - R5
@@ -62,8 +64,8 @@ First review
      - The ``filter_cut`` fault entry, which comes with ``gorse_setf4_1``.
    * - R10
      - serious
-     - The run counts of the plan came to well over an hour on 8 cores, so CI would not close on 2.
-     - The budget is 7,200 core-seconds from measured run times, with fewer, shorter and batched runs.
+     - The planned run counts came to well over an hour on 8 cores, so CI would not close on 2.
+     - The budget is in core-seconds from measured run times, with fewer, shorter and batched runs. R14 later cut it from 7,200 to 5,400.
      - ``gorse/stages.py``, whose table ``make test`` prints at every CI run, and one CI run timed on 2 cores.
    * - R11
      - moderate
@@ -79,30 +81,42 @@ First review
 Second review
 -------------
 
-Five more cases came from reading the plan and the specification. All concern parts that are not built yet, so none could be simulated on its own part. As far as reading shows, each holds for the plan as written, and each has a row in ``signoff/pending`` under ``release:case:`` until the part that carries its rule is built and shows it.
+Five more cases came from reading the design and the specification. All concern parts that are not built yet, so none could be simulated on its own part. As far as reading shows, each holds for the design as written, and each has a row in ``signoff/pending`` under ``release:case:`` until the part that carries its rule is built and shows it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 41 41
+   :widths: 12 8 27 27 26
 
    * - case
+     - severity
      - failing case
      - rule for the part
+     - covered by
    * - bank branches
+     - serious
      - Two buffers of different reset trees, abutted in one NWell, share one strike. Two copies of every bit clear and the hold path writes the vote into the third. The deck knows copies only as subcells of one cell, so it does not see this.
      - The bank labels each reset filter, reset buffer and strobe copy by branch and places each branch in a region of its own. The deck applies HR3 and HR4 between branches and against other branches' cores.
+     - The ``hardening`` bench on the routed bank (rows ``copy_spacing`` and ``shared_wells``) and the planted ``shared_wells`` fault, which come with the deck's copy rules and the bank of TMR bits. Pending as ``release:case:bank_branches``.
    * - filter strike width
+     - serious
      - A 1 pC strike on a one-finger gate output makes a pulse far wider than the filters reject, so a strike on the strobe voter lets every bit capture the bus.
      - The filters reject, at tt and ss, the widest pulse that 1 pC makes at the voter, strobe and multiplexer outputs, and a bench strikes these in the closed hold loop.
+     - ``make review`` for the inverter today (below). The filter windows of the glitch study and a strike bench on the hold loop come with the filters. Pending as ``release:case:filter_strike_width``.
    * - filter protection
+     - serious
      - The filters look like buffers (pins A and X, X = A), so buffer removal or resizing in OpenROAD can delete or swap them and merge the three reset trees.
      - The filters are ``dont_use``, every filter, voter and reset-tree instance is ``dont_touch``, and a check of the routed netlist finds each filter and three reset trees that share no net after their filters.
+     - The check of the routed netlist, which comes with the filters. Pending as ``release:case:filter_protection``.
    * - shared D injection
+     - serious
      - A strike on one master node just before the edge pulls D low through the open transmission gate, and the other masters can capture it. Ideal sources on D hide this.
      - Each core has an inverter between D and its transmission gate, and the seu bench drives D, CLK and each reset pin from the gorse cell that drives it in the bank.
+     - Sign-off's LVS of ``gorse_dfrq_1`` for the inverter, and the ``seu`` bench (row ``tmr_copy_strike``). Pending as ``release:case:shared_d_injection``.
    * - glitch polarity
+     - serious
      - The study measures only pulses that idle low, while the bank's reset idles high, so the dangerous 1-0-1 pulse, which uses the other stack, is never measured.
      - The glitch study measures both polarities for the filters and the latch, counts a crossing of VDD/2 away from the idle level as a failure, and reports the smaller window.
+     - The ``glitch`` bench (rows ``setf4_window`` and ``setf6_window``) with a test that picks the smaller of two unequal windows in both orders. Pending as ``release:case:glitch_polarity``.
 
 The first routed bank (see the register bank document) already shows the bank branches case. In its routed DEF, ``voter0`` and ``voter1`` abut in one row and so share one NWell, and so do an inverter of reset tree 0 and one of reset tree 2. The bank does not yet place branches in regions of their own, and the deck that would flag them is not written. The same bank already marks its voters and reset inverters ``dont_touch``, which is the part of the filter protection case that the existing cells allow.
 
@@ -122,3 +136,45 @@ For the filter strike width we ran the one part that exists. ``make review`` str
      - ``benches/review/hold_inv_1.sp``
 
 As a hand check, the strike current stays above 0.36 mA for 579 ps, and the node then needs time to recharge from below ground, so 817 ps is of the expected size. This is more than five times the 150 ps that the 4-stage filter is sized to reject.
+
+Third review
+------------
+
+After the first bank was routed, one more reviewer read the requirements, the design and the built documents, and worked the changed parts through by hand: the TMR cell under HR3 and HR4, the bank's branch regions, the filters sized against 1 pC, and the budget. Every case concerns a part that is not built yet, apart from the budget, whose new lines are in ``gorse/stages.py`` now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 29 29
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R13
+     - serious
+     - Delay lines near L = 2 µm make the 4- and 6-stage filters reject about 2.9 and 4.3 ns at tt and 4.6 and 6.9 ns at ss. A glitch sweep that stops at 2 ns finds no width that switches a filter, records every height as V0 above VDD, and measures neither window.
+     - Each cell's width range comes from its own simulated delay, with the top at least twice its ss delay in geometric steps, and each transient lasts at least the pulse plus twice that delay.
+     - The glitch study's own tests, where a filter whose window lies above 2 ns is still measured and a range whose top is below the cell's delay fails. Pending as ``release:case:glitch_width_range``.
+   * - R14
+     - serious
+     - A budget of 7,200 core-seconds is exactly 2 cores for an hour with no margin, while the bank runs on one thread. Both glitch polarities and the flip-flop's bisections alone would need about 9,100 core-seconds.
+     - We plan to 5,400 core-seconds and count a one-thread stage twice. The cuts that the requirements allow are fixed before the studies are written (fewer heights and loads in the fit, one-shot 1 pC strikes on the TMR cell, bisection on the core only), and ``make test`` runs the bank's flow beside characterisation.
+     - ``python3 -m gorse.stages``, which prints every stage against its line at each CI run (``tests/test_stages.py`` checks that the lines add up to 5,400). One CI run timed on 2 cores once the studies land is pending as ``release:case:budget_on_two_cores``.
+   * - R15
+     - serious
+     - FILL and TAP carry the NWell across their width, so each row is one NWell from tap to tap. Two branches in one row, or a branch beside a TMR core of another index, share a well, and cells in adjacent rows sit 1.16 µm apart across VSS and 3.32 µm across VDD, both under HR3.
+     - A well-break spacer cell with no NWell across its middle (at least 9 sites, so that HR3 holds across it) is placed as a fixed cell before filling, a fill-only row separates branch rows of different index, and the TMR cell breaks its own well at both ends.
+     - The ``hardening`` bench on the routed bank and the planted ``shared_wells`` fault. Pending as ``release:case:row_wells`` and ``release:cell:gorse_wellbreak_9``.
+   * - R16
+     - serious
+     - The three cores of the TMR cell sit in one row, so D and CLK must cross a core or the voter, and no Metal1 track crosses a logic cell. The pins must join on Metal2, and both the LEF pin test and the bank's track check reject a Metal2-only pin today.
+     - A Metal2-joined input pin is a deliberate exception. Its LEF pin is the Metal2 spine on its tracks, both checks accept a Metal2 pin that lies on a Metal2 track, and the routed bank shows the router reaching it.
+     - The LEF pin test and the track check with a Metal2 case on and off a track, and sign-off's ``lef`` and ``routed`` checks, which come with ``gorse_tmrdfrq_1``. Pending as ``release:case:metal2_pins``.
+   * - R17
+     - serious
+     - A reset pulse slightly wider than the 6-stage reset filter's delay clears the cores, but D returns to 0 only after reset-to-Q, the voter, the multiplexer and the D filter (about 1.2 ns more at tt). A clock edge in that gap writes the old value back into all three copies, which then agree.
+     - The reset filters reject longer than the hold loop at every corner, or reset forces the bit's D to 0 while it is held. The bank's constraints state the least reset width.
+     - A run of one bank bit with a reset pulse swept across the reset filter's threshold at tt and ss, with Q cleared in every case, which comes with the filters and the bank of TMR bits. Pending as ``release:case:reset_hold_loop``.
+
+The same reading worked several cases that held. The bank closes at 20 MHz at ss with 6.9 ns filters (about 38 of the 50 ns period), a delay line near L = 2 µm leaves at least three times the widest 1 pC pulse, a strike on a delay line is masked by its C-element, the farthest tie point is 2.956 µm from a contact, and a strike on one reset net clears one core only.

@@ -1,7 +1,7 @@
 Row template
 ============
 
-Every gorse row cell is 7.56 µm high and a whole number of sites wide. The site ``gorse_site`` is 0.48 by 7.56 with SYMMETRY Y, and rows are flipped in the usual way, so neighbouring rows share a rail. All numbers below are in micrometres. The values live once in ``gorse/template.py``, the kit rule values that they rest on in ``gorse/kit_rules.py``, and rule sections refer to the SG13G2 Layout Rules.
+Every gorse row cell is 7.56 µm high and a whole number of sites wide. The site ``gorse_site`` is 0.48 by 7.56 with SYMMETRY Y, and rows are flipped in the usual way, so neighbouring rows share a rail. All numbers below are in micrometres. The values live once in ``gorse/template.py``, the kit rule values that they rest on in ``gorse/kit_rules.py``, and rule sections refer to the SG13G2 Layout Rules. Our own hardening rules HR1 to HR4 apply inside the kit's RadHard marker, and their statements and limits live in ``gorse/hardening_rules.py``. The stack-up checks read HR2 from there, and the hardening deck ``rules/hardening.py`` is to read all four once it is written.
 
 Design
 ------
@@ -100,14 +100,14 @@ In a one-site cell the side bars of its two neighbours would stand 0.18 apart, w
 Tap policy
 ----------
 
-Every row cell ties its own wells through its rings, and no P+ or N+ Activ lies farther than 3.0 from a contact, ring Activ included. This is our rule HR2 and is far inside the kit's latch-up distance of 20 (LU.a, section 7.2). Ring contacts sit on the site centres, 0.48 apart, so the first contact of a run is 0.01 inside the ring hole. The farthest ring point is the outer corner of the ntap middle bar, 2.94 below and 0.31 beside the nearest VDD tie contact, which gives 2.956.
+Every row cell ties its own wells through its rings (HR1), and no P+ or N+ Activ lies farther than 3.0 from a contact, ring Activ included. The 3.0 is the limit of our rule HR2 in ``gorse/hardening_rules.py``, far inside the kit's latch-up distance of 20 (LU.a, section 7.2). Ring contacts sit on the site centres, 0.48 apart, so the first contact of a run is 0.01 inside the ring hole. The farthest ring point is the outer corner of the ntap middle bar, 2.94 below and 0.31 beside the nearest VDD tie contact, which gives 2.956.
 
 ``gorse_tap_1`` is a cell of ties only, and it also contacts both middle bars, with a strap to each rail on the site centre. The register bank places it at both ends of every row, and sign-off places it beside each cell it checks. The FILL cells carry the rings, the NWell and ThickGateOx across their width, so a row stays continuous.
 
 Checks of the template
 ----------------------
 
-``gorse/stackup.py`` derives every enclosure and spacing above from ``gorse/template.py`` and ``gorse/kit_rules.py``, and ``python3 -m gorse.stackup`` prints them. ``tests/test_template.py`` passes the template, passes a case moved exactly to each limit, and fails a case moved 0.01 past it, one number at a time.
+``gorse/stackup.py`` derives every enclosure and spacing above from ``gorse/template.py``, ``gorse/kit_rules.py`` and, for the tie distance, ``gorse/hardening_rules.py``, and ``python3 -m gorse.stackup`` prints them. ``tests/test_template.py`` compares each measure on the template with a value worked out by hand from the numbers above (for example 0.42 - 0.08 - 0.15 = 0.19 from the VSS rail to the first Metal1 track), so a formula that gives a wrong value on the template fails. It also passes the template, passes a case moved exactly to each limit, and fails a case moved 0.01 past it, one number at a time.
 
 Metal1 tracks
 -------------
@@ -133,7 +133,7 @@ Horizontal Metal1 tracks are 0.42 apart from y = 0. We call a track whole when a
      - 6.30, 6.72, 7.14
      - 3
 
-The plan expected about six whole tracks. We count four, because the two other tracks near the middle bars (1.68 and 3.78) cross the gate contact rows.
+Our first estimate was about six whole tracks. We count four, because the two other tracks near the middle bars (1.68 and 3.78) cross the gate contact rows.
 
 Vertical Metal2 tracks are 0.48 apart from x = 0.24, on the site centres. Every pin is drawn on Metal1 so that a Metal2 track crosses it.
 

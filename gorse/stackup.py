@@ -1,10 +1,11 @@
-"""Enclosures and spacings of the row template, derived from gorse.template and gorse.kit_rules."""
+"""Enclosures and spacings of the row template, derived from gorse.template, gorse.kit_rules and gorse.hardening_rules."""
 
 import math
 from dataclasses import dataclass
 from typing import Callable
 
 from gorse import template
+from gorse.hardening_rules import HARDENING_RULES
 from gorse.kit_rules import RULES, rule
 
 TOLERANCE = 1e-6
@@ -31,15 +32,22 @@ class Check:
     measure: Callable[[dict], float]
     moved: str
     sense: str = "min"
-    limit_value: float = None
+
+    @property
+    def source(self):
+        """The kit rule or hardening rule that this check applies."""
+        found = RULES.get(self.rule) or HARDENING_RULES.get(self.rule)
+        if found is None:
+            raise ValueError(f"gorse/stackup.py: check '{self.what}' names {self.rule}, which is neither a kit nor a hardening rule")
+        return found
 
     @property
     def limit(self):
-        return self.limit_value if self.limit_value is not None else rule(self.rule)
+        return self.source.value
 
     @property
     def section(self):
-        return RULES[self.rule].section if self.rule in RULES else "HR2"
+        return self.source.section
 
     def passes(self, values):
         measured = self.measure(values)
@@ -144,14 +152,14 @@ CHECKS = [
     Check("M1.e.width", "rail width, so that M1.b applies next to it", lambda v: v["RAIL_WIDTH"], "RAIL_WIDTH", "max"),
 
     # Tie distance
-    Check("HR2", "ntap middle bar corner to a VDD tie contact", ntap_corner_distance, "N_TIE_BAR.low", "max", template.MAX_TIE_DISTANCE),
-    Check("HR2", "ptap middle bar corner to a VSS tie contact", ptap_corner_distance, "P_TIE_BAR.high", "max", template.MAX_TIE_DISTANCE),
+    Check("HR2", "ntap middle bar corner to a VDD tie contact", ntap_corner_distance, "N_TIE_BAR.low", "max"),
+    Check("HR2", "ptap middle bar corner to a VSS tie contact", ptap_corner_distance, "P_TIE_BAR.high", "max"),
     Check("HR2", "NMOS band to a VSS tie contact",
           device_distance(lambda v: v["N_ACTIV.high"] - (v["VSS_TIE.low"] + tie_contact_low(v) + rule("Cnt.a"))),
-          "N_ACTIV.high", "max", template.MAX_TIE_DISTANCE),
+          "N_ACTIV.high", "max"),
     Check("HR2", "PMOS band to a VDD tie contact",
           device_distance(lambda v: v["VDD_TIE.low"] + tie_contact_low(v) - v["P_ACTIV.low"]),
-          "P_ACTIV.low", "max", template.MAX_TIE_DISTANCE),
+          "P_ACTIV.low", "max"),
 ]
 
 

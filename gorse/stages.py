@@ -1,19 +1,22 @@
-"""Core-seconds of each CI stage against the plan's budget, with the time projected on 2 cores."""
+"""Core-seconds of each CI stage against our budget, with the time projected on 2 cores."""
 
 import argparse
+import math
 from pathlib import Path
 
 # Stage files are named after the stage and hold one line: NAME USER SYSTEM WALL (seconds).
+# A one-thread stage counts twice against the total, because it leaves the second core idle
+# unless something runs beside it.
 BUDGET = [
-    ("set-up and unit tests", ("setup", "unit-tests"), 300),
-    ("GDS, extraction, LEF", ("library",), 100),
-    ("characterisation", ("characterisation",), 2000),
-    ("single-event study", ("seu",), 1600),
-    ("glitch study", ("glitch",), 700),
-    ("register bank", ("block",), 600),
-    ("signoff run itself", ("signoff",), 1900),
+    ("set-up and unit tests", ("setup", "unit-tests"), 200, 1),
+    ("GDS, extraction, LEF", ("library",), 100, 1),
+    ("characterisation", ("characterisation",), 900, 1),
+    ("single-event study", ("seu",), 1600, 1),
+    ("glitch study", ("glitch",), 900, 1),
+    ("register bank", ("block", "block-slack"), 300, 2),
+    ("signoff run itself", ("signoff",), 1100, 1),
 ]
-TOTAL_BUDGET = 7200
+TOTAL_BUDGET = 5400
 CORES = 2
 
 
@@ -22,13 +25,20 @@ class StageError(Exception):
 
 
 def read_stage(path):
-    fields = path.read_text().split()
+    try:
+        fields = path.read_text().split()
+    except UnicodeDecodeError as error:
+        raise StageError(f"{path}: byte {error.start} is not UTF-8") from None
+    except OSError as error:
+        raise StageError(f"{path}: cannot read ({error.strerror})") from None
     if len(fields) != 4 or fields[0] != path.stem:
         raise StageError(f"{path}: expected '{path.stem} USER SYSTEM WALL', found {' '.join(fields)!r}")
     try:
         user, system, wall = (float(field) for field in fields[1:])
     except ValueError:
         raise StageError(f"{path}: times are not numbers: {' '.join(fields[1:])!r}") from None
+    if not all(math.isfinite(value) for value in (user, system, wall)):
+        raise StageError(f"{path}: times must be finite, found {' '.join(fields[1:])!r}")
     if min(user, system, wall) < 0:
         raise StageError(f"{path}: negative time")
     return user + system, wall
@@ -40,27 +50,31 @@ def projected(core_seconds, wall, cores=CORES):
 
 
 def table(folder, expected=()):
+    """Rows of (line, core-seconds, counted core-seconds, projected seconds, budget), and the totals."""
+    if not Path(folder).is_dir():
+        raise StageError(f"{folder}: no such folder of stage times")
     stages = {path.stem: read_stage(path) for path in sorted(Path(folder).glob("*.txt"))}
     missing = [name for name in expected if name not in stages]
     if missing:
         raise StageError(f"no time was written for stage {', '.join(missing)}")
-    known = {name for _, names, _ in BUDGET for name in names}
+    known = {name for _, names, _, _ in BUDGET for name in names}
     unknown = sorted(set(stages) - known)
     if unknown:
         raise StageError(f"stage {unknown[0]} has no line in the budget")
 
-    rows, total_core, total_projected = [], 0.0, 0.0
-    for line, names, budget in BUDGET:
+    rows, totals = [], {"core": 0.0, "counted": 0.0, "projected": 0.0}
+    for line, names, budget, weight in BUDGET:
         found = [stages[name] for name in names if name in stages]
         if not found:
-            rows.append((line, None, None, budget))
+            rows.append((line, None, None, None, budget * weight))
             continue
         core = sum(core for core, _ in found)
         projection = sum(projected(core, wall) for core, wall in found)
-        total_core += core
-        total_projected += projection
-        rows.append((line, core, projection, budget))
-    return rows, total_core, total_projected
+        totals["core"] += core
+        totals["counted"] += core * weight
+        totals["projected"] += projection
+        rows.append((line, core, core * weight, projection, budget * weight))
+    return rows, totals
 
 
 def main():
@@ -69,18 +83,18 @@ def main():
     parser.add_argument("--expect", nargs="*", default=[])
     arguments = parser.parse_args()
     try:
-        rows, total_core, total_projected = table(arguments.folder, arguments.expect)
+        rows, totals = table(arguments.folder, arguments.expect)
     except StageError as error:
         raise SystemExit(f"gorse.stages: {error}")
 
-    print(f"{'stage':<24}{'core-s':>9}{'on 2 cores, s':>15}{'plan core-s':>13}")
-    for line, core, projection, budget in rows:
+    print(f"{'stage':<24}{'core-s':>9}{'counted':>9}{'on 2 cores, s':>15}{'budget':>8}")
+    for line, core, counted, projection, budget in rows:
         if core is None:
-            print(f"{line:<24}{'not run':>9}{'':>15}{budget:>13}")
+            print(f"{line:<24}{'not run':>9}{'':>9}{'':>15}{budget:>8}")
         else:
-            over = "  over" if core > budget else ""
-            print(f"{line:<24}{core:9.1f}{projection:15.1f}{budget:13}{over}")
-    print(f"{'total':<24}{total_core:9.1f}{total_projected:15.1f}{TOTAL_BUDGET:13}")
+            over = "  over" if counted > budget else ""
+            print(f"{line:<24}{core:9.1f}{counted:9.1f}{projection:15.1f}{budget:8}{over}")
+    print(f"{'total':<24}{totals['core']:9.1f}{totals['counted']:9.1f}{totals['projected']:15.1f}{TOTAL_BUDGET:8}")
 
 
 if __name__ == "__main__":

@@ -31,7 +31,6 @@ LENGTH_P = 0.40
 # Tie rings and bars
 TIE_WIDTH = 0.30
 TIE_CONTACT_PITCH = 0.48
-MAX_TIE_DISTANCE = 3.0
 
 # Vertical stack
 VSS_TIE = Band(-0.15, 0.15)

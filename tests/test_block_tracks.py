@@ -6,10 +6,11 @@ from pathlib import Path
 import pytest
 
 from gorse.block import tracks
-from gorse.block.tracks import Rect, Tracks
+from gorse.lefdef import Rect, Tracks, read_def, read_lef
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "block"
+LEF_CASES = ROOT / "tests" / "cases" / "lef"
 LEF = ROOT / "lef" / "gorse.lef"
 
 
@@ -94,8 +95,8 @@ def test_track_outside_the_grid_is_not_used():
 # Orientation
 
 def test_mirrored_placements_give_mirrored_shapes():
-    macros = tracks.read_lef(LEF)
-    design = tracks.read_def(CASES / "orientations.def")
+    macros = read_lef(LEF)
+    design = read_def(CASES / "orientations.def")
     shapes = {(component.name, pin): shape for (component, pin), shape in tracks.signal_shapes(design, macros).items()}
 
     # Inverter pin Y in N at x 0 and in FN at x 2.4, mirrored about x 2.4
@@ -144,6 +145,7 @@ def test_track_grid_off_the_template_fails(case, message, capsys):
     ("no_units.def", "no UNITS DISTANCE MICRONS"),
     ("unplaced.def", "component maj is not placed"),
     ("truncated.def", "no END DESIGN"),
+    ("not_utf8.def", "not_utf8.def:19: byte 0xb5 is not UTF-8 text"),
     ("missing.def", "cannot read"),
 ])
 def test_unreadable_block_fails(case, message, capsys):
@@ -157,3 +159,27 @@ def test_missing_lef_fails(capsys):
     code = tracks.main([str(CASES / "good.def"), str(CASES / "missing.lef")])
     assert code == 1
     assert "cannot read" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled_size.lef", "garbled_size.lef:16: cannot read SIZE 2.400 XY 7.560 ;"),
+    ("short_size.lef", "short_size.lef:16: cannot read SIZE 2.400 ;"),
+    ("not_utf8.lef", "not_utf8.lef:12: byte 0xb5 is not UTF-8 text"),
+])
+def test_unreadable_lef_fails(case, message, capsys):
+    code = tracks.main([str(CASES / "good.def"), str(LEF_CASES / case)])
+    assert code == 1
+    assert capsys.readouterr().out == f"FAIL {LEF_CASES}/{message}\n"
+
+
+@pytest.mark.parametrize("def_path, lef_path", [
+    (CASES / "good.def", LEF_CASES / "short_size.lef"),
+    (CASES / "good.def", LEF_CASES / "not_utf8.lef"),
+    (CASES / "not_utf8.def", LEF),
+])
+def test_command_line_refusal_is_one_line(def_path, lef_path):
+    command = [sys.executable, "-m", "gorse.block.tracks", str(def_path), str(lef_path)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert len(result.stdout.splitlines()) == 1 and result.stdout.startswith("FAIL ")
+    assert result.stderr == ""

@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from gorse import template
-from gorse.block.tracks import read_lef
+from gorse.lefdef import read_lef
 from gorse.cells import CELLS
 from gorse.layers import layer
 from gorse.pcells.draw import nm

@@ -1,11 +1,12 @@
 import json
 import os
+import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from gorse.characterise import grid, measure, simulate
+from gorse.characterise import grid, measure, netlist, simulate
 from gorse.characterise.__main__ import main
 from gorse.characterise.measure import MeasureError
 
@@ -14,7 +15,6 @@ CASES = ROOT / "tests" / "cases"
 NETLIST = ROOT / "build" / "extracted" / "gorse_inv_1.spice"
 VDD = 3.3
 MILLIVOLT = 1e-3
-
 
 
 @pytest.fixture
@@ -123,48 +123,177 @@ def test_worst_of_one_state_is_itself():
 
 # Failures name cell, arc and corner, and leave no table behind
 
-def failed_run(tmp_path, capsys, netlist=None, cells=("gorse_inv_1",)):
-    netlists = tmp_path / "netlists"
-    netlists.mkdir()
-    if netlist is not None:
-        (netlists / "gorse_inv_1.spice").write_text(netlist)
+def failed_run(tmp_path, capsys, netlists=None, cells=("gorse_inv_1",)):
+    folder = tmp_path / "netlists"
+    folder.mkdir()
+    for name, text in (netlists or {}).items():
+        (folder / f"{name}.spice").write_text(text)
     out = tmp_path / "out"
     (out / "tt").mkdir(parents=True)
-    stale = out / "tt" / "gorse_inv_1.json"
-    stale.write_text("{}")
+    for name in cells:
+        (out / "tt" / f"{name}.json").write_text("{}")
     code = main(["--corner", "tt", "--cells", *cells, "--jobs", "2",
-                 "--out", str(out), "--netlists", str(netlists)])
+                 "--out", str(out), "--netlists", str(folder)])
     assert code != 0
     assert not list((out / "tt").glob("*.json*"))
     return capsys.readouterr().err
 
 
+def case(name):
+    return (CASES / "characterise" / f"{name}.spice").read_text()
+
+
 def test_missing_netlist(tmp_path, capsys):
     error = failed_run(tmp_path, capsys)
-    assert "gorse_inv_1, arc A->Y, corner tt" in error and "no netlist" in error
+    assert error.count("\n") == 1
+    assert "no netlist at" in error and "gorse_inv_1.spice" in error
 
 
 def test_garbled_netlist(tmp_path, capsys, kit):
-    error = failed_run(tmp_path, capsys, (CASES / "garbled.spice").read_text())
-    assert "gorse_inv_1, arc A->Y, corner tt: ngspice exited with code 1" in error
+    error = failed_run(tmp_path, capsys, {"gorse_inv_1": case("garbled")})
+    assert "gorse_inv_1, arc A->Y, corner tt: ngspice exited with code 1" in error and ".ends" in error
 
 
-def test_unknown_model(tmp_path, capsys, kit):
-    netlist = ".subckt gorse_inv_1 A Y VDD VSS\nX0 Y A VDD VDD sg13_hv_pmos_x w=1.7u l=0.4u\n" \
-              "X1 Y A VSS VSS sg13_hv_nmos w=0.9u l=0.45u\n.ends gorse_inv_1\n"
-    error = failed_run(tmp_path, capsys, netlist)
-    assert "gorse_inv_1, arc A->Y, corner tt" in error and "unknown subckt" in error
+def test_unknown_model(tmp_path, kit):
+    # The netlist check refuses this netlist, so ngspice is reached through the job itself
+    (tmp_path / "gorse_inv_1.spice").write_text(case("wrong_model"))
+    with pytest.raises(simulate.CharacteriseError, match="unknown subckt") as caught:
+        simulate.run(inverter_job(), tmp_path, tmp_path / "out")
+    assert str(caught.value).startswith("gorse_inv_1, arc A->Y, corner tt: ngspice exited with code 1")
 
 
 def test_output_that_never_switches(tmp_path, capsys, kit):
-    netlist = ".subckt gorse_inv_1 A Y VDD VSS\nR0 Y VSS 1k\nC0 A VSS 1f\n.ends gorse_inv_1\n"
-    error = failed_run(tmp_path, capsys, netlist)
+    error = failed_run(tmp_path, capsys, {"gorse_inv_1": case("stuck_output")})
     assert "gorse_inv_1, arc A->Y, corner tt" in error and "no fall through" in error
 
 
 def test_one_failed_cell_keeps_every_table_back(tmp_path, capsys, inverter):
-    error = failed_run(tmp_path, capsys, NETLIST.read_text(), cells=("gorse_inv_1", "gorse_maj3_1"))
-    assert "gorse_maj3_1" in error and "no netlist" in error
+    # gorse_maj3_1 passes the netlist check but ngspice finds no .ends
+    garbled = (NETLIST.parent / "gorse_maj3_1.spice").read_text().replace(".ends gorse_maj3_1", "")
+    error = failed_run(tmp_path, capsys, {"gorse_inv_1": NETLIST.read_text(), "gorse_maj3_1": garbled},
+                       cells=("gorse_inv_1", "gorse_maj3_1"))
+    assert "gorse_maj3_1" in error and ".ends" in error
+
+
+# Netlists that extraction did not write
+
+@pytest.fixture
+def extracted():
+    if not NETLIST.is_file():
+        pytest.fail("build/extracted/gorse_inv_1.spice comes from signoff extract (make characterise)")
+    return NETLIST.read_text()
+
+
+def test_cut_short_netlist_is_refused(tmp_path, capsys):
+    error = failed_run(tmp_path, capsys, {"gorse_inv_1": case("cut_short")})
+    assert error.count("\n") == 1
+    assert "gorse_inv_1.spice line 4: X1 lacks w, l, ps" in error
+
+
+@pytest.mark.parametrize("name, problem", [
+    ("cut_short", "line 4: X1 lacks w, l, ps"),
+    ("dropped_device", "no sg13_hv_nmos of l=0.45u, cells/gorse_inv_1/gorse_inv_1.spice has w=0.9u"),
+    ("wrong_model", "line 3: X0 is of model sg13_hv_pmos_x, not sg13_hv_nmos or sg13_hv_pmos"),
+    ("missing_parameter", "line 3: X0 lacks pd"),
+    ("wire_cut_short", "line 7: Cw2 has 5.3613, not a wire capacitance"),
+])
+def test_netlist_cases_are_refused(name, problem):
+    path = CASES / "characterise" / f"{name}.spice"
+    with pytest.raises(netlist.NetlistError) as caught:
+        netlist.check("gorse_inv_1", path)
+    assert str(caught.value).startswith(f"{path}") and problem in str(caught.value)
+    assert "\n" not in str(caught.value)
+
+
+@pytest.mark.parametrize("cell", ["gorse_inv_1", "gorse_maj3_1"])
+def test_extracted_netlists_pass(cell, extracted):
+    netlist.check(cell, NETLIST.parent / f"{cell}.spice")
+
+
+def test_fingers_add_up_to_the_drawn_device():
+    netlist.check("gorse_inv_1", CASES / "characterise" / "fingers.spice")
+
+
+def changed(tmp_path, text, old, new):
+    assert old in text
+    path = tmp_path / "gorse_inv_1.spice"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("width", ["0.9009u", "0.8991u"])
+def test_width_just_inside_the_tolerance_passes(tmp_path, extracted, width):
+    netlist.check("gorse_inv_1", changed(tmp_path, extracted, "w=0.9u", f"w={width}"))
+
+
+@pytest.mark.parametrize("width, total", [("0.9011u", "0.9011u"), ("0.8989u", "0.8989u")])
+def test_width_just_past_the_tolerance_fails(tmp_path, extracted, width, total):
+    with pytest.raises(netlist.NetlistError, match=f"line 4: sg13_hv_nmos of l=0.45u adds up to w={total}"):
+        netlist.check("gorse_inv_1", changed(tmp_path, extracted, "w=0.9u", f"w={width}"))
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("l=0.45u", "l=0.4u", "line 4: sg13_hv_nmos of l=0.4u adds up to w=0.9u, cells/gorse_inv_1/gorse_inv_1.spice has none"),
+    ("X1 Y A VSS VSS", "X1 Y A VSS", "line 4: X1 has 3 terminals, not 4"),
+    ("l=0.45u", "l=0.45x", "line 4: X1 has l=0.45x, which is not a number"),
+    ("w=0.9u", "w=0.9u m=2", "line 4: X1 has parameter m"),
+    ("w=0.9u", "w=0.9u w=0.9u", "line 4: X1 gives w twice"),
+    ("w=0.9u", "w=0", "line 4: X1 has w=0, outside"),
+    ("w=0.9u", "w=0.9", "line 4: X1 has w=0.9, outside 0 to 0.0001"),
+    ("as=0.306p", "as=0.3", "line 4: X1 has as=0.3, outside 0 to 1e-10"),
+    ("as=0.306p", "as=100.1p", "line 4: X1 has as=1.001e-10, outside 0 to 1e-10"),
+    ("pd=2.48u", "pd=-2.48u", "line 4: X1 has pd=-2.48e-06, outside"),
+    ("pre_layout=0\nCw0", "pre_layout=0\nR9 A Y 1k\nCw0", "line 5: R9 is neither a transistor"),
+    ("Cw5 VSS Y 2.2499e-16", "Cw5 VSS 2.2499e-16", "Cw5 has 2 fields"),
+    (".ends", ".include other.spice\n.ends", ".include is not a line that extraction writes"),
+])
+def test_edited_netlist_is_refused(tmp_path, extracted, old, new, problem):
+    with pytest.raises(netlist.NetlistError, match=re.escape(problem)):
+        netlist.check("gorse_inv_1", changed(tmp_path, extracted, old, new))
+
+
+def test_largest_area_passes(tmp_path, extracted):
+    netlist.check("gorse_inv_1", changed(tmp_path, extracted, "as=0.306p", "as=100p"))
+
+
+def test_extra_device_is_refused(tmp_path, extracted):
+    device = "X1 Y A VSS VSS sg13_hv_nmos ad=0.306p pd=2.48u as=0.306p ps=2.48u w=0.9u l=0.45u pre_layout=0"
+    path = changed(tmp_path, extracted, device, f"{device}\n{device.replace('X1', 'X2')}")
+    with pytest.raises(netlist.NetlistError, match=r"lines 4, 5: sg13_hv_nmos of l=0.45u adds up to w=1.8u, .* has w=0.9u"):
+        netlist.check("gorse_inv_1", path)
+
+
+def test_missing_schematic_fails(tmp_path, extracted):
+    with pytest.raises(netlist.NetlistError, match="no schematic at"):
+        netlist.check("gorse_inv_1", NETLIST, schematics=tmp_path)
+
+
+def test_spice_numbers():
+    assert netlist.quantity("0.578p") == pytest.approx(0.578e-12)
+    assert netlist.quantity("2.4163e-16") == pytest.approx(2.4163e-16)
+    assert netlist.quantity("1Meg") == pytest.approx(1e6)
+    assert netlist.quantity("0.3") == 0.3
+    assert netlist.quantity("0.4um") is None and netlist.quantity("") is None
+
+
+# Arguments
+
+@pytest.mark.parametrize("arguments, problem", [
+    (["--cells", "nokit_inv_1"], "nokit_inv_1 is not a cell of the library"),
+    (["--cells", "gorse_inv_1", "--jobs", "0"], "--jobs 0 must be at least 1"),
+    (["--cells", "gorse_inv_1", "--netlists", "missing"], "no netlists folder at"),
+])
+def test_bad_arguments_fail_with_one_line(tmp_path, capsys, arguments, problem):
+    if "--netlists" in arguments:
+        arguments[-1] = str(tmp_path / "missing")
+    try:
+        code = main(["--corner", "tt", "--out", str(tmp_path / "out"), *arguments])
+        message = capsys.readouterr().err
+    except SystemExit as error:
+        code, message = 1 if isinstance(error.code, str) else error.code, f"{error.code}\n"
+    assert code != 0
+    assert message.count("\n") == 1 and message.startswith("gorse.characterise: ") and problem in message
+    assert not list((tmp_path / "out").glob("**/*.json"))
 
 
 def inverter_job():
@@ -192,6 +321,24 @@ def test_results_file_is_checked(tmp_path, text, problem):
     with pytest.raises(simulate.CharacteriseError, match=problem) as caught:
         simulate.read_columns(inverter_job(), path, ["time", "v(a)"])
     assert str(caught.value).startswith("gorse_inv_1, arc A->Y, corner tt:")
+
+
+# The applied ramp against the Liberty index
+
+def test_applied_ramp_has_the_indexed_slew(tmp_path, inverter):
+    job = inverter_job()
+    simulate.run(job, NETLIST.parent, tmp_path)
+    folder = tmp_path / "tt" / "gorse_inv_1" / job.name
+    for row, transition in enumerate(grid.TRANSITIONS_NS):
+        for column in range(len(grid.LOADS_PF)):
+            waves = simulate.read_columns(job, folder / f"point_{row}_{column}.txt", ["time", "v(A)"])
+            time, ramp = waves["time"], waves["v(A)"]
+            rise = measure.slew(time, ramp, job.corner.vdd, "rise")
+            settled = measure.crossing(time, ramp, measure.SLEW_HIGH * job.corner.vdd, "rise")
+            fall = measure.slew(time, ramp, job.corner.vdd, "fall", settled)
+            for edge_name, slew in (("rise", rise), ("fall", fall)):
+                assert slew * 1e9 == pytest.approx(transition, rel=0.01), \
+                    f"point_{row}_{column}: input {edge_name} slew {slew * 1e9:.4g} ns, index {transition} ns"
 
 
 # The inverter end to end

@@ -4,7 +4,7 @@ import shutil
 import pytest
 from liberty.parser import parse_liberty
 
-from gorse.characterise.liberty import LibertyError, library_text
+from gorse.characterise.liberty import LibertyError, library_text, main
 
 CASES = "tests/cases/characterise"
 CELLS = ["gorse_inv_1", "gorse_tap_1", "gorse_fill_8"]
@@ -106,3 +106,66 @@ def test_power_template_names_the_transition_axis_for_power():
     template = library().get_groups("power_lut_template")[0]
     assert template["variable_1"] == "input_transition_time"
     assert library().get_groups("lu_table_template")[0]["variable_1"] == "input_net_transition"
+
+
+def run(tmp_path, text, cells=("gorse_inv_1",)):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "gorse_inv_1.json").write_text(text)
+    with pytest.raises(SystemExit) as caught:
+        main(["--corner", "tt", "--results", str(tmp_path), "--out", str(tmp_path / "lib"), "--cells", *cells])
+    message = caught.value.code
+    assert isinstance(message, str) and "\n" not in message
+    assert message.startswith("gorse.characterise.liberty: ") and message.endswith("; no Liberty written")
+    assert not (tmp_path / "lib").exists()
+    return message
+
+
+def test_results_that_are_not_an_object_fail(tmp_path):
+    message = run(tmp_path, "[]")
+    assert f"{tmp_path / 'tt' / 'gorse_inv_1.json'} holds a list, not an object of results" in message
+
+
+@pytest.mark.parametrize("key", ["index_transition_ns", "index_load_pf"])
+def test_results_without_an_index_fail(tmp_path, key):
+    data = results()
+    del data[key]
+    message = run(tmp_path, json.dumps(data))
+    assert f"{tmp_path / 'tt' / 'gorse_inv_1.json'}: no {key}" in message
+
+
+def test_unknown_cell_fails(tmp_path):
+    message = run(tmp_path, json.dumps(results()), cells=["gorse_inv_1", "nokit_inv_1"])
+    assert "nokit_inv_1 is not a cell of the library" in message
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: d.__setitem__("index_load_pf", "0.002 0.007"), "index_load_pf is a string, not a list of at least two numbers"),
+    (lambda d: d.__setitem__("index_load_pf", [0.002]), "index_load_pf is a list, not a list of at least two numbers"),
+    (lambda d: d["index_transition_ns"].__setitem__(2, "0.3"), "index_transition_ns is a list, not a list of at least two"),
+    (lambda d: d["index_transition_ns"].__setitem__(2, 0.1), "index_transition_ns [0.03, 0.1, 0.1, 0.8, 2.0] does not increase"),
+    (lambda d: d.__setitem__("vdd", "3.3"), "vdd is '3.3', not a number"),
+    (lambda d: d.__setitem__("temp", None), "temp is None, not a number"),
+    (lambda d: d.__setitem__("pins", []), "pins is a list, not an object"),
+    (lambda d: d["pins"].__setitem__("A", 0.006), "pins.A.rise_capacitance_pf is None, not a finite number"),
+    (lambda d: d["pins"]["A"].__setitem__("fall_capacitance_pf", "6f"), "pins.A.fall_capacitance_pf is '6f'"),
+    (lambda d: d.__setitem__("leakage_nw", {}), "leakage_nw is an object, not a list"),
+    (lambda d: d["leakage_nw"].__setitem__(0, 0.41), "leakage_nw[0] is 0.41, not an object"),
+    (lambda d: d["leakage_nw"][0].__setitem__("state", ["A"]), "leakage_nw[0].state is ['A'], not pin levels"),
+    (lambda d: d["leakage_nw"][1]["state"].__setitem__("A", 2), "leakage_nw[1].state is {'A': 2}, not pin levels"),
+    (lambda d: d["leakage_nw"][1]["state"].__setitem__("A", True), "leakage_nw[1].state is {'A': True}, not pin levels"),
+    (lambda d: d["leakage_nw"][0].__setitem__("value", "0.41"), "leakage_nw[0].value is '0.41', not a finite number"),
+    (lambda d: d["leakage_nw"].append(d["leakage_nw"][0]), "not every input state once"),
+    (lambda d: d.__setitem__("arcs", {}), "arcs is an object, not a list"),
+    (lambda d: d["arcs"].__setitem__(0, "A Y"), "arcs[0] is a string, not an object"),
+    (lambda d: d["arcs"][0].__setitem__("related", 1), "arcs[0].related is 1, not a name"),
+    (lambda d: d["arcs"][0].pop("sense"), "arcs[0].sense is None, not a name"),
+    (lambda d: d["arcs"][0].__setitem__("cell_rise", "0.1"), "arc A to Y cell_rise is not 5 by 5"),
+    (lambda d: d["arcs"][0]["cell_rise"].__setitem__(3, 0.1), "arc A to Y cell_rise is not 5 by 5"),
+    (lambda d: d["arcs"][0]["fall_energy_pj"][4].__setitem__(4, "1e-3"), "arc A to Y fall_energy_pj[4][4] is '1e-3'"),
+    (lambda d: d["arcs"][0]["cell_fall"][0].__setitem__(0, None), "arc A to Y cell_fall[0][0] is None"),
+])
+def test_fields_of_the_wrong_type_fail(tmp_path, change, message):
+    path = garbled(tmp_path, change) / "gorse_inv_1.json"
+    with pytest.raises(LibertyError) as caught:
+        library_text("tt", tmp_path, CELLS)
+    assert str(caught.value).startswith(f"{path}") and message in str(caught.value)

@@ -4,12 +4,14 @@ import klayout.db as db
 import pytest
 
 from gorse import template
+from gorse.cells import frame
 from gorse.cells.frame import CellDrawing
+from gorse.hardening_rules import hardening_rule
 from gorse.layers import layer
 from gorse.pcells import library, parameters, validate
 from gorse.pcells.draw import nm
 from gorse.pcells.ring import draw_ring
-from gorse.pcells.stack import draw_stack
+from gorse.pcells.stack import draw_stack, strap_span
 from gorse.kit_rules import rule
 
 P_RING_HEIGHT = round(template.P_TIE_BAR.low - template.VSS_TIE.high, 3)
@@ -90,7 +92,7 @@ def test_ring_contact_pitch(kind, width, height, side):
 
 @pytest.mark.parametrize("kind, width, height, side", RINGS)
 def test_ring_activ_stays_near_a_contact(kind, width, height, side):
-    assert farthest_from_contact(ring(kind, width, height, side)) <= template.MAX_TIE_DISTANCE
+    assert farthest_from_contact(ring(kind, width, height, side)) <= hardening_rule("HR2")
 
 
 @pytest.mark.parametrize("height, within", [(2.610, True), (2.615, False)])
@@ -98,7 +100,7 @@ def test_tie_distance_measure_catches_a_tall_ring(height, within):
     # Contacted at the bottom only, the far top corner sits 3.0 um from the first Cont
     # at a hole height of about 2.614 um.
     distance = farthest_from_contact(ring("ptap1", 0.66, height, "bottom"))
-    assert (distance <= template.MAX_TIE_DISTANCE) == within
+    assert (distance <= hardening_rule("HR2")) == within
 
 
 # Stack
@@ -167,6 +169,77 @@ def test_refusal_reaches_the_cell_drawing():
     drawing = CellDrawing("scratch", 2)
     with pytest.raises(ValueError, match=r"Gat\.a3"):
         drawing.place("stack", 0.0, 0.0, type="n", l=0.44)
+
+
+# Numbers the cell generators share
+
+def test_cell_numbers_by_hand():
+    # A 0.90 finger holds contacts at 0.20 and 0.54 above its foot, a 1.70 finger five from 0.09 to 1.45,
+    # a 1.60 finger four from 0.21 to 1.23. Each strap runs 0.05 (M1.c1) past the outer contacts.
+    assert frame.HALF_STRAP == pytest.approx(0.16 / 2, abs=1e-9)
+    assert frame.GATE_COLUMN == pytest.approx((1.62 - 0.05, 4.06 + 0.05), abs=1e-9)
+    assert frame.N_DIFFUSION_STRAP == pytest.approx((0.58 + 0.20 - 0.05, 0.58 + 0.54 + 0.16 + 0.05), abs=1e-9)
+    assert frame.P_DIFFUSION_STRAP == pytest.approx((4.20 + 0.09 - 0.05, 4.20 + 1.45 + 0.16 + 0.05), abs=1e-9)
+    assert frame.diffusion_strap("p", 1.60) == pytest.approx((4.20 + 0.21 - 0.05, 4.20 + 1.23 + 0.16 + 0.05), abs=1e-9)
+    assert frame.VIA1_REACH == pytest.approx(0.19 / 2 + 0.05, abs=1e-9)
+    assert frame.SIGNAL_TOP == pytest.approx(6.33 - 0.22, abs=1e-9)
+
+
+@pytest.mark.parametrize("width", [0.30, 0.90, 1.60, 1.70])
+def test_strap_span_matches_the_drawn_stack(width):
+    drawn = stack("n", 1, width, 0.45)
+    straps = [polygon.bbox() for polygon in region(drawn, "Metal1").each() if polygon.bbox().top <= nm(width)]
+    low, high = strap_span(width)
+    assert len(straps) == 2
+    assert {(strap.bottom, strap.top) for strap in straps} == {(nm(low), nm(high))}
+
+
+def test_strap_span_refuses_a_finger_without_contacts():
+    with pytest.raises(ValueError, match="holds no diffusion contact"):
+        strap_span(0.25)
+
+
+def drawn_region(drawing, name):
+    return db.Region(drawing.top.shapes(layer(drawing.layout, name))).merged()
+
+
+def boxes(*corners):
+    return db.Region([db.Box(*(nm(value) for value in corner)) for corner in corners]).merged()
+
+
+def test_straight_join_covers_both_contacts():
+    drawing = CellDrawing("scratch", 3)
+    assert drawing.join(0.60, 0.50) == pytest.approx((0.42, 1.57, 0.68, 4.11))
+    assert (drawn_region(drawing, "Metal1") ^ boxes((0.42, 1.57, 0.68, 4.11))).is_empty()
+
+
+@pytest.mark.parametrize("lower, upper, expected", [
+    (1.295, 0.90, [(1.215, 1.57, 1.375, 3.08), (0.82, 2.92, 1.375, 3.08), (0.82, 2.92, 0.98, 4.11)]),
+    (0.90, 1.295, [(0.82, 1.57, 0.98, 3.08), (0.82, 2.92, 1.375, 3.08), (1.215, 2.92, 1.375, 4.11)]),
+])
+def test_join_steps_across_at_the_jog(lower, upper, expected):
+    drawing = CellDrawing("scratch", 3)
+    assert drawing.join(lower, upper, 3.00) == pytest.approx((0.82, 1.57, 1.375, 4.11))
+    assert (drawn_region(drawing, "Metal1") ^ boxes(*expected)).is_empty()
+
+
+@pytest.mark.parametrize("jog, refused", [(1.65, False), (1.645, True), (4.03, False), (4.035, True)])
+def test_join_refuses_a_jog_outside_the_column(jog, refused):
+    drawing = CellDrawing("scratch", 3)
+    if refused:
+        with pytest.raises(ValueError, match="leaves the column"):
+            drawing.join(0.50, 1.00, jog)
+    else:
+        drawing.join(0.50, 1.00, jog)
+
+
+def test_metal2_run_joins_two_vias():
+    drawing = CellDrawing("scratch", 3)
+    drawing.metal2_run(1.00, 0.50, 1.30)
+    assert drawn_region(drawing, "Via1").count() == 2
+    run = boxes((0.50 - 0.145, 0.90, 1.30 + 0.145, 1.10),
+                (0.40, 1.00 - 0.145, 0.60, 1.00 + 0.145), (1.20, 1.00 - 0.145, 1.40, 1.00 + 0.145))
+    assert (drawn_region(drawing, "Metal2") ^ run).is_empty()
 
 
 # Registered PCells

@@ -1,6 +1,6 @@
 import pytest
 
-from gorse.stages import StageError, projected, read_stage, table
+from gorse.stages import BUDGET, TOTAL_BUDGET, StageError, projected, read_stage, table
 
 
 def write(folder, name, text):
@@ -22,16 +22,54 @@ def test_waiting_stage_counts_only_its_cpu():
 def test_table_sums_user_and_system(tmp_path):
     write(tmp_path, "setup", "setup 20.5 4.5 40\n")
     write(tmp_path, "unit-tests", "unit-tests 3 1 5\n")
-    rows, core, projection = table(tmp_path)
-    assert rows[0] == ("set-up and unit tests", 29.0, 29.0, 300)
-    assert core == 29.0 and projection == 29.0
+    rows, totals = table(tmp_path)
+    assert rows[0] == ("set-up and unit tests", 29.0, 29.0, 29.0, 200)
+    assert totals == {"core": 29.0, "counted": 29.0, "projected": 29.0}
     assert rows[1][1] is None
+
+
+def test_one_thread_stage_counts_twice(tmp_path):
+    write(tmp_path, "block", "block 30 2 33\n")
+    write(tmp_path, "signoff", "signoff 50 10 30\n")
+    rows = {row[0]: row for row in table(tmp_path)[0]}
+    assert rows["register bank"] == ("register bank", 32.0, 64.0, 32.0, 600)
+    assert rows["signoff run itself"] == ("signoff run itself", 60.0, 60.0, 30.0, 1100)
+    assert table(tmp_path)[1]["counted"] == 124.0
+
+
+def test_budget_lines_add_up_to_the_total():
+    # 200 + 100 + 900 + 1600 + 900 + 2 x 300 + 1100, which leaves a fifth of 2 cores for an hour spare
+    assert sum(budget * weight for _, _, budget, weight in BUDGET) == TOTAL_BUDGET == 5400
 
 
 def test_garbled_line_fails(tmp_path):
     write(tmp_path, "library", "library 1.2 x 3\n")
     with pytest.raises(StageError, match="not numbers"):
         table(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["library nan 1 1\n", "library 1 inf 1\n", "library 1 1 -inf\n"])
+def test_times_that_are_not_finite_fail(tmp_path, text):
+    write(tmp_path, "library", text)
+    with pytest.raises(StageError, match="finite"):
+        table(tmp_path)
+
+
+def test_negative_time_fails(tmp_path):
+    write(tmp_path, "library", "library 1 -0.01 1\n")
+    with pytest.raises(StageError, match="negative"):
+        table(tmp_path)
+
+
+def test_byte_that_is_not_utf8_fails(tmp_path):
+    (tmp_path / "library.txt").write_bytes(b"library 1 1 \xff1\n")
+    with pytest.raises(StageError, match=r"library.txt: byte 12 is not UTF-8"):
+        table(tmp_path)
+
+
+def test_missing_folder_fails(tmp_path):
+    with pytest.raises(StageError, match="no such folder"):
+        table(tmp_path / "stages")
 
 
 def test_wrong_name_fails(tmp_path):

@@ -4,15 +4,17 @@ IHP = @FLOW_HOME@/platforms/ihp-sg13g2
 # Library views
 export TECH_LEF = @PDK_ROOT@/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 export SC_LEF = @GORSE@/build/lef/gorse.lef
-export TYP_LIB_FILES = @GORSE@/build/lib/gorse_tt.lib
-export SLOW_LIB_FILES = @GORSE@/build/lib/gorse_ss.lib
+# The flow reads the committed Liberty, so that it can run while characterisation rewrites build/lib.
+# Sign-off's rebuilt check holds the committed files to the fresh ones.
+export TYP_LIB_FILES = @GORSE@/lib/gorse_tt.lib
+export SLOW_LIB_FILES = @GORSE@/lib/gorse_ss.lib
 export LIB_FILES ?= $(TYP_LIB_FILES)
 export GDS_FILES = $(foreach cell,@CELLS@,@GORSE@/build/gds/$(cell).gds)
 
 # Physical-only cells
-export DONT_USE_CELLS = gorse_tap_1 gorse_fill_1 gorse_fill_2 gorse_fill_4 gorse_fill_8
-export TAP_CELL_NAME = gorse_tap_1
-export FILL_CELLS = gorse_fill_8 gorse_fill_4 gorse_fill_2 gorse_fill_1
+export DONT_USE_CELLS = @DONT_USE_CELLS@
+export TAP_CELL_NAME = @TAP_CELL@
+export FILL_CELLS = @FILL_CELLS@
 
 # The library has no buffer, tie or diode cell yet, so every step that would
 # insert one is switched off. Floorplanning calls repair_timing, which stops
@@ -32,7 +34,7 @@ export GND_NETS_VOLTAGES = VSS 0.0
 export IR_DROP_LAYER = Metal1
 
 # Floorplan
-export PLACE_SITE = gorse_site
+export PLACE_SITE = @SITE_NAME@
 export TAPCELL_TCL = $(PLATFORM_DIR)/tapcell.tcl
 export PDN_TCL = $(PLATFORM_DIR)/pdn.tcl
 export IO_PLACER_V ?= Metal2

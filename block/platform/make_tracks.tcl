@@ -1,6 +1,6 @@
 # Metal1 rows of the template and Metal2 on the site centres
-make_tracks Metal1 -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
-make_tracks Metal2 -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
+make_tracks Metal1 -x_offset @METAL2_OFFSET@ -x_pitch @METAL2_PITCH@ -y_offset @METAL1_OFFSET@ -y_pitch @METAL1_PITCH@
+make_tracks Metal2 -x_offset @METAL2_OFFSET@ -x_pitch @METAL2_PITCH@ -y_offset @METAL1_OFFSET@ -y_pitch @METAL1_PITCH@
 
 # Upper layers as in the kit
 make_tracks Metal3

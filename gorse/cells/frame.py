@@ -6,7 +6,30 @@ from gorse import template as t
 from gorse.layers import layer
 from gorse.pcells import LIBRARY, library, validate
 from gorse.pcells.draw import box, nm
+from gorse.pcells.stack import strap_span
 from gorse.kit_rules import rule
+from gorse.template import Band
+
+
+def diffusion_strap(kind, width):
+    """Metal1 over the contacts of one diffusion of a finger this wide, drawn from the foot of its band."""
+    foot = {"n": t.N_ACTIV.low, "p": t.P_ACTIV.low}[kind]
+    low, high = strap_span(width)
+    return Band(round(foot + low, 3), round(foot + high, 3))
+
+
+# Metal1 sizes
+HALF_STRAP = rule("M1.a") / 2
+GATE_COLUMN = Band(round(t.N_GATE_CONTACT.low - rule("M1.c1"), 3),
+                   round(t.P_GATE_CONTACT.high + rule("M1.c1"), 3))
+N_DIFFUSION_STRAP = diffusion_strap("n", t.WIDEST_N)
+P_DIFFUSION_STRAP = diffusion_strap("p", t.WIDEST_P)
+
+# Via1 centre to the end of its Metal1 landing
+VIA1_REACH = rule("V1.a") / 2 + rule("V1.c1")
+
+# The VDD strap and rail together are wider than M1.e.width, so signal Metal1 keeps M1.e below the strap.
+SIGNAL_TOP = round(t.VDD_TIE.low - rule("M1.e"), 3)
 
 
 class CellDrawing:
@@ -70,14 +93,40 @@ class CellDrawing:
 
     # Wiring
 
+    def join(self, lower, upper, jog=None, width=rule("M1.a")):
+        """Metal1 from the N gate contact at x = lower across the middle bars to the P gate contact at x = upper.
+
+        Without a jog the column is straight and covers both contacts. With one, it steps across at y = jog.
+        Returns the bounding box.
+        """
+        half = width / 2
+        left, right = round(min(lower, upper) - half, 3), round(max(lower, upper) + half, 3)
+        if jog is None:
+            self.add("Metal1", left, GATE_COLUMN.low, right, GATE_COLUMN.high)
+            return left, GATE_COLUMN.low, right, GATE_COLUMN.high
+        if jog - half < GATE_COLUMN.low - 1e-9 or jog + half > GATE_COLUMN.high + 1e-9:
+            raise ValueError(f"{self.name}: gate join jog at y = {jog:g} leaves the column "
+                             f"from {GATE_COLUMN.low:g} to {GATE_COLUMN.high:g}")
+        self.add("Metal1", lower - half, GATE_COLUMN.low, lower + half, jog + half)
+        self.add("Metal1", left, jog - half, right, jog + half)
+        self.add("Metal1", upper - half, jog - half, upper + half, GATE_COLUMN.high)
+        return left, GATE_COLUMN.low, right, GATE_COLUMN.high
+
     def via1(self, x, y):
         """A Via1 centred at (x, y) with Metal1 and Metal2 landings at their least enclosure."""
         half = rule("V1.a") / 2
         self.add("Via1", x - half, y - half, x + half, y + half)
-        side, cap = rule("V1.c"), rule("V1.c1")
-        self.add("Metal1", x - half - side, y - half - cap, x + half + side, y + half + cap)
+        side = rule("V1.c")
+        self.add("Metal1", x - half - side, y - VIA1_REACH, x + half + side, y + VIA1_REACH)
         side, cap = rule("M2.c"), rule("M2.c1")
         self.add("Metal2", x - half - side, y - half - cap, x + half + side, y + half + cap)
+
+    def metal2_run(self, y, left, right):
+        """Via1 at x = left and x = right on the line y, joined on Metal2."""
+        self.via1(left, y)
+        self.via1(right, y)
+        along, across = rule("V1.a") / 2 + rule("M2.c1"), rule("V1.a") / 2 + rule("M2.c")
+        self.add("Metal2", left - along, y - across, right + along, y + across)
 
     # Output
 

@@ -1,5 +1,5 @@
 from gorse import template as t
-from gorse.cells.frame import CellDrawing
+from gorse.cells.frame import N_DIFFUSION_STRAP, P_DIFFUSION_STRAP, CellDrawing
 
 SITES = 5
 INPUTS = ("A",)
@@ -15,14 +15,14 @@ def draw():
     cell.place("stack", 0.66, t.P_ACTIV.low, type="p", gates=1, w=t.WIDEST_P, l=t.LENGTH_P, gate_side="bottom")
 
     # Sources to the rails
-    cell.add("Metal1", 0.705, 0.0, 0.865, 1.33)
-    cell.add("Metal1", 0.73, 4.24, 0.89, t.VDD_TIE.low)
+    cell.add("Metal1", 0.705, 0.0, 0.865, N_DIFFUSION_STRAP.high)
+    cell.add("Metal1", 0.73, P_DIFFUSION_STRAP.low, 0.89, t.VDD_TIE.low)
 
     # Input across the middle bars
-    cell.add("Metal1", 1.09, 1.57, 1.31, 4.11)
-    cell.pin("A", 1.09, 1.57, 1.31, 4.11)
+    cell.pin("A", *cell.join(1.20, 1.20, width=0.22))
 
     # Output joins both drains
-    cell.add("Metal1", 1.51, 0.73, 1.785, 5.86)
-    cell.pin("Y", 1.51, 0.73, 1.785, 5.86)
+    output = (1.51, N_DIFFUSION_STRAP.low, 1.785, P_DIFFUSION_STRAP.high)
+    cell.add("Metal1", *output)
+    cell.pin("Y", *output)
     return cell

@@ -1,5 +1,7 @@
 from gorse import template as t
-from gorse.cells.frame import CellDrawing
+from gorse.cells.frame import (GATE_COLUMN, HALF_STRAP, N_DIFFUSION_STRAP, P_DIFFUSION_STRAP, SIGNAL_TOP, VIA1_REACH,
+                               CellDrawing, diffusion_strap)
+from gorse.kit_rules import rule
 
 SITES = 13
 INPUTS = ("A", "B", "C")
@@ -14,75 +16,67 @@ OUTPUTS = {"X": "(A&B)|(B&C)|(C&A)"}
 # would lose its Metal1 in the abstract. That is why the B columns meet under the NMOS, the A columns over
 # the PMOS, and the pull-up puts B next to XN so that no VDD source stands between the A columns.
 
-
-def join(cell, lower, upper, jog):
-    """Gate join from the N contact at x = lower to the P contact at x = upper, stepping across at y = jog."""
-    cell.add("Metal1", lower - 0.08, 1.57, lower + 0.08, jog + 0.08)
-    cell.add("Metal1", min(lower, upper) - 0.08, jog - 0.08, max(lower, upper) + 0.08, jog + 0.08)
-    cell.add("Metal1", upper - 0.08, jog - 0.08, upper + 0.08, 4.11)
+VOTER_PMOS_WIDTH = 1.60
 
 
 def draw():
     cell = CellDrawing("gorse_maj3_1", SITES)
     cell.frame()
+    voter = diffusion_strap("p", VOTER_PMOS_WIDTH)
 
     # Devices, gate columns left to right XN B A C B A
     cell.place("stack", 0.73, t.N_ACTIV.low, type="n", gates=6, w=t.WIDEST_N, l=t.LENGTH_N,
                contacted="1101111", gate_side="top")
     cell.place("stack", 0.36, t.P_ACTIV.low, type="p", gates=1, w=t.WIDEST_P, l=t.LENGTH_P, gate_side="bottom")
-    cell.place("stack", 1.65, t.P_ACTIV.low, type="p", gates=5, w=1.60, l=t.LENGTH_P,
+    cell.place("stack", 1.65, t.P_ACTIV.low, type="p", gates=5, w=VOTER_PMOS_WIDTH, l=t.LENGTH_P,
                contacted="111101", gate_side="bottom")
 
     # Sources to the rails
     for x in (1.71, 4.90):
-        cell.add("Metal1", x - 0.08, 0.0, x + 0.08, 1.33)
-    cell.add("Metal1", 1.21, 4.24, 1.37, t.VDD_TIE.low)
+        cell.add("Metal1", x - HALF_STRAP, 0.0, x + HALF_STRAP, N_DIFFUSION_STRAP.high)
+    cell.add("Metal1", 1.21, P_DIFFUSION_STRAP.low, 1.37, t.VDD_TIE.low)
     for x in (2.58, 5.57):
-        cell.add("Metal1", x - 0.08, 4.36, x + 0.08, t.VDD_TIE.low)
+        cell.add("Metal1", x - HALF_STRAP, voter.low, x + HALF_STRAP, t.VDD_TIE.low)
 
     # Gate columns across the middle bars
-    join(cell, 1.295, 0.90, 3.00)
-    cell.add("Metal1", 2.045, 1.57, 2.27, 4.11)
-    join(cell, 2.825, 2.97, 2.40)
-    join(cell, 3.655, 3.75, 3.52)
-    cell.add("Metal1", 3.495, 2.10, 3.735, 3.20)
-    cell.add("Metal1", 4.405, 1.57, 4.61, 4.11)
-    cell.add("Metal1", 5.10, 1.57, 5.395, 4.11)
+    cell.join(1.295, 0.90, 3.00)
+    b_column = cell.join(2.125, 2.19)
+    cell.join(2.825, 2.97, 2.40)
+    cell.join(3.655, 3.75, 3.52)
+    c_pad = (3.495, 2.10, 3.735, 3.20)
+    cell.add("Metal1", *c_pad)
+    cell.join(4.485, 4.53)
+    cell.join(5.315, 5.18)
 
-    # B columns meet under the NMOS, A columns over the PMOS
+    # B columns meet under the NMOS on the track at y = 0.42, A columns over the PMOS
+    b_run = 0.42
     for x in (2.125, 4.485):
-        cell.add("Metal1", x - 0.08, 0.34, x + 0.08, 1.57)
-    cell.add("Metal1", 2.045, 0.34, 4.565, 0.50)
+        cell.add("Metal1", x - HALF_STRAP, b_run - HALF_STRAP, x + HALF_STRAP, GATE_COLUMN.low)
+    cell.add("Metal1", 2.125 - HALF_STRAP, b_run - HALF_STRAP, 4.485 + HALF_STRAP, b_run + HALF_STRAP)
+    a_run = (2.89, round(voter.high + rule("M1.b"), 3), 5.26, SIGNAL_TOP)
     for x in (2.97, 5.18):
-        cell.add("Metal1", x - 0.08, 4.11, x + 0.08, 6.11)
-    cell.add("Metal1", 2.89, 5.82, 5.26, 6.11)
+        cell.add("Metal1", x - HALF_STRAP, GATE_COLUMN.high, x + HALF_STRAP, SIGNAL_TOP)
+    cell.add("Metal1", *a_run)
 
     # XN drains to the output gates on Metal2
-    cell.add("Metal1", 1.215, 0.885, 1.375, 1.57)
-    cell.via1(1.295, 1.03)
-    cell.via1(3.24, 1.03)
-    cell.add("Metal2", 1.15, 0.93, 3.385, 1.13)
-    cell.add("Metal1", 0.82, 4.11, 0.98, 4.745)
-    cell.via1(0.90, 4.60)
-    cell.via1(4.14, 4.60)
-    cell.add("Metal2", 0.755, 4.50, 4.285, 4.70)
+    cell.add("Metal1", 1.295 - HALF_STRAP, 1.03 - VIA1_REACH, 1.295 + HALF_STRAP, GATE_COLUMN.low)
+    cell.metal2_run(1.03, 1.295, 3.24)
+    cell.add("Metal1", 0.90 - HALF_STRAP, GATE_COLUMN.high, 0.90 + HALF_STRAP, 4.60 + VIA1_REACH)
+    cell.metal2_run(4.60, 0.90, 4.14)
 
     # Split series nodes hop over a source on Metal2
-    cell.via1(4.07, 1.03)
-    cell.via1(5.73, 1.03)
-    cell.add("Metal2", 3.925, 0.93, 5.875, 1.13)
-    cell.via1(1.80, 5.20)
-    cell.via1(3.36, 5.20)
-    cell.add("Metal2", 1.655, 5.10, 3.505, 5.30)
+    cell.metal2_run(1.03, 4.07, 5.73)
+    cell.metal2_run(5.20, 1.80, 3.36)
 
     # Output joins both drains, stepping left below the XN column's step
-    cell.add("Metal1", 0.80, 1.33, 0.96, 2.50)
-    cell.add("Metal1", 0.43, 2.355, 0.96, 2.645)
-    cell.add("Metal1", 0.43, 2.50, 0.59, 4.24)
+    cell.add("Metal1", 0.80, N_DIFFUSION_STRAP.high, 0.96, 2.50)
+    x_step = (0.43, 2.355, 0.96, 2.645)
+    cell.add("Metal1", *x_step)
+    cell.add("Metal1", 0.43, 2.50, 0.59, P_DIFFUSION_STRAP.low)
 
     # Pins, reached on the Metal2 tracks at x = 3.12 to 5.04 for A, 2.16 for B, 3.60 for C, 0.72 for X
-    cell.pin("A", 2.89, 5.82, 5.26, 6.11)
-    cell.pin("B", 2.045, 1.57, 2.27, 4.11)
-    cell.pin("C", 3.495, 2.10, 3.735, 3.20)
-    cell.pin("X", 0.43, 2.355, 0.96, 2.645)
+    cell.pin("A", *a_run)
+    cell.pin("B", *b_column)
+    cell.pin("C", *c_pad)
+    cell.pin("X", *x_step)
     return cell

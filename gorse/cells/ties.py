@@ -1,6 +1,8 @@
 """Solid tie blocks for one-site cells, where the side bars of two neighbours would stand 0.18 apart (Act.b)."""
 
 from gorse import template as t
+from gorse.cells.frame import HALF_STRAP
+from gorse.kit_rules import rule
 
 
 def solid_ties(cell, middle_contacts):
@@ -21,8 +23,8 @@ def solid_ties(cell, middle_contacts):
     # Middle bars, each tied to its rail by a strap at the site centre
     cell.place("tap_row", left, t.P_TIE_BAR.low, type="ptap1", length=length)
     cell.place("tap_row", left, t.N_TIE_BAR.low, type="ntap1", length=length)
-    centre, half, cap = cell.width / 2, 0.08, 0.05
+    centre, reach = cell.width / 2, rule("Cnt.a") / 2 + rule("M1.c1")
     middle_p = (t.P_TIE_BAR.low + t.P_TIE_BAR.high) / 2
     middle_n = (t.N_TIE_BAR.low + t.N_TIE_BAR.high) / 2
-    cell.add("Metal1", centre - half, 0.0, centre + half, round(middle_p + half + cap, 3))
-    cell.add("Metal1", centre - half, round(middle_n - half - cap, 3), centre + half, t.VDD_TIE.low)
+    cell.add("Metal1", centre - HALF_STRAP, 0.0, centre + HALF_STRAP, round(middle_p + reach, 3))
+    cell.add("Metal1", centre - HALF_STRAP, round(middle_n - reach, 3), centre + HALF_STRAP, t.VDD_TIE.low)

@@ -9,7 +9,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from gorse.cells import CELLS as DRAWN
-from gorse.characterise import grid, measure, simulate
+from gorse.characterise import grid, measure, netlist, simulate
 from gorse.characterise.cells import CELLS, arcs
 
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -105,9 +105,22 @@ def simulate_all(work, netlists, out, workers):
     return results, errors
 
 
+class Parser(argparse.ArgumentParser):
+    """Usage errors in one line, without the usage text."""
+
+    def error(self, message):
+        raise SystemExit(f"gorse.characterise: {message}")
+
+
+def refuse(errors):
+    for error in errors:
+        print(f"gorse.characterise: {error}", file=sys.stderr)
+    return 1
+
+
 def main(argv=None):
     corners = simulate.read_corners()
-    parser = argparse.ArgumentParser(prog="python3 -m gorse.characterise")
+    parser = Parser(prog="python3 -m gorse.characterise")
     parser.add_argument("--corner", required=True, choices=sorted(corners))
     parser.add_argument("--cells", nargs="+", help="default: every drawn cell")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
@@ -118,9 +131,9 @@ def main(argv=None):
     names = arguments.cells or list(DRAWN)
     unknown = [name for name in names if name not in CELLS]
     if unknown:
-        parser.error(f"no logic is known for {', '.join(unknown)}")
+        parser.error(f"{', '.join(unknown)} is not a cell of the library")
     if arguments.jobs < 1:
-        parser.error("--jobs must be at least 1")
+        parser.error(f"--jobs {arguments.jobs} must be at least 1")
     logic = [name for name in dict.fromkeys(names) if not CELLS[name].physical]
 
     # A failed run must not leave an older table behind
@@ -128,6 +141,17 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     for name in logic:
         (folder / f"{name}.json").unlink(missing_ok=True)
+
+    if not arguments.netlists.is_dir():
+        return refuse([f"no netlists folder at {arguments.netlists}; run signoff extract first"])
+    refused = []
+    for name in logic:
+        try:
+            netlist.check(name, arguments.netlists / f"{name}.spice")
+        except netlist.NetlistError as error:
+            refused.append(str(error))
+    if refused:
+        return refuse(refused)
 
     work = [job for name in logic for job in simulate.jobs(name, corner)]
     results, errors = simulate_all(work, arguments.netlists.resolve(), arguments.out.resolve(), arguments.jobs)
@@ -138,10 +162,7 @@ def main(argv=None):
         except simulate.CharacteriseError as error:
             errors.append(str(error))
     if errors:
-        for error in errors:
-            print(f"gorse.characterise: {error}", file=sys.stderr)
-        print(f"gorse.characterise: no tables written for corner {corner.name}", file=sys.stderr)
-        return 1
+        return refuse(errors + [f"no tables written for corner {corner.name}"])
 
     for name, data in written.items():
         (folder / f"{name}.json.part").write_text(dumps(data))

@@ -4,6 +4,7 @@ import argparse
 import json
 import math
 import os
+import sys
 from pathlib import Path
 
 from gorse.characterise.cells import CELLS, arcs, states, when
@@ -47,16 +48,96 @@ def table(name, template, values, size, indent):
     return lines
 
 
+def finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def kind(value):
+    return {dict: "an object", list: "a list", str: "a string"}.get(type(value), repr(value))
+
+
+def check_axis(path, results, key):
+    if key not in results:
+        raise LibertyError(f"{path}: no {key}")
+    axis = results[key]
+    if not isinstance(axis, list) or len(axis) < 2 or not all(finite(value) for value in axis):
+        raise LibertyError(f"{path}: {key} is {kind(axis)}, not a list of at least two numbers")
+    if any(later <= before for before, later in zip(axis, axis[1:])):
+        raise LibertyError(f"{path}: {key} {axis} does not increase")
+    return len(axis)
+
+
+def check_table(path, where, values, size):
+    if not isinstance(values, list) or len(values) != size[0] or \
+            any(not isinstance(line, list) or len(line) != size[1] for line in values):
+        raise LibertyError(f"{path}: {where} is not {size[0]} by {size[1]}")
+    for i, line in enumerate(values):
+        for j, value in enumerate(line):
+            if not finite(value):
+                raise LibertyError(f"{path}: {where}[{i}][{j}] is {value!r}, not a finite number")
+
+
+def check_results(path, results):
+    """Types and shapes of every field that the Liberty is written from."""
+    size = (check_axis(path, results, "index_transition_ns"), check_axis(path, results, "index_load_pf"))
+    for key in ("vdd", "temp"):
+        if not finite(results.get(key)):
+            raise LibertyError(f"{path}: {key} is {results.get(key)!r}, not a number")
+
+    pins = results.get("pins")
+    if not isinstance(pins, dict):
+        raise LibertyError(f"{path}: pins is {kind(pins)}, not an object")
+    for pin, values in pins.items():
+        for key in ("rise_capacitance_pf", "fall_capacitance_pf"):
+            value = values.get(key) if isinstance(values, dict) else None
+            if not finite(value):
+                raise LibertyError(f"{path}: pins.{pin}.{key} is {value!r}, not a finite number")
+
+    leakage = results.get("leakage_nw")
+    if not isinstance(leakage, list):
+        raise LibertyError(f"{path}: leakage_nw is {kind(leakage)}, not a list")
+    for index, entry in enumerate(leakage):
+        where = f"leakage_nw[{index}]"
+        if not isinstance(entry, dict):
+            raise LibertyError(f"{path}: {where} is {kind(entry)}, not an object")
+        state = entry.get("state")
+        if not isinstance(state, dict) or any(type(value) is not int or value not in (0, 1) for value in state.values()):
+            raise LibertyError(f"{path}: {where}.state is {state!r}, not pin levels of 0 or 1")
+        if not finite(entry.get("value")):
+            raise LibertyError(f"{path}: {where}.value is {entry.get('value')!r}, not a finite number")
+
+    arcs_found = results.get("arcs")
+    if not isinstance(arcs_found, list):
+        raise LibertyError(f"{path}: arcs is {kind(arcs_found)}, not a list")
+    for index, arc in enumerate(arcs_found):
+        where = f"arcs[{index}]"
+        if not isinstance(arc, dict):
+            raise LibertyError(f"{path}: {where} is {kind(arc)}, not an object")
+        for key in ("related", "pin", "sense"):
+            if not isinstance(arc.get(key), str):
+                raise LibertyError(f"{path}: {where}.{key} is {arc.get(key)!r}, not a name")
+        where = f"arc {arc['related']} to {arc['pin']}"
+        for key in TABLES + ENERGIES:
+            if key not in arc:
+                raise LibertyError(f"{path}: {where} has no {key}")
+            check_table(path, f"{where} {key}", arc[key], size)
+
+
 def read_results(folder, name, corner_name):
     path = Path(folder) / f"{name}.json"
     if not path.is_file():
         raise LibertyError(f"{name} at {corner_name}: no results in {path}")
     try:
         results = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise LibertyError(f"{name} at {corner_name}: {path} is not JSON ({error})") from None
+    except OSError as error:
+        raise LibertyError(f"cannot read {path} ({error.strerror})") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise LibertyError(f"{path} is not JSON ({error})") from None
+    if not isinstance(results, dict):
+        raise LibertyError(f"{path} holds {kind(results)}, not an object of results")
     if results.get("cell") != name or results.get("corner") != corner_name:
         raise LibertyError(f"{name} at {corner_name}: {path} holds {results.get('cell')} at {results.get('corner')}")
+    check_results(path, results)
     return results
 
 
@@ -133,14 +214,15 @@ def physical_cell(cell):
             "    dont_use : true;", *supply_pins(), "  }"]
 
 
-def logic_cell(cell, results, size):
+def logic_cell(cell, results, path):
     name = cell.name
-    pins = results.get("pins", {})
-    leakage = results.get("leakage_nw", [])
+    size = (len(results["index_transition_ns"]), len(results["index_load_pf"]))
+    pins = results["pins"]
+    leakage = results["leakage_nw"]
     expected = {tuple(sorted(state.items())) for state in states(cell.inputs)}
-    found = {tuple(sorted(entry.get("state", {}).items())) for entry in leakage}
-    if found != expected:
-        raise LibertyError(f"{name}: leakage states {sorted(found)} are not every input state")
+    found = [tuple(sorted(entry["state"].items())) for entry in leakage]
+    if sorted(found) != sorted(expected):
+        raise LibertyError(f"{path}: leakage states {sorted(found)} are not every input state once")
     values = [entry["value"] for entry in leakage]
 
     lines = [f"  cell ({name}) {{", f"    area : {number(cell.area)};",
@@ -151,13 +233,13 @@ def logic_cell(cell, results, size):
 
     for pin in cell.inputs:
         if pin not in pins:
-            raise LibertyError(f"{name}: no capacitance for input {pin}")
+            raise LibertyError(f"{path}: no capacitance for input {pin}")
         rise, fall = pins[pin]["rise_capacitance_pf"], pins[pin]["fall_capacitance_pf"]
         lines += [f"    pin ({pin}) {{", "      direction : input;", '      related_power_pin : "VDD";',
                   '      related_ground_pin : "VSS";', f"      capacitance : {number(max(rise, fall))};",
                   f"      rise_capacitance : {number(rise)};", f"      fall_capacitance : {number(fall)};", "    }"]
 
-    measured = {(arc.get("related"), arc.get("pin")): arc for arc in results.get("arcs", [])}
+    measured = {(arc["related"], arc["pin"]): arc for arc in results["arcs"]}
     for pin, function in cell.outputs.items():
         lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function}";',
                   '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";',
@@ -167,36 +249,34 @@ def logic_cell(cell, results, size):
                 continue
             data = measured.get((arc.related, arc.pin))
             if data is None:
-                raise LibertyError(f"{name}: no measured arc {arc.related} to {arc.pin}")
-            if data.get("sense") != arc.sense:
-                raise LibertyError(f"{name}: arc {arc.related} to {arc.pin} is {data.get('sense')}, the function says {arc.sense}")
+                raise LibertyError(f"{path}: no measured arc {arc.related} to {arc.pin}")
+            if data["sense"] != arc.sense:
+                raise LibertyError(f"{path}: arc {arc.related} to {arc.pin} is {data['sense']}, the function says {arc.sense}")
             lines += ["      timing () {", f'        related_pin : "{arc.related}";',
                       f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
             for key in TABLES:
-                lines += table(key, DELAY_TEMPLATE, table_values(data, key, name), size, 8)
+                lines += table(key, DELAY_TEMPLATE, data[key], size, 8)
             lines += ["      }", "      internal_power () {", f'        related_pin : "{arc.related}";',
                       '        related_pg_pin : "VDD";']
             for key, group in zip(ENERGIES, ("rise_power", "fall_power")):
-                lines += table(group, ENERGY_TEMPLATE, table_values(data, key, name), size, 8)
+                lines += table(group, ENERGY_TEMPLATE, data[key], size, 8)
             lines += ["      }"]
         lines += ["    }"]
     lines += ["  }"]
     return lines
 
 
-def table_values(data, key, name):
-    if key not in data:
-        raise LibertyError(f"{name}: arc {data.get('related')} to {data.get('pin')} has no {key}")
-    return data[key]
-
-
 def library_text(corner_name, folder, cells=None, limits=LIMITS):
     entry = corner(corner_name, limits)
     names = cells or list(CELLS)
+    unknown = [name for name in names if name not in CELLS]
+    if unknown:
+        raise LibertyError(f"{', '.join(unknown)} is not a cell of the library")
     logic = [CELLS[name] for name in names if not CELLS[name].physical]
     results = {cell.name: read_results(folder, cell.name, corner_name) for cell in logic}
     if not results:
         raise LibertyError("no cell with outputs was asked for")
+    paths = {name: Path(folder) / f"{name}.json" for name in results}
 
     grids = {(tuple(r["index_transition_ns"]), tuple(r["index_load_pf"])) for r in results.values()}
     if len(grids) != 1:
@@ -204,27 +284,26 @@ def library_text(corner_name, folder, cells=None, limits=LIMITS):
     index_transition, index_load = (list(axis) for axis in grids.pop())
     for name, result in results.items():
         for key in ("vdd", "temp"):
-            if result.get(key) != getattr(entry, key):
-                raise LibertyError(f"{name}: {key} {result.get(key)} differs from corner {corner_name} ({getattr(entry, key)})")
+            if result[key] != getattr(entry, key):
+                raise LibertyError(f"{paths[name]}: {key} {result[key]} differs from corner {corner_name} ({getattr(entry, key)})")
 
     vdd = entry.vdd
     conditions = f"{corner_name}_{vdd:.2f}V_{entry.temp}C".replace(".", "p")
     lines = header(f"gorse_{corner_name}", conditions, entry, index_transition, index_load)
-    size = (len(index_transition), len(index_load))
     for name in names:
         cell = CELLS[name]
-        lines += physical_cell(cell) if cell.physical else logic_cell(cell, results[name], size)
+        lines += physical_cell(cell) if cell.physical else logic_cell(cell, results[name], paths[name])
     lines.append("}")
     return "\n".join(lines) + "\n"
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gorse.characterise.liberty")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--results", default="build/characterise")
     parser.add_argument("--out", default="build/lib")
     parser.add_argument("--cells", nargs="*")
-    arguments = parser.parse_args()
+    arguments = parser.parse_args(argv)
     try:
         text = library_text(arguments.corner, Path(arguments.results) / arguments.corner, arguments.cells)
     except LibertyError as error:
@@ -235,7 +314,8 @@ def main():
     scratch = target.with_suffix(".lib.partial")
     scratch.write_text(text)
     os.replace(scratch, target)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

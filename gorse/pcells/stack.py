@@ -16,6 +16,19 @@ def diffusion_widths(gates, contacted):
     return widths
 
 
+def contact_rows(width):
+    """Low edges (nm) of the contacts across a diffusion of a finger this wide."""
+    return centred_row(rule("Cnt.c"), width - rule("Cnt.c"), rule("Cnt.a"), rule("Cnt.a") + rule("Cnt.b"))
+
+
+def strap_span(width):
+    """Bottom and top of the Metal1 strap over a diffusion's contacts, in um from the bottom of the finger."""
+    rows, cap = contact_rows(width), nm(rule("M1.c1"))
+    if not rows:
+        raise ValueError(f"stack: W {width:g} um holds no diffusion contact")
+    return (rows[0] - cap) / 1000, (rows[-1] + nm(rule("Cnt.a")) + cap) / 1000
+
+
 def parse_contacted(pattern, gates):
     if pattern in ("", "all"):
         return [True] * (gates + 1)
@@ -83,7 +96,7 @@ def draw_stack(cell, kind, gates, width, length, contacted="all", gate_side="top
 
     # Diffusion contacts and straps
     enclosure, cap = nm(rule("Cnt.c")), nm(rule("M1.c1"))
-    rows = centred_row(rule("Cnt.c"), width - rule("Cnt.c"), rule("Cnt.a"), rule("Cnt.a") + rule("Cnt.b"))
+    rows = contact_rows(width)
     for index, (low, high) in enumerate(diffusions):
         if not contacted[index]:
             continue

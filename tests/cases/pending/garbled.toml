@@ -1,0 +1,2 @@
+[[fault]
+patch = 1

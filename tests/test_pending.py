@@ -1,0 +1,58 @@
+import pytest
+
+from gorse.pending import PendingError, main, read_built, read_rows, stale
+
+CASES = "tests/cases/pending"
+CELLS = {"gorse_inv_1", "gorse_maj3_1"}
+
+
+def stale_rows(pending, configuration=f"{CASES}/faults.toml"):
+    faults, benches = read_built(configuration)
+    return stale(read_rows(f"{CASES}/{pending}"), CELLS, faults, benches)
+
+
+def test_open_rows_pass():
+    assert stale_rows("open") == []
+
+
+def test_row_of_a_drawn_cell_fails():
+    assert stale_rows("finished_cell") == ["line 2: release:cell:gorse_inv_1 names a cell that the library has"]
+
+
+def test_row_of_a_listed_fault_fails_by_patch_or_name():
+    assert stale_rows("finished_fault") == ["line 1: release:fault:filter_cut names a fault that has a [[fault]] entry"]
+    faults, _ = read_built(f"{CASES}/faults.toml")
+    assert faults == {"filter_cut", "glitch_range"}
+
+
+def test_row_of_a_listed_study_fails():
+    assert stale_rows("finished_study") == ["line 1: release:study:glitch names a study whose bench is listed"]
+
+
+def test_unknown_kind_fails():
+    (found,) = stale_rows("unknown_kind")
+    assert "release:cells:gorse_inv_4 is not release:KIND:NAME" in found
+
+
+@pytest.mark.parametrize("pending, message", [
+    ("no_reason", r"no_reason:2: row has a key but no reason"),
+    ("not_utf8", r"not_utf8: byte 25 is not UTF-8"),
+    ("missing", r"missing: cannot read"),
+])
+def test_unreadable_pending_fails(pending, message):
+    with pytest.raises(PendingError, match=message):
+        read_rows(f"{CASES}/{pending}")
+
+
+def test_garbled_configuration_fails():
+    with pytest.raises(PendingError, match="garbled.toml: not TOML"):
+        read_built(f"{CASES}/garbled.toml")
+
+
+def test_command_exits_non_zero_on_a_finished_row(capsys):
+    assert main([f"{CASES}/finished_cell", "--configuration", f"{CASES}/faults.toml"]) == 1
+    assert "release:cell:gorse_inv_1 names a cell that the library has" in capsys.readouterr().err
+
+
+def test_project_pending_list_has_no_finished_part():
+    assert main(["signoff/pending", "--configuration", "signoff/gorse.toml"]) == 0
