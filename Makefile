@@ -15,6 +15,9 @@ block_step = RESULTS_DIR=$(CURDIR)/$(BLOCK_RESULTS) openroad -exit -no_init -no_
 # Each timed stage writes its name, user, system and wall seconds into build/stages/
 time_stage = mkdir -p build/stages && /usr/bin/time -o build/stages/$(1).txt -f "$(1) %U %S %e"
 
+# A recipe that fails leaves no target behind, so that the next run does not take it as built
+.DELETE_ON_ERROR:
+
 .PHONY: all venv gds lef characterise update review test unit-tests library characterisation signoff pending stages clean \
 	block block-slack block-platform block-flow block-tracks block-timing
 
@@ -50,7 +53,9 @@ $(GDS): build/cells.mk $(shell find gorse -name '*.py')
 	$(PYTHON) -m gorse.build --out build/gds $(CELLS)
 	touch $@
 
-lef: gds
+lef: build/lef/gorse.lef
+
+build/lef/gorse.lef: $(GDS) lef/write.tcl $(wildcard cells/*/*.spice)
 	$(PYTHON) -m gorse.abstracts --kit $(MAGICRC)
 	mkdir -p build/lef
 	GORSE_CELLS="$(CELLS)" GORSE_SITE="$(SITE)" GORSE_LEF=build/lef/gorse.lef \
@@ -77,19 +82,19 @@ update: lef characterise
 # Its slack is then taken from the Liberty just built.
 test: library
 	$(MAKE) --no-print-directory -j2 characterisation block
-	$(MAKE) --no-print-directory block-slack unit-tests signoff pending stages
+	$(MAKE) -j1 --no-print-directory block-slack unit-tests signoff pending stages
 
 library:
-	$(call time_stage,library) $(MAKE) --no-print-directory gds lef
+	$(call time_stage,library) $(MAKE) -j1 --no-print-directory gds lef
 
 characterisation:
-	$(call time_stage,characterisation) $(MAKE) --no-print-directory characterise
+	$(call time_stage,characterisation) $(MAKE) -j1 --no-print-directory characterise
 
 block:
-	$(call time_stage,block) $(MAKE) --no-print-directory block-flow block-tracks
+	$(call time_stage,block) $(MAKE) -j1 --no-print-directory block-flow block-tracks
 
 block-slack:
-	$(call time_stage,block-slack) $(MAKE) --no-print-directory block-timing
+	$(call time_stage,block-slack) $(MAKE) -j1 --no-print-directory block-timing
 
 unit-tests:
 	$(call time_stage,unit-tests) $(PYTHON) -m pytest -q tests
@@ -122,7 +127,7 @@ block-platform:
 
 # Every run starts from the netlist, so that the stage's time is a whole flow.
 # ORFS runs its steps one by one, because two of them are replaced by our own.
-block-flow: block-platform
+block-flow: block-platform build/lef/gorse.lef $(GDS)
 	rm -rf $(foreach folder,logs objects reports results,$(BLOCK_WORK)/$(folder)/gorse/$(BLOCK))
 	mkdir -p $(BLOCK_WORK)
 	{ $(ORFS) synth do-floorplan do-3_1_place_gp_skip_io do-3_2_place_iop do-3_3_place_gp \
