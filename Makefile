@@ -39,7 +39,7 @@ ifeq ($(filter clean venv,$(MAKECMDGOALS)),)
 include build/cells.mk
 endif
 
-build/cells.mk: $(VENV) $(wildcard gorse/cells/*.py) gorse/characterise/cells.py gorse/template.py gorse/makevars.py
+build/cells.mk: $(VENV) $(wildcard gorse/cells/*.py) gorse/template.py gorse/makevars.py
 	mkdir -p build
 	$(PYTHON) -m gorse.makevars > $@.partial
 	mv $@.partial $@

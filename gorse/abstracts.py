@@ -51,18 +51,18 @@ def kit_files(magicrc):
 # Library
 
 def pin_info(cell):
-    """Pin names of the *.PININFO line of the cell's schematic, in order."""
+    """Pins of the *.PININFO line of the cell's schematic, in order, each with its direction (I, O or B)."""
     path = ROOT / "cells" / cell / f"{cell}.spice"
     found = [(number, line) for number, line in read_lines(path) if line.startswith("*.PININFO")]
     if len(found) != 1:
         raise Refusal(f"{path}: {len(found)} *.PININFO lines, where one was expected")
     number, line = found[0]
-    pins = []
+    pins = {}
     for item in line.split()[1:]:
         name, _, direction = item.partition(":")
         if not name or direction not in ("I", "O", "B"):
             raise Refusal(f"{path}:{number}: cannot read pin {item}")
-        pins.append(name)
+        pins[name] = direction
     return pins
 
 
@@ -82,7 +82,7 @@ def judge_macro(macro, cell, lef):
         failures.append(f"{where} has SIZE {microns(macro.width)} BY {microns(macro.height)}, "
                         f"the library has {microns(width)} BY {microns(height)}")
 
-    expected = pin_info(cell)
+    expected = list(pin_info(cell))
     for name in expected + [name for name in SUPPLIES if name not in expected]:
         if name not in macro.pins:
             failures.append(f"{where} has no pin {name}")

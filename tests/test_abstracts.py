@@ -35,7 +35,9 @@ def test_outline_comes_from_the_generator():
 
 
 def test_pins_come_from_the_schematic():
-    assert abstracts.pin_info("gorse_maj3_1") == ["A", "B", "C", "X", "VDD", "VSS"]
+    pins = abstracts.pin_info("gorse_maj3_1")
+    assert list(pins) == ["A", "B", "C", "X", "VDD", "VSS"]
+    assert pins == {"A": "I", "B": "I", "C": "I", "X": "O", "VDD": "B", "VSS": "B"}
 
 
 # Macros that differ from the library

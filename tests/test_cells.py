@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from gorse import template
+from gorse.abstracts import pin_info
 from gorse.lefdef import read_lef
 from gorse.cells import CELLS
 from gorse.layers import layer
@@ -20,12 +21,6 @@ DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
 
 def source(name, suffix):
     return (ROOT / "cells" / name / f"{name}.{suffix}").read_text()
-
-
-def pin_info(name):
-    found = re.search(r"^\*\.PININFO\s+(.+)$", source(name, "spice"), re.M)
-    assert found, f"{name}.spice has no *.PININFO line"
-    return dict(item.split(":") for item in found.group(1).split())
 
 
 @pytest.fixture(scope="module", params=CELLS)
