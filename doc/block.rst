@@ -1,12 +1,12 @@
 Register bank block
 ===================
 
-The register bank ``regbank16`` is placed and routed with OpenROAD-flow-scripts on a platform of our own, so that sign-off's ``routed`` check sees every row cell in a real block. For now it holds the part of the bank that the existing cells can build, the voted write strobe and the three reset trees, and every later cell joins it when it is added.
+The register bank ``regbank16`` is placed and routed with OpenROAD-flow-scripts on a platform of our own, so that sign-off's ``routed`` check sees every row cell in a real block. For now it holds the part of the bank that the existing cells can build, the voted write strobe, a C-element on two strobe copies and the three reset trees, and every later cell joins it when it is added.
 
 Design
 ------
 
-Each of the three strobe copies enters through two ``gorse_inv_1`` and feeds three ``gorse_maj3_1`` voters, one for each register copy, so that no single voter serves all three copies. Each voter drives two inverters, one for bits 7 to 0 and one for bits 15 to 8 of its copy. The three active-low resets pass through separate inverter pairs and stay three trees.
+Each of the three strobe copies enters through two ``gorse_inv_1`` and feeds three ``gorse_maj3_1`` voters, one for each register copy, so that no single voter serves all three copies. Each voter drives two inverters, one for bits 7 to 0 and one for bits 15 to 8 of its copy. A ``gorse_cel2_1`` joins the first two strobe copies into ``strobe_pair``, which moves only when both copies agree, so a transient on one copy alone cannot reach it. The three active-low resets pass through separate inverter pairs and stay three trees.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +26,11 @@ Each of the three strobe copies enters through two ``gorse_inv_1`` and feeds thr
    * - ``bank_reset_b0`` to ``bank_reset_b2``
      - output
      - the three reset trees
+   * - ``strobe_pair``
+     - output
+     - strobe copies 0 and 1 joined by the C-element
 
-The voters and the reset inverters are marked ``dont_touch`` after the netlist is read (``block/regbank16/dont_touch.tcl``), so no repair step can remove, resize or merge them.
+The voters, the C-element and the reset inverters are marked ``dont_touch`` after the netlist is read (``block/regbank16/dont_touch.tcl``), so no repair step can remove, resize or merge them.
 
 The constraints use a virtual 20 MHz clock, because the bank has no flip-flop yet. Inputs and outputs each take up to 20 ns of the 50 ns period. Inputs are driven by ``gorse_inv_1`` and each output carries 0.02 pF.
 
@@ -66,7 +69,7 @@ After routing, ``python3 -m gorse.block.tracks`` reads the routed DEF and our LE
 Results
 -------
 
-The figures come from ``make block`` (the ``block`` stage of ``make test``) on this change.
+The figures come from ``make block`` and ``make block-slack`` (the ``block`` and ``block-slack`` stages of ``make test``) on this change.
 
 .. list-table::
    :header-rows: 1
@@ -78,14 +81,14 @@ The figures come from ``make block`` (the ``block`` stage of ``make test``) on t
    * - core
      - 26.88 by 30.24 µm, 4 rows of 56 sites
    * - instances
-     - 18 ``gorse_inv_1``, 3 ``gorse_maj3_1``, 8 ``gorse_tap_1``, 22 fill (7, 4, 4 and 7 of sizes 1, 2, 4 and 8)
+     - 18 ``gorse_inv_1``, 3 ``gorse_maj3_1``, 1 ``gorse_cel2_1``, 8 ``gorse_tap_1``, 23 fill (10, 4, 4 and 5 of sizes 1, 2, 4 and 8)
    * - utilisation
-     - 61 % with taps
+     - 67 % with taps
    * - pins with on-track access
-     - 48 of 48
+     - 51 of 51
    * - worst setup slack, tt and ss
-     - 9.373 ns and 9.068 ns
+     - 9.321 ns and 8.997 ns
    * - worst hold slack, tt and ss
-     - 0.180 ns and 0.269 ns
+     - 0.180 ns and 0.270 ns
 
 The flow runs with one thread, router seed 7 and at most 32 detailed routing iterations, and two runs gave identical DEFs. Our budget gives this stage 300 core-seconds, counted twice because it runs on one thread, and CI prints what it took. ``make test`` runs the flow beside characterisation, so it reads the committed Liberty. The slack above is taken afterwards from the Liberty just built.

@@ -27,7 +27,7 @@ The corners come from the locked limits file.
 Runs
 ----
 
-A job is one arc with one side state, or the leakage of one cell. Each job runs in its own folder under ``build/characterise/CORNER/CELL/`` as one ngspice process with one thread. It loops over all 25 grid points with ``alter`` on the load and the input source, so the models load once. The input is a straight ramp that spans the full swing in the table's transition divided by 0.6, and each point applies one pulse, which gives both output edges. The jobs of all cells run in parallel on a pool of workers.
+A job is one arc with one side state, one walk of a state-holding cell (see below), or the leakage of one cell. Each job runs in its own folder under ``build/characterise/CORNER/CELL/`` as one ngspice process with one thread. It loops over all 25 grid points with ``alter`` on the load and the input source, so the models load once. The input is a straight ramp that spans the full swing in the table's transition divided by 0.6, and each point applies one pulse, which gives both output edges. The jobs of all cells run in parallel on a pool of workers.
 
 Before any ngspice run, each netlist must be the one that ``signoff extract`` wrote for the cell. Every device line must be an ``sg13_hv_nmos`` or ``sg13_hv_pmos`` with the parameters that extraction writes (w, l, ad, as, pd and ps), and the widths of each model and length must add up to those of the cell's schematic, so that fingers pass and a dropped or cut device does not. Without this check, a netlist cut short inside a device line still simulated and gave wrong delays and leakage. Now it is refused with the line that is wrong. The check does not compare connections, which sign-off's LVS of the layout does.
 
@@ -55,6 +55,20 @@ The Liberty header declares the thresholds that the measurements use.
      - VDD times the supply current in an operating point, for every input state
 
 Where an arc has more than one side state (for ``gorse_maj3_1`` the arc A to X with B = 0, C = 1 and with B = 1, C = 0), each is simulated and every table entry keeps the larger value. Sign-off asks that a table hold the slowest side state that its ``when`` allows, and our tables have no ``when``. The pin capacitance is also the largest over the side states. Note that the falling-output energy of the inverter is negative at fast inputs, because the PMOS gate hands charge back to VDD as A rises. The sum of rise and fall, which sign-off compares, stays positive.
+
+State-holding cells
+-------------------
+
+The C-element ``gorse_cel2_1`` holds Q while A and B disagree, so an input edge moves the output only from the right stored state. Its generator declares the internal node beside its function (``STATE = {"IQ": "(A&B)|(IQ&(A|B))"}`` with ``OUTPUTS = {"Q": "IQ"}``), and the characteriser works out the rest from that. For each input it finds every settled state from which an edge of that input moves the output, and then a walk from power-up (every input low) through all of them, one input edge at a time. For the arc A to Q the walk is B rising, A rising (measured, Q rises with B = 1), B falling, and A falling (measured, Q falls with B = 0). Each grid point runs the whole walk as one transient, with piecewise-linear sources that `alter` moves from point to point. Every edge of the walk, measured or not, has the same ramp and the same hold time as a pulse of a combinational arc, and only the measured edges fill the tables.
+
+A walk that would put two output edges of one direction into one table is refused, as are an internal node that never settles, inputs at power-up that leave the node unknown, and a stored state that no input sequence reaches.
+
+Leakage is written for every settled state, with the output in its ``when`` (``!A&B&Q`` and ``!A&B&!Q`` are both held states). Because an operating point alone cannot choose between two held states, each stored value gets its own deck with a ``.nodeset`` on the output, and the run fails unless the output settles within 2 % of the rail that was asked for. A C-element whose keeper is cut out (``tests/cases/characterise/cel2_no_keeper.spice``) fails this way, and sign-off plants ``tests/faults/held_state.patch``, which widens that tolerance to the whole supply, to show that ``tests/test_state_cells.py`` then fails.
+
+The Liberty describes the cell with a ``statetable`` group on the internal node IQ, and Q carries ``internal_node`` and ``state_function`` in place of ``function``. We also tried a ``latch`` group with enable ``!(A^B)`` and data A, which describes the same behaviour, but OpenSTA reads it with warning 1121 (no latch enable found for A to Q), while it reads the statetable without a warning and Yosys reads both. The Verilog model keeps the stored value in a ``reg`` that follows A whenever A and B are equal.
+
+Tables
+------
 
 Tables are 5 by 5.
 
@@ -108,6 +122,18 @@ The figures below were printed by ``python3 -m gorse.characterise.datasheet`` on
      - 10.45
      - 576
      - 184
+   * - ``gorse_cel2_1``
+     - tt
+     - 47.17
+     - 12.49
+     - 459
+     - 1.40
+   * - ``gorse_cel2_1``
+     - ss
+     - 47.17
+     - 12.10
+     - 691
+     - 173
    * - kit ``sg13g2_inv_1``
      - typical, 1.2 V
      - 5.44
@@ -115,7 +141,7 @@ The figures below were printed by ``python3 -m gorse.characterise.datasheet`` on
      - 61
      - 63
 
-The 3.3 V inverter is 3.3 times the area of the kit's 1.2 V inverter and about 2.4 times slower at FO4. Its leakage at 25 °C is about a hundredth of the thin-oxide cell's.
+Pin A of the C-element has about 3.6 fF more than pin B, because its two gate columns are joined by Metal1 runs under the NMOS and over the PMOS. The 3.3 V inverter is 3.3 times the area of the kit's 1.2 V inverter and about 2.4 times slower at FO4. Its leakage at 25 °C is about a hundredth of the thin-oxide cell's.
 
 Second simulation
 -----------------

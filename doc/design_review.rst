@@ -21,7 +21,7 @@ First review
      - serious
      - Tie rows centred on the rails stick out 0.15 past the outline, so ThickGateOx 0.27 past the outline enclosed them by 0.12 (TGO.a asks 0.27), and every lone cell failed DRC.
      - ThickGateOx runs to y = -0.42. The VDD edge has no tie row (R2).
-     - ``tests/test_template.py`` (TGO.a rows and their 0.01-short cases), and sign-off's ``drc`` on each of the six cells alone.
+     - ``tests/test_template.py`` (TGO.a rows and their 0.01-short cases), and sign-off's ``drc`` on every cell alone.
    * - R2
      - serious
      - The flipped row above ran its NWell 0.62 past the shared VDD rail into a TMR cell, so all three copies shared one well once placed.
@@ -36,7 +36,7 @@ First review
      - moderate
      - The design text could be read as giving the keeper-gating transistors of the static C-element in *TDTB Error Detecting Latches: Timing Violation Sensitivity Analysis and Optimization* (section 4, Figure 7) to the semi-static element of its Figure 2, which would make the comparison meaningless.
      - ``gorse_cel2w_1`` has the stacks and an ungated long-channel keeper. The static ``gorse_cel2_1`` adds four gating transistors.
-     - Sign-off's LVS of both cells and the comparison bench, which come with the two C-elements.
+     - Sign-off's ``lvs`` of ``gorse_cel2_1`` matches its 12 devices against the schematic, in which the keeper halves XMN3 and XMP3 are gated by the parallel pairs XMN4, XMN5 and XMP4, XMP5. The LVS of ``gorse_cel2w_1`` and the comparison bench come with that cell (``release:cell:gorse_cel2w_1``).
    * - R5
      - serious
      - With a free-running clock and no hold path every bit reloaded D at each edge, so the bank could not hold a configuration.

@@ -1,7 +1,7 @@
 Row template
 ============
 
-Every gorse row cell is 7.56 µm high and a whole number of sites wide. The site ``gorse_site`` is 0.48 by 7.56 with SYMMETRY Y, and rows are flipped in the usual way, so neighbouring rows share a rail. All numbers below are in micrometres. The values live once in ``gorse/template.py``, the kit rule values that they rest on in ``gorse/kit_rules.py``, and rule sections refer to the SG13G2 Layout Rules. Our own hardening rules HR1 to HR4 apply inside the kit's RadHard marker, and their statements and limits live in ``gorse/hardening_rules.py``. The stack-up checks read HR2 from there, and the hardening deck ``rules/hardening.py`` is to read all four once it is written.
+Every gorse row cell is 7.56 µm high and a whole number of sites wide. The site ``gorse_site`` is 0.48 by 7.56 with SYMMETRY Y, and rows are flipped in the usual way, so neighbouring rows share a rail. All numbers below are in micrometres. The values live once in ``gorse/template.py``, the kit rule values that they rest on in ``gorse/kit_rules.py``, and rule sections refer to the SG13G2 Layout Rules. Our own hardening rules HR1 to HR4 apply inside the kit's RadHard marker, and their statements and limits live in ``gorse/hardening_rules.py``. The stack-up checks and the hardening deck ``rules/hardening.py`` (doc/hardening.rst) read HR2 from there.
 
 Design
 ------
@@ -100,7 +100,7 @@ In a one-site cell the side bars of its two neighbours would stand 0.18 apart, w
 Tap policy
 ----------
 
-Every row cell ties its own wells through its rings (HR1), and no P+ or N+ Activ lies farther than 3.0 from a contact, ring Activ included. The 3.0 is the limit of our rule HR2 in ``gorse/hardening_rules.py``, far inside the kit's latch-up distance of 20 (LU.a, section 7.2). Ring contacts sit on the site centres, 0.48 apart, so the first contact of a run is 0.01 inside the ring hole. The farthest ring point is the outer corner of the ntap middle bar, 2.94 below and 0.31 beside the nearest VDD tie contact, which gives 2.956.
+Every row cell ties its own wells through its rings (HR1), and no P+ or N+ Activ lies farther than 3.0 from a contact, ring Activ included. The 3.0 is the limit of our rule HR2 in ``gorse/hardening_rules.py``, far inside the kit's latch-up distance of 20 (LU.a, section 7.2). Ring contacts sit on the site centres, 0.48 apart, so the first contact of a run is 0.01 inside the ring hole. The farthest ring point is the outer corner of the ntap middle bar, 2.94 below and 0.31 beside the nearest VDD tie contact, which gives 2.956. The hardening deck measures the same distance on every built cell.
 
 ``gorse_tap_1`` is a cell of ties only, and it also contacts both middle bars, with a strap to each rail on the site centre. The register bank places it at both ends of every row, and sign-off places it beside each cell it checks. The FILL cells carry the rings, the NWell and ThickGateOx across their width, so a row stays continuous.
 

@@ -92,7 +92,7 @@ def test_garbled_json_fails(tmp_path):
     (lambda d: d["arcs"][0]["cell_fall"][2].__setitem__(1, float("nan")), "not a finite number"),
     (lambda d: d["arcs"][0].__setitem__("sense", "positive_unate"), "the function says negative_unate"),
     (lambda d: d["arcs"][0].pop("rise_energy_pj"), "no rise_energy_pj"),
-    (lambda d: d["leakage_nw"].pop(), "not every input state"),
+    (lambda d: d["leakage_nw"].pop(), "not every settled state"),
     (lambda d: d["pins"].clear(), "no capacitance"),
     (lambda d: d.__setitem__("vdd", 3.0), "differs from corner"),
     (lambda d: d.__setitem__("corner", "ss"), "holds gorse_inv_1 at ss"),
@@ -154,7 +154,7 @@ def test_unknown_cell_fails(tmp_path):
     (lambda d: d["leakage_nw"][1]["state"].__setitem__("A", 2), "leakage_nw[1].state is {'A': 2}, not pin levels"),
     (lambda d: d["leakage_nw"][1]["state"].__setitem__("A", True), "leakage_nw[1].state is {'A': True}, not pin levels"),
     (lambda d: d["leakage_nw"][0].__setitem__("value", "0.41"), "leakage_nw[0].value is '0.41', not a finite number"),
-    (lambda d: d["leakage_nw"].append(d["leakage_nw"][0]), "not every input state once"),
+    (lambda d: d["leakage_nw"].append(d["leakage_nw"][0]), "not every settled state once"),
     (lambda d: d.__setitem__("arcs", {}), "arcs is an object, not a list"),
     (lambda d: d["arcs"].__setitem__(0, "A Y"), "arcs[0] is a string, not an object"),
     (lambda d: d["arcs"][0].__setitem__("related", 1), "arcs[0].related is 1, not a name"),
@@ -169,3 +169,48 @@ def test_fields_of_the_wrong_type_fail(tmp_path, change, message):
     with pytest.raises(LibertyError) as caught:
         library_text("tt", tmp_path, CELLS)
     assert str(caught.value).startswith(f"{path}") and message in str(caught.value)
+
+
+# State-holding cell
+
+def c_element(folder=f"{CASES}/tt"):
+    library = parse_liberty(library_text("tt", folder, ["gorse_cel2_1"]))
+    return library.get_groups("cell", "gorse_cel2_1")[0]
+
+
+def c_element_results():
+    with open(f"{CASES}/tt/gorse_cel2_1.json") as handle:
+        return json.load(handle)
+
+
+def test_c_element_output_follows_its_statetable():
+    cell = c_element()
+    table = cell.get_groups("statetable")[0]
+    assert [str(argument).strip('"') for argument in table.args] == ["A B", "IQ"]
+    rows = [row.strip() for row in str(table["table"]).strip('"').replace("\\", "").split(",")]
+    assert rows == ["L L : - : L", "L H : - : N", "H L : - : N", "H H : - : H"]
+    output = cell.get_groups("pin", "Q")[0]
+    assert output["internal_node"] == "IQ" and output["state_function"] == "IQ"
+    assert output["function"] is None
+
+
+def test_c_element_leakage_names_the_stored_state():
+    whens = {str(group["when"]).strip('"') for group in c_element().get_groups("leakage_power")}
+    assert whens == {"!A&!B&!Q", "!A&B&!Q", "A&!B&!Q", "!A&B&Q", "A&!B&Q", "A&B&Q"}
+
+
+def test_c_element_arcs_are_positive_unate_from_both_inputs():
+    timings = c_element().get_groups("pin", "Q")[0].get_groups("timing")
+    assert sorted(str(timing["related_pin"]).strip('"') for timing in timings) == ["A", "B"]
+    assert {str(timing["timing_sense"]) for timing in timings} == {"positive_unate"}
+
+
+@pytest.mark.parametrize("drop", ["!A&B&Q", "A&!B&!Q"])
+def test_c_element_without_a_held_state_fails(tmp_path, drop):
+    data = c_element_results()
+    data["leakage_nw"] = [entry for entry in data["leakage_nw"]
+                          if "&".join(name if value else f"!{name}" for name, value in entry["state"].items()) != drop]
+    assert len(data["leakage_nw"]) == 5
+    (tmp_path / "gorse_cel2_1.json").write_text(json.dumps(data))
+    with pytest.raises(LibertyError, match="not every settled state"):
+        library_text("tt", tmp_path, ["gorse_cel2_1"])

@@ -16,15 +16,31 @@ TEMPLATES = ROOT / "block" / "platform"
 STAND_INS = {"PDK_ROOT": "/pdk", "FLOW_HOME": "/flow", "GORSE": "/gorse", "CELLS": " ".join(CELLS)}
 
 
+ROUTED_GDS = "build/block/results/gorse/regbank16/base/6_final.gds"
+
+
 def disagreements(path):
-    """Where the [library] cells and tap of a sign-off file differ from gorse.cells."""
-    library = tomllib.loads(Path(path).read_text())["library"]
+    """Where the [library] cells and tap of a sign-off file, or its hardening bench, differ from gorse.cells."""
+    configuration = tomllib.loads(Path(path).read_text())
+    library = configuration["library"]
     named = library["cells"]
     found = [f"{path} names {name}, which gorse.cells lacks" for name in named if name not in CELLS]
     found += [f"{path} lacks {name}" for name in CELLS if name not in named]
     found += [f"{path} names {name} twice" for name in sorted(set(named)) if named.count(name) > 1]
     if library["tap"] != tap():
         found.append(f"{path} has tap {library['tap']}, the library {tap()}")
+
+    benches = [bench for bench in configuration.get("bench", []) if bench["name"] == "hardening"]
+    if len(benches) != 1:
+        return found + [f"{path} has {len(benches)} hardening benches"]
+    bench = benches[0]
+    if bench.get("cell") != CELLS:
+        found.append(f"{path}: the hardening bench reads the netlists of {bench.get('cell')}")
+    layouts = re.findall(r"build/gds/(\S+)\.gds", bench["command"])
+    if layouts != CELLS:
+        found.append(f"{path}: the hardening bench checks {' '.join(layouts)}")
+    if ROUTED_GDS not in bench["command"]:
+        found.append(f"{path}: the hardening bench does not check the routed bank")
     return found
 
 
@@ -61,10 +77,25 @@ def test_signoff_library_agrees():
 ])
 def test_edited_signoff_library_disagrees(tmp_path, old, new, found):
     text = TOML.read_text()
+    assert 0 <= text.find(old) < text.find("[[bench]]")
+    edited = tmp_path / "gorse.toml"
+    edited.write_text(text.replace(old, new, 1))
+    assert disagreements(edited) == [f"{edited} {found}"]
+
+
+@pytest.mark.parametrize("old, new, found", [
+    ('build/gds/gorse_cel2_1.gds ', "", "the hardening bench checks gorse_inv_1 gorse_maj3_1 gorse_tap_1"),
+    (f" \\\n  {ROUTED_GDS}", "", "the hardening bench does not check the routed bank"),
+    ('"gorse_fill_8"]\nno_corners', '"gorse_fill_8", "gorse_fill_8"]\nno_corners', "the hardening bench reads the netlists of"),
+    ('name = "hardening"', 'name = "hardening_old"', "has 0 hardening benches"),
+])
+def test_edited_hardening_bench_disagrees(tmp_path, old, new, found):
+    text = TOML.read_text()
     assert text.count(old) == 1
     edited = tmp_path / "gorse.toml"
     edited.write_text(text.replace(old, new))
-    assert disagreements(edited) == [f"{edited} {found}"]
+    problems = disagreements(edited)
+    assert len(problems) == 1 and found in problems[0]
 
 
 # Physical cells

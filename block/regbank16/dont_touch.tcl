@@ -3,5 +3,5 @@ add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
 
-# Voters and reset trees
-set_dont_touch [get_cells {voter* reset*_inv*}]
+# Voters, the strobe join and reset trees
+set_dont_touch [get_cells {voter* strobe_join reset*_inv*}]

@@ -14,7 +14,8 @@ module regbank16 (
     output strobe_n2_hi,
     output bank_reset_b0,
     output bank_reset_b1,
-    output bank_reset_b2
+    output bank_reset_b2,
+    output strobe_pair
 );
 
     wire strobe0_n, strobe1_n, strobe2_n;
@@ -34,6 +35,9 @@ module regbank16 (
     gorse_maj3_1 voter0 (.A(strobe0_in), .B(strobe1_in), .C(strobe2_in), .X(strobe_voted0));
     gorse_maj3_1 voter1 (.A(strobe0_in), .B(strobe1_in), .C(strobe2_in), .X(strobe_voted1));
     gorse_maj3_1 voter2 (.A(strobe0_in), .B(strobe1_in), .C(strobe2_in), .X(strobe_voted2));
+
+    // The first two strobe copies joined, so that a transient on one copy alone cannot move the pair
+    gorse_cel2_1 strobe_join (.A(strobe0_in), .B(strobe1_in), .Q(strobe_pair));
 
     // Strobe fan-out, bits 7:0 and 15:8 of each copy
     gorse_inv_1 strobe0_lo (.A(strobe_voted0), .Y(strobe_n0_lo));

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from gorse.cells import CELLS as DRAWN
 from gorse.characterise import grid, measure, netlist, simulate
-from gorse.characterise.cells import CELLS, arcs
+from gorse.characterise.cells import CELLS, arcs, state_key
 
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 ENERGY = {"rise": "rise_energy_pj", "fall": "fall_energy_pj"}
@@ -28,11 +28,11 @@ def significant(value):
     return float(f"{value:.6g}")
 
 
-def less_leakage(result, leakage_nw, inputs):
+def less_leakage(result, leakage_nw):
     """Energy tables of one side state with the leakage of the settled state taken off."""
     tables = {}
     for edge, key in ENERGY.items():
-        power = leakage_nw[tuple(result["after"][edge][pin] for pin in inputs)]
+        power = leakage_nw[state_key(result["after"][edge])]
         tables[key] = [
             [energy - power * window * 1e-6 for energy, window in zip(energies, windows)]
             for energies, windows in zip(result["tables"][key], result["windows_ns"][edge])
@@ -43,18 +43,19 @@ def less_leakage(result, leakage_nw, inputs):
 def assemble(cell_name, corner, results):
     cell = CELLS[cell_name]
     leakage = next(result for result in results if result["job"] == "leakage")["leakage_nw"]
-    leakage_nw = {tuple(entry["state"][pin] for pin in cell.inputs): entry["value"] for entry in leakage}
+    leakage_nw = {state_key(entry["state"]): entry["value"] for entry in leakage}
 
     timing = []
     for arc in arcs(cell):
         sides = [result for result in results if result.get("related") == arc.related and result.get("pin") == arc.pin]
-        if len(sides) != len(arc.side_states):
+        expected = 1 if arc.walk else len(arc.side_states)
+        if len(sides) != expected:
             raise simulate.CharacteriseError(cell_name, f"arc {arc.related}->{arc.pin}", corner.name,
-                                             f"{len(sides)} results for {len(arc.side_states)} side states")
+                                             f"{len(sides)} results where {expected} were expected")
         entry = {"related": arc.related, "pin": arc.pin, "sense": arc.sense}
         for key in TIMING:
             entry[key] = significant(measure.worst(side["tables"][key] for side in sides))
-        energies = [less_leakage(side, leakage_nw, cell.inputs) for side in sides]
+        energies = [less_leakage(side, leakage_nw) for side in sides]
         for key in ENERGY.values():
             entry[key] = significant(measure.worst(energy[key] for energy in energies))
         timing.append(entry)

@@ -2,6 +2,7 @@
 
 import importlib
 import itertools
+from collections import deque
 from dataclasses import dataclass, field
 
 from gorse import template
@@ -14,6 +15,16 @@ class Cell:
     inputs: tuple = ()
     outputs: dict = field(default_factory=dict)
     sites: int = 0
+    state: dict = field(default_factory=dict)
+
+    @property
+    def node(self):
+        """The internal node of a state-holding cell, or None."""
+        if not self.state:
+            return None
+        if len(self.state) != 1:
+            raise ValueError(f"{self.name}: {len(self.state)} internal nodes, the characteriser takes one")
+        return next(iter(self.state))
 
     @property
     def area(self):
@@ -25,17 +36,30 @@ class Cell:
 
 
 @dataclass(frozen=True)
+class Step:
+    """One input edge of a walk, with the levels after it and the output edge that it causes."""
+    pin: str
+    rises: bool
+    levels: dict
+    stored: int
+    measured: bool = False
+    output_rises: bool = False
+
+
+@dataclass(frozen=True)
 class Arc:
     related: str
     pin: str
     sense: str
     side_states: tuple
+    walk: tuple = ()
 
 
 def from_generator(name):
     """The cell as its generator states it: sites, inputs and output functions."""
     generator = importlib.import_module(f"gorse.cells.{name}")
-    return Cell(name, tuple(getattr(generator, "INPUTS", ())), dict(getattr(generator, "OUTPUTS", {})), generator.SITES)
+    return Cell(name, tuple(getattr(generator, "INPUTS", ())), dict(getattr(generator, "OUTPUTS", {})), generator.SITES,
+                dict(getattr(generator, "STATE", {})))
 
 
 CELLS = {name: from_generator(name) for name in LIBRARY}
@@ -61,6 +85,8 @@ def states(inputs):
 
 def arcs(cell):
     """Every input-to-output arc, with the side states that make the output follow the input."""
+    if cell.state:
+        return state_arcs(cell)
     found = []
     for pin, function in cell.outputs.items():
         for related in cell.inputs:
@@ -82,3 +108,104 @@ def arcs(cell):
 def when(state):
     """Liberty 'when' text of an input state."""
     return "&".join(name if value else f"!{name}" for name, value in state.items())
+
+
+# State-holding cells
+
+def stored_after(cell, levels, stored):
+    """The internal node once it has settled on these input levels from `stored`."""
+    node, function = cell.node, cell.state[cell.node]
+    for _ in range(2):
+        value = evaluate(function, {**levels, node: stored})
+        if value == stored:
+            return stored
+        stored = value
+    raise ValueError(f"{cell.name}: {node} does not settle at {when(levels)}")
+
+
+def power_up(cell):
+    """Input levels and internal node with every input low, which must set the node."""
+    levels = {pin: 0 for pin in cell.inputs}
+    settled = {stored_after(cell, levels, stored) for stored in (0, 1)}
+    if len(settled) != 1:
+        raise ValueError(f"{cell.name}: every input low leaves {cell.node} unknown")
+    return levels, settled.pop()
+
+
+def output_of(cell, pin, levels, stored):
+    values = dict(levels)
+    if cell.state:
+        values[cell.node] = stored
+    return evaluate(cell.outputs[pin], values)
+
+
+def leakage_states(cell):
+    """Every settled state: the input levels, and for a state-holding cell also the outputs."""
+    if not cell.state:
+        return list(states(cell.inputs))
+    found = []
+    for levels in states(cell.inputs):
+        for stored in (0, 1):
+            if stored_after(cell, levels, stored) != stored:
+                continue
+            found.append({**levels, **{pin: output_of(cell, pin, levels, stored) for pin in cell.outputs}})
+    return found
+
+
+def state_key(state):
+    return tuple(sorted(state.items()))
+
+
+def path(cell, start, goal):
+    """Input edges, one pin at a time, that take the cell from one settled state to another."""
+    def key(levels, stored):
+        return tuple(levels[pin] for pin in cell.inputs), stored
+
+    seen = {key(*start): []}
+    queue = deque([start])
+    while queue:
+        levels, stored = queue.popleft()
+        steps = seen[key(levels, stored)]
+        if key(levels, stored) == key(*goal):
+            return steps
+        for pin in cell.inputs:
+            moved = {**levels, pin: 1 - levels[pin]}
+            after = stored_after(cell, moved, stored)
+            if key(moved, after) not in seen:
+                seen[key(moved, after)] = steps + [Step(pin, bool(moved[pin]), moved, after)]
+                queue.append((moved, after))
+    raise ValueError(f"{cell.name}: no input sequence reaches {when(goal[0])} with {cell.node}={goal[1]}")
+
+
+def state_arcs(cell):
+    """One walk from power-up for each arc, through every edge of the related input that moves the output."""
+    found = []
+    for pin in cell.outputs:
+        for related in cell.inputs:
+            others = [name for name in cell.inputs if name != related]
+            targets = []
+            for rises in (True, False):
+                for side in states(others):
+                    for stored in (0, 1):
+                        before = {**side, related: int(not rises)}
+                        if stored_after(cell, before, stored) != stored:
+                            continue
+                        after = {**side, related: int(rises)}
+                        settled = stored_after(cell, after, stored)
+                        old, new = output_of(cell, pin, before, stored), output_of(cell, pin, after, settled)
+                        if old != new:
+                            targets.append((before, stored, Step(related, rises, after, settled, True, bool(new))))
+            if not targets:
+                continue
+
+            walk, here = [], power_up(cell)
+            for before, stored, edge in targets:
+                walk += path(cell, here, (before, stored))
+                walk.append(edge)
+                here = (edge.levels, edge.stored)
+            senses = {"positive_unate" if edge.rises == edge.output_rises else "negative_unate"
+                      for _, _, edge in targets}
+            sense = senses.pop() if len(senses) == 1 else "non_unate"
+            sides = tuple({name: before[name] for name in others} for before, _, _ in targets)
+            found.append(Arc(related, pin, sense, sides, tuple(walk)))
+    return found

@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from gorse.characterise.cells import CELLS, arcs, states, when
+from gorse.characterise.cells import CELLS, arcs, evaluate, leakage_states, state_key, states, when
 from gorse.characterise.simulate import LIMITS, read_corners
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 ENERGIES = ("rise_energy_pj", "fall_energy_pj")
@@ -214,15 +214,37 @@ def physical_cell(cell):
             "    dont_use : true;", *supply_pins(), "  }"]
 
 
+def statetable(cell):
+    """The statetable group of a cell with one internal node, a row for each input state."""
+    node, function = cell.node, cell.state[cell.node]
+    level = {0: "L", 1: "H"}
+    rows = []
+    for state in states(cell.inputs):
+        inputs = " ".join(level[state[pin]] for pin in cell.inputs)
+        low, high = (evaluate(function, {**state, node: stored}) for stored in (0, 1))
+        if low == high:
+            rows.append(f"{inputs} : - : {level[low]}")
+        elif (low, high) == (0, 1):
+            rows.append(f"{inputs} : - : N")
+        else:
+            rows += [f"{inputs} : L : H", f"{inputs} : H : L"]
+    lines = [f'    statetable ("{" ".join(cell.inputs)}", "{node}") {{']
+    for index, text in enumerate(rows):
+        opening = '      table : "' if index == 0 else "               "
+        closing = '";' if index == len(rows) - 1 else ", \\"
+        lines.append(opening + text + closing)
+    return lines + ["    }"]
+
+
 def logic_cell(cell, results, path):
     name = cell.name
     size = (len(results["index_transition_ns"]), len(results["index_load_pf"]))
     pins = results["pins"]
     leakage = results["leakage_nw"]
-    expected = {tuple(sorted(state.items())) for state in states(cell.inputs)}
-    found = [tuple(sorted(entry["state"].items())) for entry in leakage]
+    expected = [state_key(state) for state in leakage_states(cell)]
+    found = [state_key(entry["state"]) for entry in leakage]
     if sorted(found) != sorted(expected):
-        raise LibertyError(f"{path}: leakage states {sorted(found)} are not every input state once")
+        raise LibertyError(f"{path}: leakage states {sorted(found)} are not every settled state once")
     values = [entry["value"] for entry in leakage]
 
     lines = [f"  cell ({name}) {{", f"    area : {number(cell.area)};",
@@ -230,6 +252,9 @@ def logic_cell(cell, results, path):
     for entry in leakage:
         lines += ["    leakage_power () {", f'      when : "{when(entry["state"])}";',
                   f"      value : {number(entry['value'])};", '      related_pg_pin : "VDD";', "    }"]
+
+    if cell.state:
+        lines += statetable(cell)
 
     for pin in cell.inputs:
         if pin not in pins:
@@ -241,7 +266,12 @@ def logic_cell(cell, results, path):
 
     measured = {(arc["related"], arc["pin"]): arc for arc in results["arcs"]}
     for pin, function in cell.outputs.items():
-        lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function}";',
+        behaviour = [f'      function : "{function}";']
+        if cell.state:
+            behaviour = [f'      state_function : "{function}";']
+            if function == cell.node:
+                behaviour.insert(0, f'      internal_node : "{cell.node}";')
+        lines += [f"    pin ({pin}) {{", "      direction : output;", *behaviour,
                   '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";',
                   f"      max_capacitance : {number(max(results['index_load_pf']))};"]
         for arc in arcs(cell):

@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from gorse.characterise import grid, measure
-from gorse.characterise.cells import CELLS, arcs, evaluate, states
+from gorse.characterise.cells import CELLS, arcs, evaluate, leakage_states, output_of, power_up
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "gorse.limits.toml"
@@ -69,6 +69,7 @@ class Job:
     related: str = ""
     pin: str = ""
     side: dict = field(default_factory=dict, hash=False)
+    walk: tuple = field(default=(), hash=False)
 
     @property
     def leakage(self):
@@ -78,12 +79,17 @@ class Job:
     def name(self):
         if self.leakage:
             return "leakage"
+        if self.walk:
+            return f"{self.related}-{self.pin}_walk"
         return "_".join([f"{self.related}-{self.pin}"] + [f"{pin}{value}" for pin, value in self.side.items()])
 
     @property
     def arc(self):
         if self.leakage:
             return "leakage"
+        if self.walk:
+            edges = " ".join(f"{step.pin}{'+' if step.rises else '-'}" for step in self.walk)
+            return f"arc {self.related}->{self.pin} (walk {edges})"
         levels = " ".join(f"{pin}={value}" for pin, value in self.side.items())
         return f"arc {self.related}->{self.pin}" + (f" ({levels})" if levels else "")
 
@@ -93,7 +99,12 @@ class Job:
 
 def jobs(cell_name, corner):
     cell = CELLS[cell_name]
-    found = [Job(cell_name, corner, arc.related, arc.pin, side) for arc in arcs(cell) for side in arc.side_states]
+    found = []
+    for arc in arcs(cell):
+        if arc.walk:
+            found.append(Job(cell_name, corner, arc.related, arc.pin, walk=arc.walk))
+        else:
+            found += [Job(cell_name, corner, arc.related, arc.pin, side) for side in arc.side_states]
     return found + [Job(cell_name, corner)]
 
 
@@ -163,26 +174,27 @@ CONTROL_START = [
 ]
 
 
-def ngspice(job, folder):
-    """Runs deck.sp in the folder; returns the core-seconds of the ngspice process."""
+def ngspice(job, folder, deck="deck.sp", log_name="ngspice.log"):
+    """Runs the deck in the folder; returns the core-seconds of the ngspice process."""
     environment = dict(os.environ, PDK=job.corner.kit, OMP_NUM_THREADS="1")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log_path = folder / log_name
     try:
-        with open(folder / "ngspice.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+        with open(log_path, "w") as log:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,
                                     stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     except OSError as error:
         raise job.error(f"ngspice did not start: {error}") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     core_seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
-    text = (folder / "ngspice.log").read_text(errors="replace")
+    text = log_path.read_text(errors="replace")
     bad = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
     if result.returncode != 0:
         detail = f": {bad[0]}" if bad else ""
-        raise job.error(f"ngspice exited with code {result.returncode}{detail} (see {folder / 'ngspice.log'})")
+        raise job.error(f"ngspice exited with code {result.returncode}{detail} (see {log_path})")
     if bad:
-        raise job.error(f"ngspice reported '{bad[0]}' (see {folder / 'ngspice.log'})")
+        raise job.error(f"ngspice reported '{bad[0]}' (see {log_path})")
     return core_seconds
 
 
@@ -221,22 +233,40 @@ def leakage(job, netlists, out):
     ports = prepare(job, netlists, folder)
     vdd = job.corner.vdd
 
-    lines, instance = header(job, ports)
-    lines += [f"Vpin_{pin} {pin} 0 0" for pin in cell.inputs]
-    lines += [instance, ""] + CONTROL_START
-    every = list(states(cell.inputs))
-    for number, state in enumerate(every):
-        lines += [f"alter Vpin_{pin} = {vdd * value}" for pin, value in state.items()]
-        lines += ["op", f"wrdata state_{number}.txt i(Vrail_VDD)", "destroy all"]
-    lines += [".endc", ".end", ""]
-    (folder / "deck.sp").write_text("\n".join(lines))
+    # A state-holding cell is steered into each stored state by a nodeset on its outputs, one deck per state
+    groups = {}
+    for state in leakage_states(cell):
+        held = tuple((pin, state[pin]) for pin in cell.outputs) if cell.state else ()
+        groups.setdefault(held, []).append(state)
 
-    core_seconds = ngspice(job, folder)
-    values = []
-    for number, state in enumerate(every):
-        current = read_columns(job, folder / f"state_{number}.txt", ["i(Vrail_VDD)"])["i(Vrail_VDD)"][-1]
-        values.append({"state": state, "value": -current * vdd * 1e9})
-    return {"job": job.name, "leakage_nw": values, "transients": 0, "processes": 1, "core_seconds": core_seconds}
+    values, core_seconds, number = [], 0.0, 0
+    for index, (held, group) in enumerate(groups.items()):
+        lines, instance = header(job, ports)
+        lines += [f"Vpin_{pin} {pin} 0 0" for pin in cell.inputs]
+        lines += [f".nodeset v({pin})={vdd * level}" for pin, level in held]
+        lines += [instance, ""] + CONTROL_START
+        probes = " ".join(["i(Vrail_VDD)"] + [f"v({pin})" for pin, _ in held])
+        for offset, state in enumerate(group):
+            lines += [f"alter Vpin_{pin} = {vdd * state[pin]}" for pin in cell.inputs]
+            lines += ["op", f"wrdata state_{number + offset}.txt {probes}", "destroy all"]
+        lines += [".endc", ".end", ""]
+        deck, log = ("deck.sp", "ngspice.log") if len(groups) == 1 else (f"deck_{index}.sp", f"ngspice_{index}.log")
+        (folder / deck).write_text("\n".join(lines))
+        core_seconds += ngspice(job, folder, deck, log)
+
+        for state in group:
+            path = folder / f"state_{number}.txt"
+            names = ["i(Vrail_VDD)"] + [f"v({pin})" for pin, _ in held]
+            columns = read_columns(job, path, names)
+            for pin, level in held:
+                found = columns[f"v({pin})"][-1]
+                if abs(found - vdd * level) > SETTLED_SHARE * vdd:
+                    raise job.error(f"{path.name}: {pin} settles at {found:.4g} V, not at {vdd * level:g} V, "
+                                    f"so the cell does not hold the state {state}")
+            values.append({"state": state, "value": -columns["i(Vrail_VDD)"][-1] * vdd * 1e9})
+            number += 1
+    return {"job": job.name, "leakage_nw": values, "transients": 0, "processes": len(groups),
+            "core_seconds": core_seconds}
 
 
 # Arcs
@@ -290,12 +320,93 @@ def arc_deck(job, ports, vdd):
     return "\n".join(lines)
 
 
-def edge(job, waves, vdd, load_pf, rising_input, begin, end):
+@dataclass(frozen=True)
+class WalkTiming:
+    """Input edges of one grid point of a walk in seconds: one every hold time from `starts`, windows end at `end`."""
+    ramp: float
+    starts: tuple
+    end: float
+    stop: float
+    step: float
+
+    @classmethod
+    def of(cls, transition_ns, load_pf, count):
+        single = Timing.of(transition_ns, load_pf)
+        hold = single.second - single.start
+        starts = tuple(float(f"{single.start + index * hold:.6g}") for index in range(count))
+        end = float(f"{single.start + count * hold:.6g}")
+        return cls(single.ramp, starts, end, end + STOP_SHARE * single.step, single.step)
+
+
+def walk_levels(job):
+    """Each input's level at power-up and after every step of the walk."""
+    levels, _ = power_up(CELLS[job.cell])
+    found = [levels]
+    for step in job.walk:
+        found.append(step.levels)
+    return found
+
+
+def pwl(pin, levels, timing, vdd):
+    """Corner points of one input's source: a straight ramp at each step that moves it."""
+    points = [0.0, vdd * levels[0][pin]]
+    for index, start in enumerate(timing.starts):
+        old, new = levels[index][pin], levels[index + 1][pin]
+        if old != new:
+            points += [start, vdd * old, float(f"{start + timing.ramp:.6g}"), vdd * new]
+    return " ".join(f"{value:.6g}" for value in points)
+
+
+def walk_deck(job, ports, vdd):
+    lines, instance = header(job, ports)
+    cell = CELLS[job.cell]
+    levels = walk_levels(job)
+    moving = [pin for pin in cell.inputs if len({state[pin] for state in levels}) > 1]
+    first = WalkTiming.of(grid.TRANSITIONS_NS[0], grid.LOADS_PF[0], len(job.walk))
+    lines += [f"Vpin_{pin} {pin} 0 pwl({pwl(pin, levels, first, vdd)})" for pin in moving]
+    lines += [f"Vpin_{pin} {pin} 0 {vdd * levels[0][pin]}" for pin in cell.inputs if pin not in moving]
+    lines += [f"Cload {job.pin} 0 {grid.LOADS_PF[0]}p", instance, ""] + CONTROL_START
+
+    probes = f"v({job.related}) v({job.pin}) i(Vpin_{job.related}) i(Vrail_VDD)"
+    for row, column, transition, load in grid.points():
+        timing = WalkTiming.of(transition, load, len(job.walk))
+        lines.append(f"alter Cload = {load * 1e-12:.6g}")
+        lines += [f"alter @Vpin_{pin}[pwl] = [ {pwl(pin, levels, timing, vdd)} ]" for pin in moving]
+        lines += [
+            f"tran {timing.step} {timing.stop} 0 {timing.step}",
+            f"wrdata point_{row}_{column}.txt {probes}",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def windows(job, transition, load):
+    """Stop time and the measured input edges of one grid point: input and output sense, window, state after."""
+    cell = CELLS[job.cell]
+    if not job.walk:
+        timing = Timing.of(transition, load)
+        function = cell.outputs[job.pin]
+        found = []
+        for rising_input, begin, end in ((True, timing.start, timing.second), (False, timing.second, timing.end)):
+            after = {**job.side, job.related: int(rising_input)}
+            before = {**job.side, job.related: int(not rising_input)}
+            found.append((rising_input, evaluate(function, after) > evaluate(function, before), begin, end, after))
+        return timing.stop, found
+
+    timing = WalkTiming.of(transition, load, len(job.walk))
+    ends = timing.starts[1:] + (timing.end,)
+    found = []
+    for step, begin, end in zip(job.walk, timing.starts, ends):
+        if not step.measured:
+            continue
+        after = {**step.levels, **{pin: output_of(cell, pin, step.levels, step.stored) for pin in cell.outputs}}
+        found.append((step.rises, step.output_rises, begin, end, after))
+    return timing.stop, found
+
+
+def edge(job, waves, vdd, load_pf, rising_input, output_rises, begin, end):
     """Delay, slew, energy and input charge of the output edge that one input edge causes."""
-    function = CELLS[job.cell].outputs[job.pin]
-    after = {**job.side, job.related: int(rising_input)}
-    before = {**job.side, job.related: int(not rising_input)}
-    output_rises = evaluate(function, after) > evaluate(function, before)
     source = "rise" if rising_input else "fall"
     target = "rise" if output_rises else "fall"
 
@@ -319,17 +430,19 @@ def edge(job, waves, vdd, load_pf, rising_input, begin, end):
         "slew": slew * 1e9,
         "energy": supply * 1e12,
         "window_ns": (end - begin) * 1e9,
-        "after": after,
         "capacitance": (charge if rising_input else -charge) / vdd * 1e12,
         "input": source,
     }
 
 
 def arc(job, netlists, out):
+    measured = [step.output_rises for step in job.walk if step.measured]
+    if len(measured) != len(set(measured)):
+        raise job.error("the walk measures two output edges of one direction, and each table holds one")
     folder = Path(out) / job.corner.name / job.cell / job.name
     ports = prepare(job, netlists, folder)
     vdd = job.corner.vdd
-    (folder / "deck.sp").write_text(arc_deck(job, ports, vdd))
+    (folder / "deck.sp").write_text(walk_deck(job, ports, vdd) if job.walk else arc_deck(job, ports, vdd))
     core_seconds = ngspice(job, folder)
 
     size = (len(grid.TRANSITIONS_NS), len(grid.LOADS_PF))
@@ -339,26 +452,25 @@ def arc(job, netlists, out):
 
     keys = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy_pj", "fall_energy_pj"]
     tables = {key: blank() for key in keys}
-    windows = {"rise": blank(), "fall": blank()}
+    spans = {"rise": blank(), "fall": blank()}
     after, capacitance = {}, {}
     names = ["time", f"v({job.related})", f"v({job.pin})", f"i(Vpin_{job.related})", "i(Vrail_VDD)"]
 
     for row, column, transition, load in grid.points():
-        timing = Timing.of(transition, load)
+        stop, edges = windows(job, transition, load)
         path = folder / f"point_{row}_{column}.txt"
         waves = read_columns(job, path, names, least_rows=10)
-        if waves["time"][-1] < timing.stop * (1 - 1e-6):
-            raise job.error(f"{path.name} ends at {waves['time'][-1]:.4g} s, before {timing.stop:.4g} s")
+        if waves["time"][-1] < stop * (1 - 1e-6):
+            raise job.error(f"{path.name} ends at {waves['time'][-1]:.4g} s, before {stop:.4g} s")
         where = f"transition {transition} ns, load {load} pF"
         try:
-            for rising_input, begin, end in ((True, timing.start, timing.second),
-                                             (False, timing.second, timing.end)):
-                target, found = edge(job, waves, vdd, load, rising_input, begin, end)
+            for rising_input, output_rises, begin, end, state in edges:
+                target, found = edge(job, waves, vdd, load, rising_input, output_rises, begin, end)
                 tables[f"cell_{target}"][row][column] = found["delay"]
                 tables[f"{target}_transition"][row][column] = found["slew"]
                 tables[f"{target}_energy_pj"][row][column] = found["energy"]
-                windows[target][row][column] = found["window_ns"]
-                after[target] = found["after"]
+                spans[target][row][column] = found["window_ns"]
+                after[target] = state
                 if (row, column) == (grid.CAPACITANCE_TRANSITION, grid.CAPACITANCE_LOAD):
                     capacitance[found["input"]] = found["capacitance"]
         except measure.MeasureError as error:
@@ -366,7 +478,7 @@ def arc(job, netlists, out):
 
     return {
         "job": job.name, "related": job.related, "pin": job.pin, "side": job.side,
-        "tables": tables, "windows_ns": windows, "after": after, "capacitance_pf": capacitance,
+        "tables": tables, "windows_ns": spans, "after": after, "capacitance_pf": capacitance,
         "transients": size[0] * size[1], "processes": 1, "core_seconds": core_seconds,
     }
 
