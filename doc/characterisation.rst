@@ -151,7 +151,7 @@ Second simulation
 Budget
 ------
 
-Our budget allows 900 core-seconds for the characterisation of the whole first release (``gorse/stages.py``). The table gives what ``python3 -m gorse.characterise`` printed in the run of ``make all`` with 8 jobs.
+Our budget allows 900 core-seconds for the characterisation of the whole first release (``gorse/stages.py``). The table gives what ``python3 -m gorse.characterise`` printed in a run of ``.ci/run`` on a clean clone, pinned to 2 cores, on the change that added ``gorse_cel2_1``.
 
 .. list-table::
    :header-rows: 1
@@ -164,10 +164,17 @@ Our budget allows 900 core-seconds for the characterisation of the whole first r
    * - ``gorse_inv_1``
      - 25
      - 2
-     - 1.4
-     - 1.5
+     - 1.1
+     - 1.3
    * - ``gorse_maj3_1``
      - 150
      - 7
-     - 32.0
-     - 33.7
+     - 31.4
+     - 32.7
+   * - ``gorse_cel2_1``
+     - 50
+     - 4
+     - 20.5
+     - 19.1
+
+A walk of the C-element runs four edges at each grid point, two of them measured, so its 50 transients take longer each than those of the combinational cells.
