@@ -67,6 +67,33 @@ Leakage is written for every settled state, with the output in its ``when`` (``!
 
 The Liberty describes the cell with a ``statetable`` group on the internal node IQ, and Q carries ``internal_node`` and ``state_function`` in place of ``function``. We also tried a ``latch`` group with enable ``!(A^B)`` and data A, which describes the same behaviour, but OpenSTA reads it with warning 1121 (no latch enable found for A to Q), while it reads the statetable without a warning and Yosys reads both. The Verilog model keeps the stored value in a ``reg`` that follows A whenever A and B are equal.
 
+Flip-flops
+----------
+
+A flip-flop's generator declares an ``ff`` group (``FLIP_FLOP = {"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"}``), and ``gorse/characterise/sequential.py`` measures it. Every run starts with the clear active, so Q is known, and each event of a run is a straight edge at a stated 50 % crossing. Pins that are not timed move with the ramp of a 0.1 ns transition, at least 1 ns from each other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how it is found
+   * - CLK to Q
+     - one run for each grid point, in which Q rises at one clock edge and falls at the next, and two further clock edges leave Q alone for the clock pin's own energy
+   * - RESET_B to Q
+     - Q is set by a clock pulse, D and CLK are moved to one of their four side states, and RESET_B falls and rises with the timed ramp. Each entry keeps the slowest side state
+   * - setup and hold of D, both edges
+     - bisection over the time between the 50 % crossings of D and CLK, on a 3 by 3 grid of CLK and D transitions (0.03, 0.3 and 2.0 ns) at 7 fF
+   * - recovery and removal of RESET_B
+     - the same bisection with RESET_B rising against CLK
+   * - CLK high, CLK low and RESET_B low pulse widths
+     - the same bisection over the pulse width, with sharper 0.03 ns side edges
+   * - leakage
+     - an operating point in each settled state, steered by nodesets on Q and on the latch nodes that the generator names
+
+A bisection run passes when Q ends within 10 % of the swing from the level it should hold: the new value after a setup or recovery, the old one after a hold or removal. Both ends of the range are simulated first. The top must pass and the bottom must fail, or the job stops and prints no value, so a constraint outside the range is never written. Then 8 steps halve the range, and the passing end is written. All nine grid points of one constraint share each ngspice process, so a constraint costs 9 processes. A pass needs only the final level, so bisection runs let ngspice choose its own time step up to 20 ps, while the delay tables take 20 steps over a guessed output edge.
+
+The Liberty writes an ``ff`` group with its clear, ``setup_rising`` and ``hold_rising`` on D, ``recovery_rising`` and ``removal_rising`` on RESET_B, the pulse widths as ``min_pulse_width_high`` and ``min_pulse_width_low`` on their pins, a ``rising_edge`` arc and a ``clear`` arc (falling tables only) on Q, and the clock pin's energy when Q does not move. The Verilog model's ``specify`` block gets edge-sensitive paths and ``$setup``, ``$hold``, ``$recovery``, ``$removal`` and ``$width`` checks, each constraint taken as the larger of its rise and fall entries at the middle of its table.
+
 Tables
 ------
 

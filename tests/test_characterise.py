@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from gorse.characterise.corners import read_corners
 from gorse.characterise import grid, measure, netlist, simulate
 from gorse.characterise.__main__ import main
 from gorse.characterise.measure import MeasureError
@@ -297,7 +298,7 @@ def test_bad_arguments_fail_with_one_line(tmp_path, capsys, arguments, problem):
 
 
 def inverter_job():
-    corner = simulate.read_corners()["tt"]
+    corner = read_corners()["tt"]
     return simulate.jobs("gorse_inv_1", corner)[0]
 
 

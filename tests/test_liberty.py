@@ -4,6 +4,8 @@ import shutil
 import pytest
 from liberty.parser import parse_liberty
 
+from gorse.characterise import liberty
+from gorse.characterise.cells import Cell
 from gorse.characterise.liberty import LibertyError, library_text, main
 
 CASES = "tests/cases/characterise"
@@ -214,3 +216,75 @@ def test_c_element_without_a_held_state_fails(tmp_path, drop):
     (tmp_path / "gorse_cel2_1.json").write_text(json.dumps(data))
     with pytest.raises(LibertyError, match="not every settled state"):
         library_text("tt", tmp_path, ["gorse_cel2_1"])
+
+
+# Flip-flop
+
+FLIP_FLOP = Cell("gorse_dfrq_1", ("D", "CLK", "RESET_B"), {"Q": "IQ"}, 30, {},
+                 {"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"})
+
+
+@pytest.fixture
+def flip_flop(monkeypatch):
+    monkeypatch.setitem(liberty.CELLS, "gorse_dfrq_1", FLIP_FLOP)
+
+
+def flip_flop_results():
+    with open(f"{CASES}/tt/gorse_dfrq_1.json") as handle:
+        return json.load(handle)
+
+
+def flip_flop_cell(folder=f"{CASES}/tt"):
+    return parse_liberty(library_text("tt", folder, ["gorse_dfrq_1"])).get_groups("cell", "gorse_dfrq_1")[0]
+
+
+def test_flip_flop_has_an_ff_group_with_its_clear(flip_flop):
+    group = flip_flop_cell().get_groups("ff")[0]
+    assert [str(argument) for argument in group.args] == ["IQ", "IQN"]
+    assert (group["next_state"], group["clocked_on"], group["clear"]) == ("D", "CLK", "!RESET_B")
+
+
+def test_flip_flop_constraints_sit_on_their_pins(flip_flop):
+    cell = flip_flop_cell()
+    found = {(pin.args[0], str(timing["timing_type"])) for pin in cell.get_groups("pin") for timing in pin.get_groups("timing")}
+    assert found == {("D", "setup_rising"), ("D", "hold_rising"), ("RESET_B", "recovery_rising"),
+                     ("RESET_B", "removal_rising"), ("Q", "rising_edge"), ("Q", "clear")}
+    data = flip_flop_results()
+    setup = next(timing for timing in cell.get_groups("pin", "D")[0].get_groups("timing")
+                 if str(timing["timing_type"]) == "setup_rising")
+    assert setup.get_groups("rise_constraint")[0].get_array("values").tolist() == data["constraints"][0]["rise_constraint"]
+
+
+def test_flip_flop_clear_arc_has_falling_tables_only(flip_flop):
+    output = flip_flop_cell().get_groups("pin", "Q")[0]
+    clear = next(timing for timing in output.get_groups("timing") if str(timing["timing_type"]) == "clear")
+    assert clear.get_groups("cell_fall") and clear.get_groups("fall_transition")
+    assert not clear.get_groups("cell_rise") and not clear.get_groups("rise_transition")
+
+
+def test_flip_flop_pulse_widths_are_pin_attributes(flip_flop):
+    cell = flip_flop_cell()
+    data = flip_flop_results()["pulse_widths_ns"]
+    clock = cell.get_groups("pin", "CLK")[0]
+    assert clock["clock"] == "true"
+    assert clock["min_pulse_width_high"] == pytest.approx(data["CLK"]["high"])
+    assert cell.get_groups("pin", "RESET_B")[0]["min_pulse_width_low"] == pytest.approx(data["RESET_B"]["low"])
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: d["constraints"][0].pop("rise_constraint") and d["constraints"][0].pop("fall_constraint"), "has no table"),
+    (lambda d: d["constraints"][1]["rise_constraint"].pop(), "is not 3 by 3"),
+    (lambda d: d["constraints"][2].__setitem__("type", "setup_falling"), "not a constraint of a known type"),
+    (lambda d: d["pulse_widths_ns"]["CLK"].__setitem__("high", 0), "not a positive number"),
+    (lambda d: d["pulse_widths_ns"]["CLK"].__setitem__("middle", 0.2), "not an object of high and low widths"),
+    (lambda d: d["clock_energy_pj"].pop("fall"), "not an object of rise and fall tables"),
+    (lambda d: d["arcs"][1].pop("fall_transition"), "has no fall_transition"),
+    (lambda d: d.pop("constraint_index_ns"), "no constraint_index_ns"),
+    (lambda d: d["leakage_nw"].pop(), "not every settled state"),
+])
+def test_garbled_flip_flop_results_fail(flip_flop, tmp_path, change, message):
+    data = flip_flop_results()
+    change(data)
+    (tmp_path / "gorse_dfrq_1.json").write_text(json.dumps(data))
+    with pytest.raises(LibertyError, match=message):
+        library_text("tt", tmp_path, ["gorse_dfrq_1"])

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from gorse.characterise.corners import read_corners
 from gorse.characterise import cells, simulate
 from gorse.characterise.cells import Cell, Step, arcs, leakage_states, path, power_up, stored_after
 from gorse.characterise.liberty import statetable
@@ -104,7 +105,7 @@ def test_statetable_writes_both_rows_of_an_inverting_state():
 # Simulation guards
 
 def test_walk_with_two_rises_of_one_output_is_refused(tmp_path):
-    corner = simulate.read_corners()["tt"]
+    corner = read_corners()["tt"]
     rise = Step("A", True, {"A": 1, "B": 1}, 1, True, True)
     job = simulate.Job("gorse_cel2_1", corner, "A", "Q", walk=(rise, rise))
     with pytest.raises(simulate.CharacteriseError, match="two output edges of one direction"):
@@ -122,7 +123,7 @@ def test_leakage_of_a_cell_that_cannot_hold_fails(kit, tmp_path, monkeypatch):
     netlists.mkdir()
     shutil.copy(CASES / "cel2_no_keeper.spice", netlists / "gorse_cel2_1.spice")
     monkeypatch.setitem(simulate.CELLS, "gorse_cel2_1", C_ELEMENT)
-    job = simulate.Job("gorse_cel2_1", simulate.read_corners()["tt"])
+    job = simulate.Job("gorse_cel2_1", read_corners()["tt"])
     with pytest.raises(simulate.CharacteriseError, match="does not hold the state"):
         simulate.run(job, netlists, tmp_path / "out")
 
@@ -132,7 +133,7 @@ def test_leakage_of_the_c_element_schematic_holds_every_state(kit, tmp_path, mon
     netlists.mkdir()
     shutil.copy(ROOT / "cells" / "gorse_cel2_1" / "gorse_cel2_1.spice", netlists / "gorse_cel2_1.spice")
     monkeypatch.setitem(simulate.CELLS, "gorse_cel2_1", C_ELEMENT)
-    job = simulate.Job("gorse_cel2_1", simulate.read_corners()["tt"])
+    job = simulate.Job("gorse_cel2_1", read_corners()["tt"])
     result = simulate.run(job, netlists, tmp_path / "out")
     assert len(result["leakage_nw"]) == 6
     assert result["processes"] == 2

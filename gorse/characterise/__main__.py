@@ -9,8 +9,9 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from gorse.cells import CELLS as DRAWN
-from gorse.characterise import grid, measure, netlist, simulate
+from gorse.characterise import grid, measure, netlist, sequential, simulate
 from gorse.characterise.cells import CELLS, arcs, state_key
+from gorse.characterise.corners import read_corners
 
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 ENERGY = {"rise": "rise_energy_pj", "fall": "fall_energy_pj"}
@@ -43,6 +44,8 @@ def less_leakage(result, leakage_nw):
 def assemble(cell_name, corner, results):
     cell = CELLS[cell_name]
     leakage = next(result for result in results if result["job"] == "leakage")["leakage_nw"]
+    if cell.flip_flop:
+        return sequential.assemble(cell_name, corner, results, leakage)
     leakage_nw = {state_key(entry["state"]): entry["value"] for entry in leakage}
 
     timing = []
@@ -85,11 +88,23 @@ def assemble(cell_name, corner, results):
     }
 
 
+def run_job(job, netlists, out):
+    if isinstance(job, sequential.FlipFlopJob):
+        return sequential.run(job, netlists, out)
+    return simulate.run(job, netlists, out)
+
+
+def cell_jobs(name, corner):
+    if CELLS[name].flip_flop:
+        return sequential.jobs(name, corner) + [simulate.Job(name, corner)]
+    return simulate.jobs(name, corner)
+
+
 def simulate_all(work, netlists, out, workers):
     """Results of every job by cell, and the errors of those that failed."""
     results, errors = {}, []
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(simulate.run, job, netlists, out): job for job in work}
+        futures = {pool.submit(run_job, job, netlists, out): job for job in work}
         for future in as_completed(futures):
             if future.cancelled():
                 continue
@@ -120,7 +135,7 @@ def refuse(errors):
 
 
 def main(argv=None):
-    corners = simulate.read_corners()
+    corners = read_corners()
     parser = Parser(prog="python3 -m gorse.characterise")
     parser.add_argument("--corner", required=True, choices=sorted(corners))
     parser.add_argument("--cells", nargs="+", help="default: every drawn cell")
@@ -154,7 +169,7 @@ def main(argv=None):
     if refused:
         return refuse(refused)
 
-    work = [job for name in logic for job in simulate.jobs(name, corner)]
+    work = [job for name in logic for job in cell_jobs(name, corner)]
     results, errors = simulate_all(work, arguments.netlists.resolve(), arguments.out.resolve(), arguments.jobs)
     written = {}
     if not errors:

@@ -16,10 +16,14 @@ class Cell:
     outputs: dict = field(default_factory=dict)
     sites: int = 0
     state: dict = field(default_factory=dict)
+    flip_flop: dict = field(default_factory=dict)
+    nodesets: dict = field(default_factory=dict)
 
     @property
     def node(self):
         """The internal node of a state-holding cell, or None."""
+        if self.flip_flop:
+            return "IQ"
         if not self.state:
             return None
         if len(self.state) != 1:
@@ -59,7 +63,8 @@ def from_generator(name):
     """The cell as its generator states it: sites, inputs and output functions."""
     generator = importlib.import_module(f"gorse.cells.{name}")
     return Cell(name, tuple(getattr(generator, "INPUTS", ())), dict(getattr(generator, "OUTPUTS", {})), generator.SITES,
-                dict(getattr(generator, "STATE", {})))
+                dict(getattr(generator, "STATE", {})), dict(getattr(generator, "FLIP_FLOP", {})),
+                dict(getattr(generator, "NODESETS", {})))
 
 
 CELLS = {name: from_generator(name) for name in LIBRARY}
@@ -85,6 +90,8 @@ def states(inputs):
 
 def arcs(cell):
     """Every input-to-output arc, with the side states that make the output follow the input."""
+    if cell.flip_flop:
+        raise ValueError(f"{cell.name}: a flip-flop's arcs come from gorse.characterise.sequential")
     if cell.state:
         return state_arcs(cell)
     found = []
@@ -134,13 +141,15 @@ def power_up(cell):
 
 def output_of(cell, pin, levels, stored):
     values = dict(levels)
-    if cell.state:
+    if cell.state or cell.flip_flop:
         values[cell.node] = stored
     return evaluate(cell.outputs[pin], values)
 
 
 def leakage_states(cell):
     """Every settled state: the input levels, and for a state-holding cell also the outputs."""
+    if cell.flip_flop:
+        return flip_flop_states(cell)
     if not cell.state:
         return list(states(cell.inputs))
     found = []
@@ -209,3 +218,24 @@ def state_arcs(cell):
             sides = tuple({name: before[name] for name in others} for before, _, _ in targets)
             found.append(Arc(related, pin, sense, sides, tuple(walk)))
     return found
+
+
+# Flip-flops
+
+def flip_flop_states(cell):
+    """Every settled state of a flip-flop: the input levels with each stored value that the clear allows."""
+    found = []
+    for levels in states(cell.inputs):
+        cleared = evaluate(cell.flip_flop["clear"], levels)
+        for stored in (0,) if cleared else (0, 1):
+            found.append({**levels, **{pin: output_of(cell, pin, levels, stored) for pin in cell.outputs}})
+    return found
+
+
+def clear_pin(cell):
+    """The clear pin and the level that clears, from a clear of the form X or !X."""
+    text = cell.flip_flop["clear"].strip()
+    pin = text.lstrip("!").strip()
+    if pin not in cell.inputs or text.count("!") > 1:
+        raise ValueError(f"{cell.name}: clear {text!r} is not one input pin or its complement")
+    return pin, 0 if text.startswith("!") else 1

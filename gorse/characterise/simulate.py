@@ -1,22 +1,15 @@
 """ngspice runs on the extracted netlist of one cell at one corner."""
 
-import math
-import os
-import re
-import resource
 import shutil
-import subprocess
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from gorse.characterise import grid, measure
+from gorse.characterise import grid, measure, runner
+from gorse.characterise.corners import ROOT, Corner
+from gorse.characterise.runner import CONTROL_START, MODEL_LIBRARY
 from gorse.characterise.cells import CELLS, arcs, evaluate, leakage_states, output_of, power_up
 
-ROOT = Path(__file__).resolve().parents[2]
-LIMITS = ROOT / "signoff" / "gorse.limits.toml"
 NETLISTS = ROOT / "build" / "extracted"
-MODEL_LIBRARY = "cornerMOShv.lib"
 
 # Window timing. The time step follows a guessed output edge, 5 kohm into the load plus a tenth of
 # the input ramp, since a slow ramp gives a sharp output edge somewhere inside it. After its ramp,
@@ -32,8 +25,6 @@ SETTLE_CONSTANTS = 4
 SETTLED_SHARE = 0.02
 STOP_SHARE = 2 ** 0.5 - 1
 
-ERROR_LINE = re.compile(r"\berror\b|\bfatal\b|aborted|interrupted|timestep too small", re.I)
-
 
 class CharacteriseError(Exception):
     def __init__(self, cell, arc, corner, reason):
@@ -42,24 +33,6 @@ class CharacteriseError(Exception):
 
     def __str__(self):
         return f"{self.cell}, {self.arc}, corner {self.corner}: {self.reason}"
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    kit: str
-
-
-def read_corners(path=LIMITS):
-    with open(path, "rb") as handle:
-        limits = tomllib.load(handle)
-    return {
-        entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]), entry["temp"], limits["kit"])
-        for entry in limits["corner"]
-    }
 
 
 @dataclass(frozen=True)
@@ -131,12 +104,10 @@ def prepare(job, netlists, folder):
     netlist = Path(netlists) / f"{job.cell}.spice"
     if not netlist.is_file():
         raise job.error(f"no netlist at {netlist}; run signoff extract first")
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise job.error("PDK_ROOT is not set")
-    spiceinit = Path(root) / job.corner.kit / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise job.error(f"no ngspice set-up at {spiceinit}")
+    try:
+        spiceinit = runner.spiceinit(job.corner.kit)
+    except runner.SpiceError as error:
+        raise job.error(str(error)) from None
 
     ports = subcircuit_ports(job, netlist)
     expected = set(cell.inputs) | set(cell.outputs) | {"VDD", "VSS"}
@@ -165,67 +136,30 @@ def header(job, ports):
     ], f"X0 {' '.join(ports)} {job.cell}"
 
 
-CONTROL_START = [
-    ".control",
-    "set num_threads=1",
-    "set wr_singlescale",
-    "set wr_vecnames",
-    "option numdgt=12",
-]
-
-
 def ngspice(job, folder, deck="deck.sp", log_name="ngspice.log"):
     """Runs the deck in the folder; returns the core-seconds of the ngspice process."""
-    environment = dict(os.environ, PDK=job.corner.kit, OMP_NUM_THREADS="1")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log_path = folder / log_name
     try:
-        with open(log_path, "w") as log:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,
-                                    stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    except OSError as error:
-        raise job.error(f"ngspice did not start: {error}") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    core_seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-    text = log_path.read_text(errors="replace")
-    bad = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-    if result.returncode != 0:
-        detail = f": {bad[0]}" if bad else ""
-        raise job.error(f"ngspice exited with code {result.returncode}{detail} (see {log_path})")
-    if bad:
-        raise job.error(f"ngspice reported '{bad[0]}' (see {log_path})")
-    return core_seconds
+        return runner.run(folder, job.corner.kit, deck, log_name)
+    except runner.SpiceError as error:
+        raise job.error(str(error)) from None
 
 
 def read_columns(job, path, names, least_rows=1):
-    """Columns of a wrdata file, by name, after checking its header and every row."""
-    if not path.is_file():
-        raise job.error(f"ngspice wrote no {path.name}")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise job.error(f"{path.name} is empty")
-    found = [name.lower() for name in lines[0].split()]
-    wanted = [name.lower() for name in names]
-    missing = [name for name in wanted if name not in found]
-    if missing:
-        raise job.error(f"{path.name} has no column {missing[0]} (header: {lines[0].strip()})")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            row = []
-        if len(row) != len(found) or not all(math.isfinite(value) for value in row):
-            raise job.error(f"{path.name} line {number} does not parse: {line.strip()[:80]!r}")
-        rows.append(row)
-    if len(rows) < least_rows:
-        raise job.error(f"{path.name} holds {len(rows)} rows, expected at least {least_rows}")
-    return {name: [row[found.index(key)] for row in rows] for name, key in zip(names, wanted)}
+    try:
+        return runner.read_columns(path, names, least_rows)
+    except runner.SpiceError as error:
+        raise job.error(str(error)) from None
 
 
 # Leakage
+
+def state_value(cell, state):
+    """The stored value of a settled state, read from an output that shows the node as it is."""
+    pins = [pin for pin, function in cell.outputs.items() if function.strip() == cell.node]
+    if not pins:
+        raise ValueError(f"{cell.name}: no output shows {cell.node}, so its nodesets cannot be set")
+    return state[pins[0]]
+
 
 def leakage(job, netlists, out):
     cell = CELLS[job.cell]
@@ -233,17 +167,20 @@ def leakage(job, netlists, out):
     ports = prepare(job, netlists, folder)
     vdd = job.corner.vdd
 
-    # A state-holding cell is steered into each stored state by a nodeset on its outputs, one deck per state
+    # A state-holding cell is steered into each stored state by nodesets on its outputs and on the inner
+    # nodes that its generator names, one deck for each set of nodesets
     groups = {}
     for state in leakage_states(cell):
-        held = tuple((pin, state[pin]) for pin in cell.outputs) if cell.state else ()
-        groups.setdefault(held, []).append(state)
+        held = tuple((pin, state[pin]) for pin in cell.outputs) if cell.state or cell.flip_flop else ()
+        inner = tuple((f"x0.{node}", evaluate(function, {**state, cell.node: state_value(cell, state)}))
+                      for node, function in cell.nodesets.items())
+        groups.setdefault((held, inner), []).append(state)
 
     values, core_seconds, number = [], 0.0, 0
-    for index, (held, group) in enumerate(groups.items()):
+    for index, ((held, inner), group) in enumerate(groups.items()):
         lines, instance = header(job, ports)
         lines += [f"Vpin_{pin} {pin} 0 0" for pin in cell.inputs]
-        lines += [f".nodeset v({pin})={vdd * level}" for pin, level in held]
+        lines += [f".nodeset v({node})={vdd * level}" for node, level in held + inner]
         lines += [instance, ""] + CONTROL_START
         probes = " ".join(["i(Vrail_VDD)"] + [f"v({pin})" for pin, _ in held])
         for offset, state in enumerate(group):

@@ -1,0 +1,153 @@
+import pytest
+from liberty.parser import parse_liberty
+
+from gorse.characterise import sequential
+from gorse.characterise.cells import Cell
+from gorse.characterise.corners import read_corners
+from gorse.characterise.sequential import BISECTION_STEPS, RANGES_NS, Event, FlipFlopJob
+from gorse.characterise.simulate import CharacteriseError
+from gorse.characterise.specify import checks
+
+FLOP = Cell("gorse_dfrq_1", ("D", "CLK", "RESET_B"), {"Q": "IQ"}, 1, {},
+            {"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"})
+VDD = 3.3
+
+
+@pytest.fixture
+def flop(monkeypatch):
+    monkeypatch.setitem(sequential.CELLS, "gorse_dfrq_1", FLOP)
+    return FlipFlopJob("gorse_dfrq_1", read_corners()["tt"], "setup", "rise")
+
+
+def stub_runs(monkeypatch, passing):
+    """ngspice replaced by Q ending right wherever `passing(separation)` holds; the separation rides on the first event."""
+    def simulate_runs(job, ports, folder, runs, load_pf, deck_name, coarse=False):
+        waves = {}
+        for name, events, check_ns in runs:
+            separation, expected = events[0].time, events[0].level
+            level = expected if passing(separation) else 1 - expected
+            waves[name] = {"time": [0.0, 2 * check_ns * 1e-9], "v(Q)": [VDD * level, VDD * level]}
+        return waves, 0.0
+    monkeypatch.setattr(sequential, "simulate_runs", simulate_runs)
+
+
+def build(point, separation):
+    return [Event("D", separation, 1, 0.1)], 10.0, 1
+
+
+# Bisection
+
+@pytest.mark.parametrize("boundary", [-0.6, 0.3, 2.2])
+def test_bisection_ends_one_step_above_the_boundary(flop, monkeypatch, tmp_path, boundary):
+    stub_runs(monkeypatch, lambda separation: separation >= boundary)
+    found, _, processes = sequential.bisect(flop, [], tmp_path, [(0, 0), (1, 1)], build, 0.007)
+    low, high = RANGES_NS["setup"]
+    step = (high - low) / 2 ** BISECTION_STEPS
+    for value in found.values():
+        assert boundary <= value <= boundary + step
+    assert processes == 1 + BISECTION_STEPS
+
+
+def test_constraint_that_never_passes_fails(flop, monkeypatch, tmp_path):
+    stub_runs(monkeypatch, lambda separation: False)
+    with pytest.raises(CharacteriseError, match="fails even at 2.5 ns"):
+        sequential.bisect(flop, [], tmp_path, [(0, 0)], build, 0.007)
+
+
+def test_constraint_that_always_passes_fails(flop, monkeypatch, tmp_path):
+    stub_runs(monkeypatch, lambda separation: True)
+    with pytest.raises(CharacteriseError, match="passes even at -1.0 ns"):
+        sequential.bisect(flop, [], tmp_path, [(0, 0)], build, 0.007)
+
+
+def test_boundary_just_inside_the_range_is_found(flop, monkeypatch, tmp_path):
+    high = RANGES_NS["setup"][1]
+    stub_runs(monkeypatch, lambda separation: separation >= high - 0.001)
+    found, _, _ = sequential.bisect(flop, [], tmp_path, [(0, 0)], build, 0.007)
+    assert found[(0, 0)] == high
+
+
+# Runs and their output
+
+def test_missing_output_of_a_run_fails(flop, monkeypatch, tmp_path):
+    monkeypatch.setattr(sequential, "ngspice", lambda job, folder, deck, log: 0.0)
+    events = [Event("RESET_B", 0.2, 1, 0.1)]
+    with pytest.raises(CharacteriseError, match="ngspice wrote no run.txt"):
+        sequential.simulate_runs(flop, ["D", "CLK", "RESET_B", "Q", "VDD", "VSS"], tmp_path, [("run", events, 2.0)],
+                                 0.007, "deck")
+
+
+def test_garbled_output_of_a_run_fails(flop, monkeypatch, tmp_path):
+    def garbled(job, folder, deck, log):
+        (folder / "run.txt").write_text("time v(D)\n0 0\n1e-9 x\n")
+        return 0.0
+    monkeypatch.setattr(sequential, "ngspice", garbled)
+    events = [Event("RESET_B", 0.2, 1, 0.1)]
+    with pytest.raises(CharacteriseError, match="has no column|does not parse"):
+        sequential.simulate_runs(flop, ["D", "CLK", "RESET_B", "Q", "VDD", "VSS"], tmp_path, [("run", events, 2.0)],
+                                 0.007, "deck")
+
+
+def test_overlapping_edges_of_one_pin_are_refused():
+    events = [Event("CLK", 1.0, 1, 0.2), Event("CLK", 1.1, 0, 0.2)]
+    with pytest.raises(ValueError, match="overlaps the one before it"):
+        sequential.sources(FLOP, events)
+
+
+# Event sequences
+
+@pytest.mark.parametrize("kind, edge, expected", [
+    ("setup", "rise", 1), ("setup", "fall", 0), ("hold", "rise", 0), ("hold", "fall", 1),
+    ("recovery", "rise", 1), ("removal", "rise", 0),
+])
+def test_each_constraint_checks_the_level_it_should(kind, edge, expected):
+    events, edge_at, found = sequential.constraint_events(FLOP, kind, edge, 0.2, 0.3, 0.3)
+    assert found == expected
+    timed = [event for event in events if event.pin == "CLK" and event.time == edge_at]
+    assert len(timed) == 1 and timed[0].level == 1
+    sequential.sources(FLOP, events)
+
+
+@pytest.mark.parametrize("kind, sign", [("setup", -1), ("hold", 1), ("recovery", -1), ("removal", 1)])
+def test_separation_is_taken_on_the_right_side_of_the_clock(kind, sign):
+    events, edge_at, _ = sequential.constraint_events(FLOP, kind, "rise", 0.4, 0.3, 0.3)
+    pin = "RESET_B" if kind in ("recovery", "removal") else "D"
+    timed = [event for event in events if event.pin == pin][-1]
+    assert timed.time == pytest.approx(edge_at + sign * 0.4)
+
+
+# Timing checks picked from the tables
+
+def library_with(rise, fall):
+    text = f"""library (test) {{
+  lu_table_template (delay) {{ variable_1 : input_net_transition; variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 0.3, 1"); index_2 ("0.01, 0.02, 0.05"); }}
+  lu_table_template (constraint) {{ variable_1 : related_pin_transition; variable_2 : constrained_pin_transition;
+    index_1 ("0.1, 0.3, 1"); index_2 ("0.1, 0.3, 1"); }}
+  cell (flop) {{
+    ff (IQ, IQN) {{ next_state : "D"; clocked_on : "CLK"; clear : "!RESET_B"; }}
+    pin (CLK) {{ direction : input; clock : true; min_pulse_width_high : 0.2; min_pulse_width_low : 0.25; }}
+    pin (D) {{
+      direction : input;
+      timing () {{
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint) {{ values ("0, 0, 0", "0, {rise}, 0", "0, 0, 0"); }}
+        fall_constraint (constraint) {{ values ("0, 0, 0", "0, {fall}, 0", "0, 0, 0"); }}
+      }}
+    }}
+  }}
+}}
+"""
+    return parse_liberty(text)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.15, 0.11), (0.11, 0.15)])
+def test_setup_check_takes_the_larger_edge_in_either_order(rise, fall):
+    lines = checks(library_with(rise, fall))["flop"]
+    assert "$setup(D, posedge CLK, 0.1500);" in lines
+
+
+def test_pulse_widths_become_width_checks():
+    lines = checks(library_with(0.1, 0.1))["flop"]
+    assert "$width(posedge CLK, 0.2000);" in lines and "$width(negedge CLK, 0.2500);" in lines
