@@ -90,7 +90,7 @@ A flip-flop's generator declares an ``ff`` group (``FLIP_FLOP = {"next_state": "
    * - leakage
      - an operating point in each settled state, steered by nodesets on Q and on the latch nodes that the generator names
 
-A bisection run passes when Q ends within 10 % of the swing from the level it should hold: the new value after a setup or recovery, the old one after a hold or removal. Both ends of the range are simulated first. The top must pass and the bottom must fail, or the job stops and prints no value, so a constraint outside the range is never written. Then 8 steps halve the range, and the passing end is written. All nine grid points of one constraint share each ngspice process, so a constraint costs 9 processes. A pass needs only the final level, so bisection runs let ngspice choose its own time step up to 20 ps, while the delay tables take 20 steps over a guessed output edge.
+Every window and every pass check of a flip-flop waits 1 ns longer than a combinational arc would, because CLK to Q alone is about 0.7 ns at ss. A bisection run passes when Q ends within 10 % of the swing from the level it should hold: the new value after a setup or recovery, the old one after a hold or removal. Both ends of the range are simulated first. The top must pass and the bottom must fail, or the job stops and prints no value, so a constraint outside the range is never written. Then 8 steps halve the range, and the passing end is written. All nine grid points of one constraint share each ngspice process, so a constraint costs 9 processes. A pass needs only the final level, so bisection runs let ngspice choose its own time step up to 20 ps, while the delay tables take 20 steps over a guessed output edge.
 
 The Liberty writes an ``ff`` group with its clear, ``setup_rising`` and ``hold_rising`` on D, ``recovery_rising`` and ``removal_rising`` on RESET_B, the pulse widths as ``min_pulse_width_high`` and ``min_pulse_width_low`` on their pins, a ``rising_edge`` arc and a ``clear`` arc (falling tables only) on Q, and the clock pin's energy when Q does not move. The Verilog model's ``specify`` block gets edge-sensitive paths and ``$setup``, ``$hold``, ``$recovery``, ``$removal`` and ``$width`` checks, each constraint taken as the larger of its rise and fall entries at the middle of its table.
 
@@ -167,6 +167,46 @@ The figures below were printed by ``python3 -m gorse.characterise.datasheet`` on
      - 2.87
      - 61
      - 63
+
+For the flip-flop, ``--flip-flops`` prints the figures below on the same files. The load is four times the D input capacitance, and the clock slew is the flip-flop's own Q slew at that load, found as for FO4. CLK to Q is the mean of rise and fall, setup and hold are the larger of their rise and fall constraints at that slew on both pins, and the clock energy is the clock pin's rise plus fall energy when Q does not move.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - area (µm²)
+     - CLK to Q (ps)
+     - setup (ps)
+     - hold (ps)
+     - clock energy (fJ)
+     - leakage (pW)
+   * - ``gorse_dfrq_1``
+     - tt
+     - 108.86
+     - 529
+     - 73
+     - 25
+     - 446
+     - 5.9
+   * - ``gorse_dfrq_1``
+     - ss
+     - 108.86
+     - 806
+     - 118
+     - 31
+     - 341
+     - 732
+   * - kit ``sg13g2_dfrbp_1``
+     - typical, 1.2 V
+     - 52.62
+     - 202
+     - 117
+     - -34
+     - 27
+     - 567
+
+The flip-flop is 2.07 times the area of the kit's, within our goal of 110 µm², because every device is full width for critical charge and the transmission-gate columns each carry both clock phases. It is 2.6 times slower from CLK to Q and draws about 16 times the clock energy, which is the 7.6 times of the larger swing and about twice the gate capacitance. The kit's flip-flop also has a Q_N output that ours lacks.
 
 Pin A of the C-element has about 3.6 fF more than pin B, because its two gate columns are joined by Metal1 runs under the NMOS and over the PMOS. The 3.3 V inverter is 3.3 times the area of the kit's 1.2 V inverter and about 2.4 times slower at FO4. Its leakage at 25 °C is about a hundredth of the thin-oxide cell's.
 

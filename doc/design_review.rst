@@ -111,14 +111,14 @@ Five more cases came from reading the design and the specification. All concern 
      - serious
      - A strike on one master node just before the edge pulls D low through the open transmission gate, and the other masters can capture it. Ideal sources on D hide this.
      - Each core has an inverter between D and its transmission gate, and the seu bench drives D, CLK and each reset pin from the gorse cell that drives it in the bank.
-     - Sign-off's LVS of ``gorse_dfrq_1`` for the inverter, and the ``seu`` bench (row ``tmr_copy_strike``). Pending as ``release:case:shared_d_injection``.
+     - Sign-off's ``lvs`` of ``gorse_dfrq_1`` matches its 28 devices against the schematic, in which the inverter XMN3 and XMP3 turns D into d_n and only d_n reaches the master's transmission gate. The ``seu`` bench (row ``tmr_copy_strike``) that drives D from a gorse cell comes with the single-event study. Pending as ``release:case:shared_d_injection``.
    * - glitch polarity
      - serious
      - The study measures only pulses that idle low, while the bank's reset idles high, so the dangerous 1-0-1 pulse, which uses the other stack, is never measured.
      - The glitch study measures both polarities for the filters and the latch, counts a crossing of VDD/2 away from the idle level as a failure, and reports the smaller window.
      - The ``glitch`` bench (rows ``setf4_window`` and ``setf6_window``) with a test that picks the smaller of two unequal windows in both orders. Pending as ``release:case:glitch_polarity``.
 
-The first routed bank (see the register bank document) already shows the bank branches case. In its routed DEF, ``voter0`` and ``voter1`` abut in one row and so share one NWell, and so do an inverter of reset tree 0 and one of reset tree 2. The bank does not yet place branches in regions of their own, and the deck that would flag them is not written. The same bank already marks its voters and reset inverters ``dont_touch``, which is the part of the filter protection case that the existing cells allow.
+The first routed bank (see the register bank document) already shows the bank branches case. In its routed DEF, ``voter0`` and ``voter1`` abut in one row and so share one NWell, and so do an inverter of reset tree 0 and one of reset tree 2. The bank does not yet place branches in regions of their own, and the hardening deck checks HR1 and HR2 only, so HR3 and HR4, which would flag them, come with the TMR cell. The same bank already marks its voters and reset inverters ``dont_touch``, which is the part of the filter protection case that the existing cells allow.
 
 For the filter strike width we ran the one part that exists. ``make review`` strikes the extracted ``gorse_inv_1`` output with 1 pC (rise 50 ps, fall 200 ps) while it drives four inverters at tt. The results below are from that run.
 

@@ -41,7 +41,7 @@ Every line of the form ``name = number`` is a figure, so that sign-off can judge
 
 ``--netlist FILE`` compares the number of transistors in each layout with the subcircuit of the same name in a SPICE netlist, including the subcircuits it places, and fails on a difference. A layout without a subcircuit of its name is noted and not compared. This lets a sign-off command bench read the extracted netlist that it is handed, and it shows that the deck sees the same transistors as LVS.
 
-The following figures were printed by ``build/venv/bin/python rules/hardening.py build/gds/*.gds build/block/results/gorse/regbank16/base/6_final.gds`` in a full build of the eight cells and the routed bank.
+The following figures were printed by ``build/venv/bin/python rules/hardening.py build/gds/*.gds build/block/results/gorse/regbank16/base/6_final.gds`` in a full build of the nine cells and the routed bank.
 
 .. list-table::
    :header-rows: 1
@@ -66,6 +66,11 @@ The following figures were printed by ``build/venv/bin/python rules/hardening.py
      - 1
      - 0
      - 2.9565
+   * - ``gorse_dfrq_1``
+     - 28
+     - 1
+     - 0
+     - 2.9565
    * - ``gorse_tap_1``
      - 0
      - 0
@@ -77,8 +82,8 @@ The following figures were printed by ``build/venv/bin/python rules/hardening.py
      - 0
      - 2.9565
    * - ``regbank16``
-     - 84
-     - 22
+     - 112
+     - 23
      - 0
      - 2.9446
 

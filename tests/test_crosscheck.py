@@ -11,28 +11,33 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/crosscheck"
 RESULTS = ROOT / "build/characterise/tt/gorse_inv_1.json"
 NETLIST = ROOT / "build/extracted/gorse_inv_1.spice"
+FLOP_RESULTS = ROOT / "build/characterise/tt/gorse_dfrq_1.json"
+FLOP_NETLIST = ROOT / "build/extracted/gorse_dfrq_1.spice"
+VDD = 3.3
 
 # A grid point inside the table, away from the corners where sign-off re-simulates
 TRANSITION, LOAD = 3, 1
 
 
-def results():
-    if not RESULTS.is_file() or not NETLIST.is_file():
-        pytest.fail(f"{RESULTS.relative_to(ROOT)} and {NETLIST.relative_to(ROOT)} come from 'make characterise'")
-    return json.loads(RESULTS.read_text())
+def results(path=RESULTS, netlist=NETLIST):
+    if not path.is_file() or not netlist.is_file():
+        pytest.fail(f"{path.relative_to(ROOT)} and {netlist.relative_to(ROOT)} come from 'make characterise'")
+    return json.loads(path.read_text())
 
 
-def measure(deck, folder, slew, load):
-    shutil.copy(NETLIST, folder)
+def measure(deck, folder, slew, load, netlist=NETLIST, extra=""):
+    shutil.copy(netlist, folder)
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-    (folder / "point.sp").write_text(f".param vdd=3.3 ramp={slew / 0.6:.6g}n load={load:.6g}p\n")
+    (folder / "point.sp").write_text(f".param vdd={VDD} ramp={slew / 0.6:.6g}n load={load:.6g}p {extra}\n")
     shutil.copy(CASES / deck, folder)
     environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
     run = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
     found = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", run.stdout, re.M))
     names = {"inv_delay.sp": ("fall_delay", "rise_delay", "fall_slew", "rise_slew"),
-             "inv_capacitance.sp": ("rise_charge", "fall_charge")}[deck]
+             "inv_capacitance.sp": ("rise_charge", "fall_charge"),
+             "dff_clock.sp": ("rise_delay", "supply_charge", "q_end"),
+             "dff_width.sp": ("q_end",)}[deck]
     missing = [name for name in names if name not in found]
     assert not missing, f"{deck}: no value for {missing}\n{run.stdout[-2000:]}"
     return {name: float(found[name]) for name in names}
@@ -63,3 +68,26 @@ def test_input_capacitance_against_plain_deck(tmp_path):
     pin = data["pins"]["A"]
     assert close(pin["rise_capacitance_pf"], -second["rise_charge"] / 3.3 * 1e12, 0.05)
     assert close(pin["fall_capacitance_pf"], second["fall_charge"] / 3.3 * 1e12, 0.05)
+
+
+# Flip-flop: the Q-rising energy, and the clock pulse width, which sign-off does not simulate
+
+def test_flip_flop_clock_to_q_and_energy_against_plain_deck(tmp_path):
+    data = results(FLOP_RESULTS, FLOP_NETLIST)
+    slew, load = data["index_transition_ns"][2], data["index_load_pf"][1]
+    arc = next(arc for arc in data["arcs"] if arc["type"] == "rising_edge")
+    second = measure("dff_clock.sp", tmp_path, slew, load, FLOP_NETLIST)
+    assert second["q_end"] > 0.9 * VDD
+    assert close(arc["cell_rise"][2][1], second["rise_delay"] * 1e9)
+
+    # Energy from VDD over 5 ns from the clock edge, less the load's C VDD^2
+    energy = -VDD * second["supply_charge"] * 1e12 - load * VDD ** 2
+    assert close(arc["rise_energy_pj"][2][1], energy, 0.1), (arc["rise_energy_pj"][2][1], energy)
+
+
+@pytest.mark.parametrize("share, captured", [(1.0, True), (0.5, False)])
+def test_flip_flop_clock_pulse_width_against_plain_deck(tmp_path, share, captured):
+    data = results(FLOP_RESULTS, FLOP_NETLIST)
+    width = data["pulse_widths_ns"]["CLK"]["high"] * share
+    second = measure("dff_width.sp", tmp_path, 0.03, 0.007, FLOP_NETLIST, f"width={width:.6g}n")
+    assert (second["q_end"] > 0.9 * VDD) == captured, (width, second["q_end"])

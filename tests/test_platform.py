@@ -84,7 +84,7 @@ def test_edited_signoff_library_disagrees(tmp_path, old, new, found):
 
 
 @pytest.mark.parametrize("old, new, found", [
-    ('build/gds/gorse_cel2_1.gds ', "", "the hardening bench checks gorse_inv_1 gorse_maj3_1 gorse_tap_1"),
+    ('build/gds/gorse_maj3_1.gds ', "", "the hardening bench checks gorse_inv_1 gorse_cel2_1 gorse_dfrq_1"),
     (f" \\\n  {ROUTED_GDS}", "", "the hardening bench does not check the routed bank"),
     ('"gorse_fill_8"]\nno_corners', '"gorse_fill_8", "gorse_fill_8"]\nno_corners', "the hardening bench reads the netlists of"),
     ('name = "hardening"', 'name = "hardening_old"', "has 0 hardening benches"),

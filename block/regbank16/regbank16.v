@@ -1,5 +1,6 @@
 // Voted write strobe and reset trees of the 16-bit TMR register bank
 module regbank16 (
+    input  clk,
     input  strobe0,
     input  strobe1,
     input  strobe2,
@@ -15,7 +16,8 @@ module regbank16 (
     output bank_reset_b0,
     output bank_reset_b1,
     output bank_reset_b2,
-    output strobe_pair
+    output strobe_pair,
+    output written
 );
 
     wire strobe0_n, strobe1_n, strobe2_n;
@@ -46,6 +48,9 @@ module regbank16 (
     gorse_inv_1 strobe1_hi (.A(strobe_voted1), .Y(strobe_n1_hi));
     gorse_inv_1 strobe2_lo (.A(strobe_voted2), .Y(strobe_n2_lo));
     gorse_inv_1 strobe2_hi (.A(strobe_voted2), .Y(strobe_n2_hi));
+
+    // Voted strobe of copy 0 sampled at each clock edge, cleared by reset tree 0
+    gorse_dfrq_1 written_reg (.D(strobe_voted0), .CLK(clk), .RESET_B(bank_reset_b0), .Q(written));
 
     // Reset trees
     gorse_inv_1 reset0_inv0 (.A(reset_b0), .Y(reset_n0));

@@ -38,6 +38,10 @@ PASS_SHARE = 0.1
 STEPS_PER_OUTPUT_EDGE = 20
 BISECTION_STEP_NS = 0.02
 
+# A flip-flop's output moves up to about 0.7 ns after its clock at ss, later than a gate's after its input,
+# so every window and every pass check waits this much longer than a combinational arc would
+OWN_DELAY_NS = 1.0
+
 # Pulse widths have sharper side edges, so that a short pulse still reaches both rails
 WIDTH_TRANSITION_NS = 0.03
 
@@ -105,9 +109,9 @@ def ramp(transition_ns):
 
 
 def hold_ns(transition_ns, load_pf):
-    """Time an edge needs to settle, as for a combinational arc."""
+    """Time an edge needs to settle: as for a combinational arc, and the flip-flop's own delay on top."""
     timing = Timing.of(transition_ns, load_pf)
-    return (timing.second - timing.start) * 1e9
+    return (timing.second - timing.start) * 1e9 + OWN_DELAY_NS
 
 
 # Event sequences. Every sequence starts with the clear active, clock low and data low, which sets Q low.
