@@ -218,7 +218,7 @@ Second simulation
 Budget
 ------
 
-Our budget allows 900 core-seconds for the characterisation of the whole first release (``gorse/stages.py``). The table gives what ``python3 -m gorse.characterise`` printed in a run of ``.ci/run`` on a clean clone, pinned to 2 cores, on the change that added ``gorse_cel2_1``.
+Our budget allows 900 core-seconds for the characterisation of the whole first release (``gorse/stages.py``). The table gives what ``python3 -m gorse.characterise`` printed in a run of ``.ci/run`` on a clean clone, pinned to 2 cores, on the change that added ``gorse_dfrq_1``.
 
 .. list-table::
    :header-rows: 1
@@ -232,16 +232,21 @@ Our budget allows 900 core-seconds for the characterisation of the whole first r
      - 25
      - 2
      - 1.1
-     - 1.3
+     - 1.1
    * - ``gorse_maj3_1``
      - 150
      - 7
-     - 31.4
-     - 32.7
+     - 30.9
+     - 32.8
    * - ``gorse_cel2_1``
      - 50
      - 4
-     - 20.5
-     - 19.1
+     - 19.2
+     - 20.6
+   * - ``gorse_dfrq_1``
+     - 696
+     - 96
+     - 253.6
+     - 274.3
 
-A walk of the C-element runs four edges at each grid point, two of them measured, so its 50 transients take longer each than those of the combinational cells.
+A walk of the C-element runs four edges at each grid point, two of them measured, so its 50 transients take longer each than those of the combinational cells. The flip-flop takes most of the stage, 648 core-seconds of the 900 with both corners and all four logic cells, and its clear arc with four side states is the largest job (about 100 core-seconds at ss in a trial run on the schematic netlist). The cells still to come must therefore share about 250 core-seconds, or the budget line must be revisited with the single-event and glitch studies.
