@@ -11,6 +11,7 @@ from pathlib import Path
 from gorse.cells import CELLS as DRAWN
 from gorse.characterise import grid, measure, netlist, sequential, simulate
 from gorse.characterise.cells import CELLS, arcs, state_key
+from gorse.characterise.grid import significant
 from gorse.characterise.corners import read_corners
 
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -21,12 +22,6 @@ def dumps(data):
     """JSON with each innermost list of numbers on one line."""
     text = json.dumps(data, indent=1)
     return re.sub(r"\[\s*([^\[\]{}\"]*?)\s*\]", lambda found: "[" + " ".join(found.group(1).split()) + "]", text) + "\n"
-
-
-def significant(value):
-    if isinstance(value, list):
-        return [significant(item) for item in value]
-    return float(f"{value:.6g}")
 
 
 def less_leakage(result, leakage_nw):
@@ -72,13 +67,7 @@ def assemble(cell_name, corner, results):
                      for edge in ("rise", "fall")}
 
     return {
-        "cell": cell_name,
-        "corner": corner.name,
-        "process": corner.process,
-        "vdd": corner.vdd,
-        "temp": corner.temp,
-        "index_transition_ns": list(grid.TRANSITIONS_NS),
-        "index_load_pf": list(grid.LOADS_PF),
+        **grid.heading(cell_name, corner),
         "pins": pins,
         "arcs": timing,
         "leakage_nw": [{"state": entry["state"], "value": significant(entry["value"])} for entry in leakage],

@@ -22,3 +22,23 @@ def points():
     for row, transition in enumerate(TRANSITIONS_NS):
         for column, load in enumerate(LOADS_PF):
             yield row, column, transition, load
+
+
+def significant(value):
+    """A number, or nested lists of them, rounded to the six digits that the results keep."""
+    if isinstance(value, list):
+        return [significant(item) for item in value]
+    return float(f"{value:.6g}")
+
+
+def heading(cell_name, corner):
+    """The fields that open every cell's results: cell, corner and the index of its tables."""
+    return {
+        "cell": cell_name,
+        "corner": corner.name,
+        "process": corner.process,
+        "vdd": corner.vdd,
+        "temp": corner.temp,
+        "index_transition_ns": list(TRANSITIONS_NS),
+        "index_load_pf": list(LOADS_PF),
+    }

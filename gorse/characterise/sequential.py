@@ -6,6 +6,7 @@ from pathlib import Path
 
 from gorse.characterise import grid, measure
 from gorse.characterise.cells import CELLS, clear_pin
+from gorse.characterise.grid import significant
 from gorse.characterise.simulate import (CONTROL_START, DRIVE_KOHM, RAMP_SHARE, STOP_SHARE,
                                          CharacteriseError, Timing, edge, header, ngspice, prepare, read_columns)
 
@@ -453,12 +454,6 @@ def run(job, netlists, out):
 
 # Results
 
-def significant(value):
-    if isinstance(value, list):
-        return [significant(item) for item in value]
-    return float(f"{value:.6g}")
-
-
 def assemble(cell_name, corner, results, leakage_nw):
     """The JSON results of a flip-flop, with the leakage of the settled state taken off each energy."""
     cell = CELLS[cell_name]
@@ -512,13 +507,7 @@ def assemble(cell_name, corner, results, leakage_nw):
             raise CharacteriseError(cell_name, f"pin {pin}", corner.name, "no capacitance of both edges")
 
     return {
-        "cell": cell_name,
-        "corner": corner.name,
-        "process": corner.process,
-        "vdd": corner.vdd,
-        "temp": corner.temp,
-        "index_transition_ns": list(grid.TRANSITIONS_NS),
-        "index_load_pf": list(grid.LOADS_PF),
+        **grid.heading(cell_name, corner),
         "constraint_index_ns": list(CONSTRAINT_TRANSITIONS_NS),
         "pins": {pin: {f"{key}_capacitance_pf": significant(value) for key, value in found.items()}
                  for pin, found in capacitances.items()},
