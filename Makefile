@@ -58,7 +58,7 @@ lef: build/lef/gorse.lef
 build/lef/gorse.lef: $(GDS) lef/write.tcl $(wildcard cells/*/*.spice)
 	$(PYTHON) -m gorse.abstracts --kit $(MAGICRC)
 	mkdir -p build/lef
-	GORSE_CELLS="$(CELLS)" GORSE_SITE="$(SITE)" GORSE_LEF=build/lef/gorse.lef \
+	GORSE_CELLS="$(CELLS)" GORSE_SITE="$(SITE)" GORSE_LEF=build/lef/gorse.lef GORSE_METAL2_PINS="$(METAL2_PINS)" \
 		magic -dnull -noconsole -rcfile $(MAGICRC) lef/write.tcl > build/lef/magic.log 2>&1 \
 		|| { tail -20 build/lef/magic.log; exit 1; }
 	$(PYTHON) -m gorse.abstracts build/lef/gorse.lef

@@ -78,9 +78,9 @@ A flip-flop's generator declares an ``ff`` group (``FLIP_FLOP = {"next_state": "
    * - figure
      - how it is found
    * - CLK to Q
-     - one run for each grid point, in which Q rises at one clock edge and falls at the next, and two further clock edges leave Q alone for the clock pin's own energy
+     - one run for each grid point, in which Q rises at one clock edge and falls at the next, and a third rising edge leaves Q alone. That edge and the falling edges between give the clock pin's own energy
    * - RESET_B to Q
-     - Q is set by a clock pulse, D and CLK are moved to one of their four side states, and RESET_B falls and rises with the timed ramp. Each entry keeps the slowest side state
+     - Q is set by a clock pulse, D and CLK are moved to a side state, and RESET_B falls and rises with the timed ramp. The side states are chosen at the middle grid point, and each entry keeps the worse of them (below)
    * - setup and hold of D, both edges
      - bisection over the time between the 50 % crossings of D and CLK, on a 3 by 3 grid of CLK and D transitions (0.03, 0.3 and 2.0 ns) at 7 fF
    * - recovery and removal of RESET_B
@@ -90,7 +90,11 @@ A flip-flop's generator declares an ``ff`` group (``FLIP_FLOP = {"next_state": "
    * - leakage
      - an operating point in each settled state, steered by nodesets on Q and on the latch nodes that the generator names
 
-Every window and every pass check of a flip-flop waits 1 ns longer than a combinational arc would, because CLK to Q alone is about 0.7 ns at ss. A bisection run passes when Q ends within 10 % of the swing from the level it should hold: the new value after a setup or recovery, the old one after a hold or removal. Both ends of the range are simulated first. The top must pass and the bottom must fail, or the job stops and prints no value, so a constraint outside the range is never written. Then 8 steps halve the range, and the passing end is written. All nine grid points of one constraint share each ngspice process, so a constraint costs 9 processes. A pass needs only the final level, so bisection runs let ngspice choose its own time step up to 20 ps, while the delay tables take 20 steps over a guessed output edge.
+Every window and every pass check of a flip-flop waits 1 ns longer than a combinational arc would, because CLK to Q alone is about 0.7 ns at ss. A bisection run passes when Q ends within 10 % of the swing from the level it should hold: the new value after a setup or recovery, the old one after a hold or removal. Both ends of the range are simulated first. The top must pass and the bottom must fail, or the job stops and prints no value, so a constraint outside the range is never written. Then 8 steps halve the range, and the passing end is written. All nine grid points of one constraint share each ngspice process, so a constraint costs 9 processes. A pass needs only the final level, so bisection runs let ngspice choose its own time step up to 50 ps, while the delay tables take 20 steps over a guessed output edge. On ``gorse_tmrdfrq_1`` at tt, a 50 ps step instead of 20 ps moved 5 of the 54 constraint entries by one bisection step (13.7 ps) and left the rest and the pulse widths as they were, and it took 548 core-seconds in place of 819 for the whole cell.
+
+The clear arc has four side states of D and CLK. In both flip-flops they change the delay by under 1 % but the energy by up to 60 %, so one run at the middle grid point times all four, and the tables are then run in two of them, the one with the slowest clear edge and the one with the largest energy (one, where they agree). Each entry keeps the worse of the two. On both flip-flops at tt the tables came out within 0.04 % of a run over all four side states, at half the cost. The delay and energy of all four at the middle point are kept in the job's results as ``side_delays_ns``.
+
+Inputs that are legal only when equal, such as the three resets of ``gorse_tmrdfrq_1``, are declared by the generator as a tied group (``TIED = (("RESET_B0", "RESET_B1", "RESET_B2"),)``). The first pin of a group leads, and the others move with its edges in every run. States, walks and leakage take only legal states. The clear may be written over the whole group, and the characteriser finds the one free pin whose level alone decides it in every legal state. Every pin of the group then gets the leader's clear arc, recovery, removal and pulse width, each measured with the whole group moving, and its own capacitance from its own source.
 
 The Liberty writes an ``ff`` group with its clear, ``setup_rising`` and ``hold_rising`` on D, ``recovery_rising`` and ``removal_rising`` on RESET_B, the pulse widths as ``min_pulse_width_high`` and ``min_pulse_width_low`` on their pins, a ``rising_edge`` arc and a ``clear`` arc (falling tables only) on Q, and the clock pin's energy when Q does not move. The Verilog model's ``specify`` block gets edge-sensitive paths and ``$setup``, ``$hold``, ``$recovery``, ``$removal`` and ``$width`` checks, each constraint taken as the larger of its rise and fall entries at the middle of its table.
 
@@ -197,6 +201,22 @@ For the flip-flop, ``--flip-flops`` prints the figures below on the same files. 
      - 31
      - 341
      - 732
+   * - ``gorse_tmrdfrq_1``
+     - tt
+     - 479.00
+     - 1101
+     - 90
+     - -18
+     - 1364
+     - 18.6
+   * - ``gorse_tmrdfrq_1``
+     - ss
+     - 479.00
+     - 1679
+     - 138
+     - 8
+     - 1046
+     - 2325
    * - kit ``sg13g2_dfrbp_1``
      - typical, 1.2 V
      - 52.62
@@ -207,6 +227,8 @@ For the flip-flop, ``--flip-flops`` prints the figures below on the same files. 
      - 567
 
 The flip-flop is 2.07 times the area of the kit's, within our goal of 110 µm², because every device is full width for critical charge and the transmission-gate columns each carry both clock phases. It is 2.6 times slower from CLK to Q and draws about 16 times the clock energy, which is the 7.6 times of the larger swing and about twice the gate capacitance. The kit's flip-flop also has a Q_N output that ours lacks.
+
+The TMR flip-flop's D input is about 28 fF, the three cores and the spine, so its load of four D inputs is 0.11 pF against 0.024 pF for ``gorse_dfrq_1``, and its CLK to Q includes the voter driving that load. Its clock energy is about three times the core's, and its leakage a little over three times.
 
 Pin A of the C-element has about 3.6 fF more than pin B, because its two gate columns are joined by Metal1 runs under the NMOS and over the PMOS. The 3.3 V inverter is 3.3 times the area of the kit's 1.2 V inverter and about 2.4 times slower at FO4. Its leakage at 25 °C is about a hundredth of the thin-oxide cell's.
 

@@ -26,7 +26,7 @@ First review
      - serious
      - The flipped row above ran its NWell 0.62 past the shared VDD rail into a TMR cell, so all three copies shared one well once placed.
      - Every cell keeps its NWell 0.31 inside the VDD edge. The VDD tie bar moved inside the cell at 6.33 to 6.63, and the row stays 7.56 high.
-     - The NW.b and NW.e1 rows of ``tests/test_template.py``. The ``shared_wells`` row on the routed bank and its planted fault come with the hardening deck and ``gorse_tmrdfrq_1``.
+     - The NW.b and NW.e1 rows of ``tests/test_template.py``. The ``hardening`` bench runs HR4 on every cell and on the routed bank, and ``gorse_tmrdfrq_1`` gives ``shared_wells = 0`` with a well for each core and for its voter. The planted ``shared_wells`` fault joins the wells of two cores and fails ``tests/test_hardening.py``. The bank still shares wells between its branches, so the ``shared_wells`` row stays pending until the branches have regions of their own (``release:case:bank_branches``).
    * - R3
      - serious
      - One reset tree fed all three cores, so a 1 pC strike on it cleared every copy of every bit.
@@ -118,7 +118,7 @@ Five more cases came from reading the design and the specification. All concern 
      - The glitch study measures both polarities for the filters and the latch, counts a crossing of VDD/2 away from the idle level as a failure, and reports the smaller window.
      - The ``glitch`` bench (rows ``setf4_window`` and ``setf6_window``) with a test that picks the smaller of two unequal windows in both orders. Pending as ``release:case:glitch_polarity``.
 
-The first routed bank (see the register bank document) already shows the bank branches case. In its routed DEF, ``voter0`` and ``voter1`` abut in one row and so share one NWell, and so do an inverter of reset tree 0 and one of reset tree 2. The bank does not yet place branches in regions of their own, and the hardening deck checks HR1 and HR2 only, so HR3 and HR4, which would flag them, come with the TMR cell. The same bank already marks its voters and reset inverters ``dont_touch``, which is the part of the filter protection case that the existing cells allow.
+The first routed bank (see the register bank document) already shows the bank branches case. In its routed DEF, ``voter0`` and ``voter1`` abut in one row and so share one NWell, and so do an inverter of reset tree 0 and one of reset tree 2. The bank does not yet place branches in regions of their own. The hardening deck now applies HR3 and HR4 between the bank's branches, which it names from the routed DEF, and it flags both pairs. The same bank already marks its voters and reset inverters ``dont_touch``, which is the part of the filter protection case that the existing cells allow.
 
 For the filter strike width we ran the one part that exists. ``make review`` strikes the extracted ``gorse_inv_1`` output with 1 pC (rise 50 ps, fall 200 ps) while it drives four inverters at tt. The results below are from that run.
 
@@ -170,7 +170,7 @@ After the first bank was routed, one more reviewer read the requirements, the de
      - serious
      - The three cores of the TMR cell sit in one row, so D and CLK must cross a core or the voter, and no Metal1 track crosses a logic cell. The pins must join on Metal2, and both the LEF pin test and the bank's track check reject a Metal2-only pin today.
      - A Metal2-joined input pin is a deliberate exception. Its LEF pin is the Metal2 spine on its tracks, both checks accept a Metal2 pin that lies on a Metal2 track, and the routed bank shows the router reaching it.
-     - The LEF pin test and the track check with a Metal2 case on and off a track, and sign-off's ``lef`` and ``routed`` checks, which come with ``gorse_tmrdfrq_1``. Pending as ``release:case:metal2_pins``.
+     - ``tests/test_cells.py`` holds every LEF signal pin to a Via1 landing on Metal1 or a Via2 landing on Metal2 at a Metal2 track, with a Metal2 pin on and off the tracks. ``tests/test_block_tracks.py`` does the same for placed pins in every orientation. In the routed bank the router reaches D and CLK of ``gorse_tmrdfrq_1`` on their spines, and ``python3 -m gorse.block.tracks`` and sign-off's ``lef`` and ``routed`` checks pass.
    * - R17
      - serious
      - A reset pulse slightly wider than the 6-stage reset filter's delay clears the cores, but D returns to 0 only after reset-to-Q, the voter, the multiplexer and the D filter (about 1.2 ns more at tt). A clock edge in that gap writes the old value back into all three copies, which then agree.

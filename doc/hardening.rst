@@ -1,7 +1,7 @@
 Hardening deck
 ==============
 
-Our hardening rules sit beside the kit's rules inside the kit's RadHard marker. They keep every transistor in a tie ring of its own and close to a contacted tie, and they keep the redundant copies of a TMR cell apart. The deck ``rules/hardening.py`` is a KLayout Python script that checks HR1 and HR2 on the top cell of each GDS it is given. HR3 and HR4 wait for the TMR cell. The statements and limits live in ``gorse/hardening_rules.py``, and the deck reads its limit from there.
+Our hardening rules sit beside the kit's rules inside the kit's RadHard marker. They keep every transistor in a tie ring of its own and close to a contacted tie, and they keep the redundant copies of a TMR cell apart. The deck ``rules/hardening.py`` is a KLayout Python script that checks all four rules on the top cell of each GDS it is given. The statements and limits live in ``gorse/hardening_rules.py``, and the deck reads its limits from there.
 
 .. list-table::
    :header-rows: 1
@@ -30,62 +30,105 @@ Our hardening rules sit beside the kit's rules inside the kit's RadHard marker. 
 Running the deck
 ----------------
 
-The deck takes one or more GDS files and prints two figures for each, after a line that names the file and what was found in it::
+The deck takes one or more GDS files and prints the figures for each, after a line that names the file and what was found in it::
 
     $ build/venv/bin/python rules/hardening.py --report build/hardening.lyrdb build/gds/gorse_inv_1.gds
-    build/gds/gorse_inv_1.gds: top cell gorse_inv_1, 2 transistors in 1 copy, 10 contacted tie contacts
+    build/gds/gorse_inv_1.gds: top cell gorse_inv_1, 2 transistors in 1 part, 10 contacted tie contacts
     unguarded_devices = 0
     tie_distance_um = 2.9565
+    copy spacing not measured, no sensitive diffusions of two copies or branches to compare
+    shared_wells = 0
 
-Every line of the form ``name = number`` is a figure, so that sign-off can judge each value printed under a name. ``--report`` writes a KLayout report database for the whole run, with one cell for each file. Its category HR1 holds the gate of each unguarded transistor with the reason, and HR2 holds the Activ that lies beyond the limit. Two sub-categories of HR2 help to find the figure in the layout: ``farthest`` marks where the tie distance was measured, and ``stranded`` holds tie contacts whose Metal1 does not reach their rail.
+Every line of the form ``name = number`` is a figure, so that sign-off can judge each value printed under a name. ``copy_spacing_um`` is printed only for a layout that has two copies or branches to compare, and a plain line without ``=`` stands in its place otherwise. The other three figures are printed for every layout.
+
+A routed block is checked together with its DEF, which gives the instance names that the GDS lacks::
+
+    $ build/venv/bin/python rules/hardening.py --def build/block/results/gorse/regbank16/base/6_final.def \
+        build/block/results/gorse/regbank16/base/6_final.gds
+    build/block/results/gorse/regbank16/base/6_final.gds: top cell regbank16, 208 transistors in 27 parts, 673 contacted tie contacts, 3 redundant copies and 1 voter in 1 cell, 21 instances named in 6_final.def on branches 0, 1, 2
+    unguarded_devices = 0
+    tie_distance_um = 2.9565
+    copy_spacing_um = 1.0200
+    shared_wells = 2
+
+``--def`` may be given more than once. Each DEF applies to the GDS whose top cell has the DEF's ``DESIGN`` name.
+
+``--report`` writes a KLayout report database for the whole run, with one cell for each file. Its category HR1 holds the gate of each unguarded transistor with the reason, and HR2 holds the Activ that lies beyond the limit. Two sub-categories of HR2 help to find the figure in the layout: ``farthest`` marks where the tie distance was measured, and ``stranded`` holds tie contacts whose Metal1 does not reach their rail. HR3 holds, for each judged pair of parts closer than the limit, the edge pair where they come closest and the two part names, and its sub-category ``closest`` marks the pair that gave the figure. HR4 holds each shared NWell with the parts that share it.
 
 ``--netlist FILE`` compares the number of transistors in each layout with the subcircuit of the same name in a SPICE netlist, including the subcircuits it places, and fails on a difference. A layout without a subcircuit of its name is noted and not compared. This lets a sign-off command bench read the extracted netlist that it is handed, and it shows that the deck sees the same transistors as LVS.
 
-The following figures were printed by ``build/venv/bin/python rules/hardening.py build/gds/*.gds build/block/results/gorse/regbank16/base/6_final.gds`` in a full build of the nine cells and the routed bank.
+The following figures were printed by ``build/venv/bin/python rules/hardening.py --def build/block/results/gorse/regbank16/base/6_final.def build/gds/*.gds build/block/results/gorse/regbank16/base/6_final.gds`` in a build of the ten cells and the routed bank. ``gorse_tmrdfrq_1`` is the only cell with copies, so it is the only one that prints ``copy_spacing_um``.
 
 .. list-table::
    :header-rows: 1
 
    * - layout
      - transistors
-     - copies
+     - parts
      - ``unguarded_devices``
      - ``tie_distance_um``
+     - ``copy_spacing_um``
+     - ``shared_wells``
    * - ``gorse_inv_1``
      - 2
      - 1
      - 0
      - 2.9565
+     - not printed
+     - 0
    * - ``gorse_maj3_1``
      - 12
      - 1
      - 0
      - 2.9565
+     - not printed
+     - 0
    * - ``gorse_cel2_1``
      - 12
      - 1
      - 0
      - 2.9565
+     - not printed
+     - 0
    * - ``gorse_dfrq_1``
      - 28
      - 1
      - 0
      - 2.9565
+     - not printed
+     - 0
+   * - ``gorse_tmrdfrq_1``
+     - 96
+     - 4
+     - 0
+     - 2.9565
+     - 5.3800
+     - 0
    * - ``gorse_tap_1``
      - 0
      - 0
      - 0
      - 1.3902
+     - not printed
+     - 0
    * - ``gorse_fill_1``, ``_2``, ``_4``, ``_8``
      - 0
      - 0
      - 0
      - 2.9565
-   * - ``regbank16``
-     - 112
-     - 23
+     - not printed
      - 0
-     - 2.9446
+   * - ``regbank16``
+     - 208
+     - 27
+     - 0
+     - 2.9565
+     - 1.0200
+     - 2
+
+In ``gorse_tmrdfrq_1`` the least spacing is that of cores 1 and 2, 9 sites apart, and ``tests/test_hardening.py`` holds it to a hand calculation from the generator's coordinates (0.49 + 4.32 + 0.57 = 5.38). Each core and the voter have an NWell of their own.
+
+The bank fails HR3 and HR4 as it is placed today. Its three strobe voters are branches 0, 1 and 2, and ``strobe2_hi`` of branch 2 abuts ``voter1``, with their nearest sensitive diffusions 1.02 µm apart. Core 2 of ``bit0`` lies 1.16 µm from ``strobe1_inv0`` across a VSS rail. Each of the two shared NWells spans most of a row and holds PMOS of several branches, ``voter0`` and ``voter2`` among them. The wells of ``bit0`` are its own, because the cell breaks its NWell at both ends. Branches need regions of their own in the bank, which is a separate change.
 
 In a single cell the farthest point is the outer corner of the ntap side bar on the middle bar, at (-0.15, 3.46). The nearest contact is the first one in the VDD tie, whose near corner is at (0.16, 6.40), which gives the 2.956 of ``doc/template.rst``. In the bank, neighbours and taps cover those corners, and the farthest points lie on the lower edge of the ntap middle bars, halfway between two VDD tie contacts.
 
@@ -98,26 +141,26 @@ Merged Activ that carries no gate is tie Activ. Tie Activ outside NWell and insi
 
 A ring is a hole in a merged polygon of ptap1 or ntap1. Rings of abutted cells merge into one polygon with a hole for each cell, which is how neighbouring rings share a bar. A ring with a gap has no hole, so it guards nothing.
 
-A transistor is guarded when the whole Activ that carries its gate lies inside a ring of its own kind, and the innermost such ring holds no gate of another copy. Otherwise it counts once in ``unguarded_devices``. An outer ring around the rings of two copies is allowed, but a copy whose own devices lie in that outer ring shares it with the other.
+A transistor is guarded when the whole Activ that carries its gate lies inside a ring of its own kind, and the innermost such ring holds no gate of another part (see below). Otherwise it counts once in ``unguarded_devices``. An outer ring around the rings of two parts is allowed, but a part whose own devices lie in that outer ring shares it with the other.
 
-Copies
-------
+Parts
+-----
 
-A copy is a subcell instance that holds GatPoly, and a transistor belongs to the innermost copy above it. The top cell's own shapes form one more copy. One exception keeps a plain cell whole: ``CellDrawing.write`` turns each PCell variant into a static cell named ``CELL_stackN``, ``CELL_ringN`` or ``CELL_tap_rowN``, and a subcell whose name is its parent's name followed by ``_`` and one of our PCell names with a number belongs to its parent.
+A part is a subcell instance that holds GatPoly, and a transistor belongs to the innermost part above it. The top cell's own shapes form one more part. One exception keeps a plain cell whole: ``CellDrawing.write`` turns each PCell variant into a static cell named ``CELL_stackN``, ``CELL_ringN`` or ``CELL_tap_rowN``, and a subcell whose name is its parent's name followed by ``_`` and one of our PCell names with a number belongs to its parent.
 
 .. list-table::
    :header-rows: 1
 
    * - layout
-     - copies
+     - parts
    * - a library cell
      - one, the cell itself
    * - a placed block
      - one for each placed cell that holds transistors (taps and fills hold none)
    * - a TMR cell
-     - one for each subcell that holds transistors (such as ``*_copy0``), one for the voter if it is a subcell, and one for the transistors drawn in the cell itself
+     - one for each core, one for the voter, and one for any transistors drawn in the cell itself
 
-A TMR cell therefore needs no name rule for its copies, only subcells. Transistors drawn straight into the TMR cell are all one copy with the cell.
+HR1 wants a ring for every part, so a TMR cell needs no name rule for its cores, only subcells.
 
 Contacted ties
 --------------
@@ -131,6 +174,41 @@ HR2 is measured over P+ and N+ Activ, which is every Activ outside GatPoly, ties
 
 Each step only has to look at what the previous step left uncovered, because a larger radius covers all that a smaller one did. This is what keeps the routed bank to seconds.
 
+Copies, voters and branches
+---------------------------
+
+HR3 and HR4 protect the redundancy of a TMR design. One strike must upset one copy only, so that the voters can outvote it. They need to know which parts are copies of each other, and they find it from the hierarchy.
+
+In any cell, at any depth, the parts are its GatPoly-holding subcell instances other than its own PCell statics. When one child cell is placed twice or more in a cell, those placements are the cell's redundant copies. They are numbered 0, 1, 2 and so on in the cell's own coordinates, by the left edge of the placed child and then by its bottom edge. A part placed once in a cell that has copies is that cell's voter, and so are the transistors drawn in the cell itself. A cell without a repeated child has no copies, and a cell that repeats two different children stops the check, because the deck cannot tell which of them are the copies.
+
+``gorse_tmrdfrq_1`` places ``gorse_tmrdfrq_1_core`` three times and ``gorse_tmrdfrq_1_voter`` once. Its cores are copies 0, 1 and 2 from left to right, which is also the index of the reset pin ``RESET_Bk`` of each core, and the voter is its voter.
+
+A routed block repeats the same library cells many times, so copies are no use there. The routed GDS carries no instance names, and ``--def`` takes them from the DEF of the block. Each top-level instance that holds a prBoundary or GatPoly is matched to the DEF component of the same master whose location is the lower-left corner of the instance's placed prBoundary, exactly in DBU, and whose orientation matches. The DEF orientations are those of KLayout's own DEF reader (``N`` r0, ``S`` r180, ``FN`` m90, ``FS`` m0, ``W`` r90, ``E`` r270, ``FW`` m45, ``FE`` m135). Every such instance must match exactly one component, and every placed component with a ``gorse_`` master must match one instance. Vias and other cells without prBoundary or GatPoly are not matched.
+
+The name of the matched component gives the instance's branch through ``gorse.block.branches.branch``. In the register bank, ``strobeK_*``, ``resetK_*`` and ``voterK`` are branch K, as in ``strobe0_inv0``, ``reset2_inv1`` or ``voter1``. Every other instance (``strobe_join``, ``written_reg``, fills, taps and buffers that the flow inserted) is on no branch. Below the top level, the copy rule above still applies, so a TMR bit placed in the bank keeps its cores as copies.
+
+Which pairs are judged
+----------------------
+
+At each level above it, a part may hold a role, which is a copy index, a branch index or voter, within a scope. The scope of a copy or a voter is the placed instance of the cell whose copies it belongs to, and the scope of a branch is the block. Two parts are judged against each other when
+
+* they hold different copy or branch indices in the same scope, or
+* one is a block branch and the other is not on a branch, but lies in a copy with another index.
+
+So branch 0 of the bank must keep away from branch 1, and reset tree 0 must also keep away from core 1 of any TMR bit, because core 1 and reset tree 0 each carry a different one of the three votes. Core 0 of one bit and core 1 of another bit are not judged, because the two bits vote separately. For HR4, a voter is also judged against every copy of its own scope, because a well strike that reaches both can upset a copy and the vote together.
+
+Copy spacing
+------------
+
+HR3 is measured between sensitive diffusions. The source and drain pieces of a transistor are its device Activ less GatPoly. A piece is on a rail when one of its Cont overlaps the Metal1 that carries the ``VDD`` or ``VSS`` label, found as for the ties, and every other piece is sensitive, uncontacted series nodes included. A piece belongs to the parts whose gates touch it.
+
+``copy_spacing_um`` is the least Euclidean distance, edge to edge, between sensitive pieces of two judged parts. Pieces that touch or overlap are 0 apart. The deck takes the pairs of parts in the order of the gap between the bounding boxes of their pieces, which the true distance can never undercut, and stops once that gap reaches both the limit and the least distance found. It runs KLayout's separation check with the Euclidean metric on the 0.1 nm grid and computes the distance of each edge pair itself, so the figure is exact to the grid. No search radius applies, so a layout whose judged parts are all far apart still gets its true figure.
+
+Shared wells
+------------
+
+HR4 is counted on the merged NWell of the whole layout. A PMOS belongs to a well when its gate overlaps it, and ``shared_wells`` is the number of wells that hold PMOS of two judged parts (voters included). In a single cell this catches two cores or a core and the voter in one well. In the routed block, the wells of abutted cells merge, which is where a cell is checked once it is placed.
+
 Faults
 ------
 
@@ -140,6 +218,9 @@ The deck exits non-zero, with one line on stderr that names the file and the fau
 * the top cell holds no Activ
 * no Metal1 shape carries a ``VDD`` label, or none carries a ``VSS`` label
 * the layout has Activ but no contacted tie, so HR2 has no figure (a fill cell with ties only passes)
+* a cell places two different children twice or more, so its copies are ambiguous (a routed block checked without ``--def`` ends here, after its HR1 and HR2 figures)
+* a DEF is missing or holds a line that ``gorse.lefdef.read_def`` cannot read, two DEFs have the same ``DESIGN``, or a DEF's ``DESIGN`` is the top cell of no GDS given
+* a top-level instance matches no component or more than one, an instance without prBoundary holds GatPoly, or a placed ``gorse_`` component matches no instance
 * ``--netlist`` is given and a transistor count differs, or the netlist holds no subcircuit
 * the report database cannot be written
 
@@ -148,11 +229,15 @@ The other files of the run are still checked and printed, so one bad file does n
 What the deck leaves out
 ------------------------
 
-HR3 and HR4 wait for ``gorse_tmrdfrq_1``, because they need its copies and its voter. The deck checks the whole top cell rather than only the RadHard marker, which every gorse cell draws over its whole outline. It checks nothing that the kit's DRC or LVS checks, such as spacings, enclosures, the latch-up distance LU.a, or which net a tie is on.
+The deck checks the whole top cell rather than only the RadHard marker, which every gorse cell draws over its whole outline. It checks nothing that the kit's DRC or LVS checks, such as spacings, enclosures, the latch-up distance LU.a, or which net a tie is on. For HR3 a rail is found on Metal1 only, so a source that reaches its rail through Via1 and Metal2 is taken as sensitive, which can only make ``copy_spacing_um`` smaller.
 
 Tests
 -----
 
-``tests/test_hardening.py`` draws its layouts at test time with ``tests/cases/hardening/draw.py`` into pytest's temporary folder, so that no GDS is committed. It has a transistor 0.01 inside and 0.01 outside its ring, a ring with a gap, rings of the wrong kind and rings without their pSD or NWell, two copies in one ring, in neighbouring rings and in nested rings, and two PCell statics in one ring. For HR2 it has tie distances 0.01 either side of the limit, two unequal distances drawn in both orders, and the corner of ``gorse_inv_1`` and ``gorse_fill_1`` against the hand calculation above. It also runs every library cell from ``build/gds`` and fails when one is missing, and checks that missing, garbled and truncated files, a missing rail label and transistors without a tie all fail.
+``tests/test_hardening.py`` draws its layouts at test time with ``tests/cases/hardening/draw.py`` into pytest's temporary folder, so that no GDS is committed. It has a transistor 0.01 inside and 0.01 outside its ring, a ring with a gap, rings of the wrong kind and rings without their pSD or NWell, two parts in one ring, in neighbouring rings and in nested rings, and two PCell statics in one ring. For HR2 it has tie distances 0.01 either side of the limit, two unequal distances drawn in both orders, and the corner of ``gorse_inv_1`` and ``gorse_fill_1`` against the hand calculation above.
 
-Sign-off runs the deck as the ``hardening`` bench of ``signoff/gorse.toml`` on every library cell and on the routed bank, and judges the rows ``unguarded_devices`` and ``tie_distance`` on every value printed. Sign-off also plants ``tests/faults/ring_kind.patch`` in a copy of the project, which makes the deck look for a ptap1 ring around every transistor, and the tests above must fail on it.
+For HR3 it has two copies 0.01 either side of the limit, three copies with unequal gaps in both orders, copies whose nearest bounding boxes are not their nearest diffusions, and a source/drain tied to VSS or VDD, on a floating pad or uncontacted. For HR4 it has two copies in one NWell and in wells of their own, a voter in a copy's well and in its own, and a plain cell of two different subcells in one well. The rules of which pairs are judged are tested directly, in both orders. A small block, ``draw.bank``, comes with the DEF texts ``tests/cases/hardening/bank_*.def``: two abutted branches of different index and of the same index, a branch beside a core of another index and of its own index, and DEFs with one component 1 DBU off, a wrong orientation, a component without an instance, a garbled line and another ``DESIGN``, as well as a missing DEF. The branch names are tested on names with and without an index, two-digit indices, and every instance of ``block/regbank16/regbank16.v``.
+
+It also runs every library cell from ``build/gds`` and fails when one is missing, runs the routed bank with its DEF (without requiring it to pass), and checks that missing, garbled and truncated files, a missing rail label and transistors without a tie all fail.
+
+Sign-off runs the deck as the ``hardening`` bench of ``signoff/gorse.toml`` on every library cell and on the routed bank, and judges the rows ``unguarded_devices``, ``tie_distance``, ``copy_spacing`` and ``shared_wells`` on every value printed. Sign-off also plants ``tests/faults/ring_kind.patch`` in a copy of the project, which makes the deck look for a ptap1 ring around every transistor, and the tests above must fail on it. Two more faults change ``gorse_tmrdfrq_1`` itself. ``copy_spacing.patch`` moves core 2 one site towards core 1 (4.90 µm), and ``shared_wells.patch`` draws NWell across the gap between them. Sign-off rebuilds the cell's GDS in the copy, and the two tests of the built cell in ``tests/test_hardening.py`` must fail. The faults name those tests rather than the spec rows, because the rows still fail on the bank, where a fault could not turn a passing item into a failing one.

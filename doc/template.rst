@@ -104,6 +104,8 @@ Every row cell ties its own wells through its rings (HR1), and no P+ or N+ Activ
 
 ``gorse_tap_1`` is a cell of ties only, and it also contacts both middle bars, with a strap to each rail on the site centre. The register bank places it at both ends of every row, and sign-off places it beside each cell it checks. The FILL cells carry the rings, the NWell and ThickGateOx across their width, so a row stays continuous.
 
+A cell may also split its NWell into spans, each with its own ntap1 ring, as ``gorse_tmrdfrq_1`` does for its cores and its voter. The ptap1 rings then run from each span edge to the next, so the VSS tie row stays whole. Two spans stand at least 2.16 apart, which is 0.77 of NWell past each span's side bars and NW.b between them. A span that stops inside the cell stops at least 2.16 from the cell edge, because a neighbour's NWell reaches 0.77 into the cell. ``CellDrawing.frame`` refuses spans that break either distance.
+
 Checks of the template
 ----------------------
 
@@ -135,7 +137,7 @@ Horizontal Metal1 tracks are 0.42 apart from y = 0. We call a track whole when a
 
 Our first estimate was about six whole tracks. We count four, because the two other tracks near the middle bars (1.68 and 3.78) cross the gate contact rows.
 
-Vertical Metal2 tracks are 0.48 apart from x = 0.24, on the site centres. Every pin is drawn on Metal1 so that a Metal2 track crosses it.
+Vertical Metal2 tracks are 0.48 apart from x = 0.24, on the site centres. Every pin is drawn on Metal1 so that a Metal2 track crosses it, with one exception. D and CLK of ``gorse_tmrdfrq_1`` must cross a core or the voter, so they are Metal2 spines that cross the Metal2 tracks, and the router lands a Via2 on them (see the TMR flip-flop document).
 
 Cells
 -----
@@ -152,6 +154,15 @@ Cells
    * - ``gorse_maj3_1``
      - 13
      - a mirror majority gate of five NMOS W 0.90 and five PMOS W 1.60 on an internal node, then an inverter like ``gorse_inv_1``
+   * - ``gorse_cel2_1``
+     - 13
+     - a static C-element of six NMOS W 0.90 and six PMOS W 1.65, whose keeper halves are gated by A and B
+   * - ``gorse_dfrq_1``
+     - 30
+     - a transmission-gate D flip-flop with active-low reset, 14 NMOS W 0.90 and 14 PMOS W 1.65
+   * - ``gorse_tmrdfrq_1``
+     - 132
+     - three ``gorse_dfrq_1`` cores and a ``gorse_maj3_1`` voter, each in rings and an NWell of its own
    * - ``gorse_tap_1``
      - 1
      - solid ties with all four bars contacted

@@ -72,6 +72,10 @@ _TABLE = [
     ("V1.b", 0.22, "5.19", "min Via1 space"),
     ("V1.c", 0.01, "5.19", "min Metal1 enclosure of Via1"),
     ("V1.c1", 0.05, "5.19", "min Metal1 endcap enclosure of Via1"),
+    # 5.20 Via(n=2-4)
+    ("V2.a", 0.19, "5.20", "Via2 width"),
+    ("V2.c", 0.005, "5.20", "min Metal2 enclosure of Via2"),
+    ("V2.c1", 0.05, "5.20", "min Metal2 endcap enclosure of Via2"),
     # 7.2 Latch-up
     ("LU.a", 20.0, "7.2", "max space from P+Activ in NWell to an NWell tie"),
     ("LU.d", 6.0, "7.2", "max extension of NWell tie Activ beyond Cont"),

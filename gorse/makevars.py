@@ -1,7 +1,7 @@
 """Make variables of the library, written to build/cells.mk by the Makefile."""
 
 from gorse import template
-from gorse.cells import CELLS, physical_cells
+from gorse.cells import CELLS, generator, physical_cells
 
 
 def main():
@@ -10,6 +10,7 @@ def main():
     print(f"CELLS := {' '.join(CELLS)}")
     print(f"LOGIC := {' '.join(name for name in CELLS if name not in physical)}")
     print(f"SITE := {template.SITE_NAME} {template.SITE_WIDTH} {template.ROW_HEIGHT}")
+    print(f"METAL2_PINS := {' '.join(name for name in CELLS if getattr(generator(name), 'METAL2_PINS', ()))}")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,11 @@
 # Magic script: LEF abstracts of the gorse cells, with the site, in one file.
 # Run from the project root as
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc lef/write.tcl
-# with GORSE_CELLS, GORSE_SITE (name width height) and GORSE_LEF (the output file) in the environment.
+# with GORSE_CELLS, GORSE_METAL2_PINS (the cells among them with Metal2 spines), GORSE_SITE (name width height)
+# and GORSE_LEF (the output file) in the environment.
 
 set cells $env(GORSE_CELLS)
+set metal2_pins $env(GORSE_METAL2_PINS)
 lassign $env(GORSE_SITE) site_name site_width site_height
 set output $env(GORSE_LEF)
 set scratch [file rootname $output]_cells
@@ -36,6 +38,11 @@ gds flatglob *_stack*
 gds flatglob *_ring*
 gds flatglob *_tap_row*
 
+# Parts that a cell draws from other cells, such as the cores and voter of gorse_tmrdfrq_1, are flattened too.
+# With the cores as subcells, Magic's LEF pin Q took in Metal2 of other nets, which sign-off's lef check refused.
+gds flatglob *_core
+gds flatglob *_voter
+
 foreach cell $cells {
     gds read build/gds/$cell.gds
     load $cell
@@ -58,7 +65,13 @@ foreach cell $cells {
             default { error "cells/$cell: unknown direction $direction for $name" }
         }
     }
-    lef write $scratch/$cell.lef -toplayer
+    # A cell with Metal2 spines keeps only its labelled pin shapes as pins and the rest as obstruction.
+    # With whole spines as pins, OpenROAD's pin access had not finished after 10 minutes.
+    if {$cell in $metal2_pins} {
+        lef write $scratch/$cell.lef -toplayer -pinonly
+    } else {
+        lef write $scratch/$cell.lef -toplayer
+    }
 }
 
 # One file: the site, then each macro without its own header

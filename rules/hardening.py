@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
-"""Hardening deck for HR1 (tie rings) and HR2 (tie distance), run on the top cell of each GDS given."""
+"""Hardening deck for HR1 to HR4 (tie rings, tie distance, copy spacing, shared wells) on each GDS given."""
 
 import argparse
 import math
 import re
 import sys
+from collections import Counter
+from fractions import Fraction
+from itertools import combinations
 from pathlib import Path
 
 # The deck runs as a plain script, so gorse is taken from the checkout it sits in
@@ -13,8 +16,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import klayout.db as db  # noqa: E402
 import klayout.rdb as rdb  # noqa: E402
 
+from gorse.block.branches import branch  # noqa: E402
 from gorse.hardening_rules import HARDENING_RULES, hardening_rule  # noqa: E402
 from gorse.layers import layer  # noqa: E402
+from gorse.lefdef import PLACED, Refusal, read_def  # noqa: E402
 from gorse.pcells import DRAW  # noqa: E402
 
 GDS_HEADER = b"\x00\x06\x00\x02"
@@ -69,45 +74,177 @@ def read_gds(path):
     return layout, tops[0]
 
 
-# Copies
+# Parts, copies and branches
 
 ORIENTATIONS = ("r0", "r90", "r180", "r270", "m0", "m45", "m90", "m135")
+
+# DEF orientation of each KLayout (angle, mirror), as KLayout's own DEF reader places them
+DEF_ORIENTATION = {(0, False): "N", (1, False): "W", (2, False): "S", (3, False): "E",
+                   (0, True): "FS", (1, True): "FW", (2, True): "FN", (3, True): "FE"}
+
+VOTER = "voter"
+BLOCK = ("block",)  # scope of a routed block's branches, unequal to any part's key
 
 
 def describe(cell, trans, dbu):
     return f"{cell.name} {ORIENTATIONS[trans.s_trans().rot]} at ({trans.disp.x * dbu:.3f}, {trans.disp.y * dbu:.3f})"
 
 
-def copies(layout, top):
-    """GatPoly of each copy in top-cell coordinates, keyed by the description of its innermost copy instance.
+class Part:
+    """GatPoly of one part in top-cell coordinates, with the copy, voter or branch role it has at each level.
 
-    Every subcell instance that holds GatPoly is a copy of its own, except a PCell static of its parent.
-    The top cell's own devices form one more copy under its name.
+    roles runs from the top down, as (scope, role) with role a copy or branch index or VOTER.
+    """
+
+    def __init__(self, key, name, roles):
+        self.key, self.name, self.roles = key, name, roles
+        self.gates = db.Region()
+
+    @property
+    def indexed(self):
+        return any(isinstance(role, int) for _, role in self.roles)
+
+
+def def_names(layout, top, design, def_path):
+    """DEF component name of each top-level placement, keyed by (cell index, placement)."""
+    boundary, gate_layer = layer(layout, "prBoundary"), layer(layout, "GatPoly")
+    dbu = Fraction(repr(layout.dbu))
+    where = f"{def_path.name} ({design.name})"
+
+    components = {}
+    for component in design.components:
+        if component.status in PLACED:
+            spot = (component.macro, Fraction(component.x, design.units), Fraction(component.y, design.units),
+                    component.orientation)
+            components.setdefault(spot, []).append(component)
+
+    names, used = {}, {}
+    for instance in top.each_inst():
+        child = instance.cell
+        outline = db.Region(child.begin_shapes_rec(boundary))
+        if outline.is_empty() and child.begin_shapes_rec(gate_layer).at_end():
+            continue
+        for placement in instance.cell_inst.each_cplx_trans():
+            seen = describe(child, placement, layout.dbu)
+            if outline.is_empty():
+                raise Fault(f"top-level {seen} has no prBoundary to match against {where}")
+            if placement.is_complex():
+                raise Fault(f"top-level {seen} is magnified or turned off the grid, so no DEF component fits it")
+            corner = outline.bbox().transformed(placement).p1
+            simple = placement.s_trans()
+            spot = (child.name, corner.x * dbu, corner.y * dbu, DEF_ORIENTATION[simple.angle, simple.is_mirror()])
+            found = components.get(spot, [])
+            if len(found) != 1:
+                listed = f" ({', '.join(component.name for component in found[:4])})" if found else ""
+                raise Fault(f"top-level {seen} matches {len(found)} components of {where}{listed}")
+            matched = found[0].name
+            if matched in used:
+                raise Fault(f"top-level {seen} and {used[matched]} both match component {matched} of {where}")
+            used[matched] = seen
+            names[child.cell_index(), str(placement)] = matched
+
+    missing = [component.name for spots in components.values() for component in spots
+               if component.macro.startswith("gorse_") and component.name not in used]
+    if missing:
+        raise Fault(f"{len(missing)} placed gorse components of {where} match no top-level instance "
+                    f"({', '.join(sorted(missing)[:4])})")
+    return names
+
+
+def parts(layout, top, names=None):
+    """Each part of the top cell by key, and a reason when the copies of some cell cannot be told.
+
+    A part is a subcell instance that holds GatPoly, except a PCell static of its parent, and the top cell's
+    own devices form one more. Its key names it for HR1. In a cell that places one part cell twice or more,
+    those placements are copies, numbered from left to right (then bottom to top), and every other part is
+    a voter, as are the cell's own devices. names gives the DEF names of the top-level instances of a routed
+    block, whose branches take the place of copies there.
     """
     gate_layer = layer(layout, "GatPoly")
-    holds = {}
+    holds, found, undecided = {}, {}, []
 
     def holds_gates(cell):
         if cell.cell_index() not in holds:
             holds[cell.cell_index()] = not cell.begin_shapes_rec(gate_layer).at_end()
         return holds[cell.cell_index()]
 
-    found = {}
-
-    def walk(cell, trans, key):
-        if not cell.shapes(gate_layer).is_empty():
-            found.setdefault(key, db.Region()).insert(cell.shapes(gate_layer), trans)
+    def placements(cell):
+        listed = []
         for instance in cell.each_inst():
             child = instance.cell
-            if not holds_gates(child):
-                continue
-            part = child.name.startswith(cell.name) and PCELL_PART.fullmatch(child.name[len(cell.name):])
-            for placement in instance.cell_inst.each_cplx_trans():
-                inner = trans * placement
-                walk(child, inner, key if part else describe(child, inner, layout.dbu))
+            if holds_gates(child):
+                static = child.name.startswith(cell.name) and PCELL_PART.fullmatch(child.name[len(cell.name):])
+                listed.extend((child, placement, not static) for placement in instance.cell_inst.each_cplx_trans())
+        return listed
 
-    walk(top, db.ICplxTrans(), top.name)
-    return found
+    def copy_roles(cell, listed):
+        counts = Counter(child.name for child, _, part in listed if part)
+        repeated = sorted(name for name, count in counts.items() if count > 1)
+        if len(repeated) > 1:
+            undecided.append(f"{cell.name} places {' and '.join(f'{name} {counts[name]} times' for name in repeated)}, "
+                             "so its redundant copies are ambiguous (a routed block needs --def)")
+            repeated = []
+        if not repeated:
+            return [None] * len(listed), False
+        corners = {k: child.bbox().transformed(placement).p1 for k, (child, placement, part) in enumerate(listed)
+                   if part and child.name == repeated[0]}
+        roles = [VOTER if part else None for _, _, part in listed]
+        for index, k in enumerate(sorted(corners, key=lambda k: (corners[k].x, corners[k].y))):
+            roles[k] = index
+        return roles, True
+
+    def walk(cell, trans, key, name, roles, outermost=False):
+        listed = placements(cell)
+        if outermost and names is not None:
+            named = [names[child.cell_index(), str(placement)] for child, placement, _ in listed]
+            child_roles = [(BLOCK, branch(label)) for label in named]
+            own_roles = roles
+        else:
+            named = [None] * len(listed)
+            indices, has_copies = copy_roles(cell, listed)
+            child_roles = [(key, index) for index in indices]
+            own_roles = (*roles, (key, VOTER)) if has_copies else roles
+
+        if not cell.shapes(gate_layer).is_empty():
+            found.setdefault(key, Part(key, name or top.name, own_roles)).gates.insert(cell.shapes(gate_layer), trans)
+        for (child, placement, part), label, (scope, role) in zip(listed, named, child_roles):
+            inner = trans * placement
+            if not part:
+                walk(child, inner, key, name, own_roles)
+                continue
+            if label is None:
+                label = f"{child.name}[{role}]" if isinstance(role, int) else child.name
+            inner_roles = (*roles, (scope, role)) if role is not None else roles
+            walk(child, inner, describe(child, inner, layout.dbu), f"{name}/{label}" if name else label, inner_roles)
+
+    walk(top, db.ICplxTrans(), top.name, "", (), outermost=True)
+    return found, (undecided[0] if undecided else None)
+
+
+def judged(first, second, voters=False):
+    """Whether one strike on the two parts must be kept from upsetting both.
+
+    Two parts are judged when they are different copies or branches of one scope, or when one is a block
+    branch and the other sits in a copy of another index. With voters, a voter is judged against every copy
+    of its own scope.
+    """
+    for scope, role in first:
+        for other_scope, other_role in second:
+            if scope != other_scope:
+                continue
+            indices = [value for value in (role, other_role) if isinstance(value, int)]
+            if len(indices) == 2 and indices[0] != indices[1]:
+                return True
+            if voters and len(indices) == 1 and VOTER in (role, other_role):
+                return True
+    for one, other in ((first, second), (second, first)):
+        branch_index = next((role for scope, role in one if scope == BLOCK), None)
+        if branch_index is None or any(scope == BLOCK for scope, _ in other):
+            continue
+        copy = next((role for scope, role in other if scope != BLOCK), None)
+        if isinstance(copy, int) and copy != branch_index:
+            return True
+    return False
 
 
 # HR1
@@ -235,6 +372,102 @@ def tie_distance(target, contacts):
     return high, left
 
 
+# HR3
+
+def edge_gap(first, second):
+    """Least distance between two edges that do not cross, in grid units."""
+
+    def to_edge(point, edge):
+        dx, dy = edge.p2.x - edge.p1.x, edge.p2.y - edge.p1.y
+        length = dx * dx + dy * dy
+        along = 0 if length == 0 else min(1, max(0, ((point.x - edge.p1.x) * dx + (point.y - edge.p1.y) * dy) / length))
+        return math.hypot(point.x - edge.p1.x - along * dx, point.y - edge.p1.y - along * dy)
+
+    return min(to_edge(first.p1, second), to_edge(first.p2, second),
+               to_edge(second.p1, first), to_edge(second.p2, first))
+
+
+def box_gap(first, second):
+    across = max(0, first.left - second.right, second.left - first.right)
+    up = max(0, first.bottom - second.top, second.bottom - first.top)
+    return math.hypot(across, up)
+
+
+def region_gap(first, second, reach):
+    """Least distance between two regions in grid units with a marker there, or None when it is reach or more.
+
+    Touching or overlapping regions are 0 apart, and the marker is the part of first that touches second.
+    """
+    touching = first.interacting(second)
+    if not touching.is_empty():
+        return 0.0, touching
+    pairs = first.separation_check(second, math.ceil(reach) + 1, False, db.Metrics.Euclidian, None, None, None, False)
+    found = min(((edge_gap(pair.first, pair.second), pair) for pair in pairs.each()), key=lambda entry: entry[0],
+                default=None)
+    return found if found is not None and found[0] < reach else None
+
+
+class Side:
+    """Sensitive diffusion of one part."""
+
+    def __init__(self, part, shapes):
+        self.part, self.shapes, self.box = part, shapes, shapes.bbox()
+
+
+def copy_spacing(sides, limit):
+    """Least distance between sensitive diffusions of two judged parts, and each judged pair nearer than limit.
+
+    Pairs are taken in the order of the gap between their bounding boxes, which no pair can beat, so the
+    search stops once that gap reaches both the limit and the least distance found. The least is None when
+    no pair is judged, else (distance, first, second, marker), and the list holds the same for each pair below
+    limit.
+    """
+    pairs = sorted(((box_gap(first.box, second.box), first, second) for first, second in combinations(sides, 2)
+                    if judged(first.part.roles, second.part.roles)), key=lambda entry: entry[0])
+    least, near = None, []
+    for bound, first, second in pairs:
+        if least is not None and bound >= max(limit, least[0]):
+            break
+        if least is None:
+            union = first.box + second.box
+            reach = max(limit, math.hypot(union.width(), union.height()) + 1)
+        else:
+            reach = max(limit, least[0])
+        found = region_gap(first.shapes, second.shapes, reach)
+        if found is None:
+            if least is None:
+                raise Fault(f"no distance found between {first.part.name} and {second.part.name} within their extent")
+            continue
+        entry = (found[0], first, second, found[1])
+        if least is None or entry[0] < least[0]:
+            least = entry
+        if entry[0] < limit:
+            near.append(entry)
+    return least, near
+
+
+# HR4
+
+def well_sharing(nwell, pmos):
+    """Each NWell region that holds PMOS of two parts judged with voters, with the parts so judged in it.
+
+    pmos gives the PMOS gates of each part that has a role.
+    """
+    wells = list(nwell.each_merged())
+    held = {}
+    for part, gates in pmos.items():
+        for index, well in enumerate(wells):
+            if well.bbox().overlaps(gates.bbox()) and not db.Region(well).overlapping(gates).is_empty():
+                held.setdefault(index, []).append(part)
+    shared = []
+    for index, holders in sorted(held.items()):
+        judged_here = {part for pair in combinations(holders, 2) if judged(pair[0].roles, pair[1].roles, voters=True)
+                       for part in pair}
+        if judged_here:
+            shared.append((wells[index], sorted(part.name for part in judged_here)))
+    return shared
+
+
 # Netlist
 
 def netlist_transistors(path):
@@ -280,17 +513,24 @@ def netlist_transistors(path):
 class Result:
     def __init__(self, path, top):
         self.path, self.top = path, top
-        self.transistors = self.copies = self.contacts = 0
+        self.transistors = self.parts = self.contacts = 0
         self.unguarded = []
         self.distance = 0.0
         self.beyond = db.Region()
         self.farthest = db.Region()
         self.stranded = db.Region()
         self.compared = False
+        self.copies = self.scopes = self.voters = 0
+        self.branches = []
+        self.undecided = None
+        self.closest = None
+        self.near = []
+        self.shared = []
 
 
-def check(path, netlist):
+def check(path, netlist, designs, tops):
     layout, top = read_gds(path)
+    tops.add(top.name)
     result = Result(path, top.name)
     scale = db.ICplxTrans(layout.dbu / RESOLUTION)
 
@@ -301,13 +541,20 @@ def check(path, netlist):
     if activ.is_empty():
         raise Fault(f"top cell {top.name} holds no Activ, so there is nothing to check")
 
-    # Devices, by copy
-    gates = {copy: (shapes.transformed(scale) & activ).merged() for copy, shapes in copies(layout, top).items()}
+    # Parts, and the branch names of a routed block
+    names = None
+    if top.name in designs:
+        def_path, design = designs[top.name]
+        names = def_names(layout, top, design, def_path)
+    found, result.undecided = parts(layout, top, names)
+
+    # Devices, by part
+    gates = {key: (part.gates.transformed(scale) & activ).merged() for key, part in found.items()}
     in_well = set()
     for shapes in gates.values():
         in_well.update(shapes.overlapping(nwell).each())
     devices = [(gate, copy, "PMOS" if gate in in_well else "NMOS") for copy, shapes in gates.items() for gate in shapes.each()]
-    result.transistors, result.copies = len(devices), sum(not shapes.is_empty() for shapes in gates.values())
+    result.transistors, result.parts = len(devices), sum(not shapes.is_empty() for shapes in gates.values())
 
     # Ties and their rings
     device_activ = list(activ.overlapping(gatpoly).each_merged())
@@ -317,7 +564,7 @@ def check(path, netlist):
 
     # Rails and contacted ties
     texts = labels(layout, top).transformed(scale)
-    contacted = db.Region()
+    contacted, supply = db.Region(), db.Region()
     for kind, tie in ties.items():
         net = RAIL_OF[kind]
         rail = metal1.interacting(texts.with_text(net, False))
@@ -326,6 +573,7 @@ def check(path, netlist):
         on_tie = cont.inside(tie)
         contacted += on_tie.overlapping(rail)
         result.stranded += on_tie.not_overlapping(rail)
+        supply += cont.overlapping(rail)
     result.contacts = contacted.count()
 
     # Netlist count
@@ -348,6 +596,32 @@ def check(path, netlist):
     limit = hardening_rule("HR2")
     if result.distance > limit:
         result.beyond = beyond(target, contacted, round(limit / RESOLUTION), FINE_SIDES)
+    if result.undecided:
+        return result
+
+    # Copies and branches found
+    held = [part for key, part in found.items() if not gates[key].is_empty()]
+    copies = {(scope, role) for part in held for scope, role in part.roles if isinstance(role, int) and scope != BLOCK}
+    result.copies, result.scopes = len(copies), len({scope for scope, _ in copies})
+    result.voters = len({scope for part in held for scope, role in part.roles if role == VOTER})
+    if names is not None:
+        indices = [branch(name) for name in names.values()]
+        result.branches = [index for index in indices if index is not None]
+
+    # HR3, over source and drain pieces that no contact ties to a rail
+    pieces = activ.overlapping(gatpoly) - gatpoly
+    sensitive = pieces.not_overlapping(supply)
+    sides = []
+    for part in held:
+        if part.indexed:
+            shapes = sensitive.interacting(gates[part.key])
+            if not shapes.is_empty():
+                sides.append(Side(part, shapes))
+    result.closest, result.near = copy_spacing(sides, hardening_rule("HR3") / RESOLUTION)
+
+    # HR4
+    pmos = {part: gates[part.key].overlapping(nwell) for part in held if part.roles}
+    result.shared = well_sharing(nwell, {part: shapes for part, shapes in pmos.items() if not shapes.is_empty()})
     return result
 
 
@@ -358,33 +632,81 @@ class Report:
         self.database = rdb.ReportDatabase("hardening")
         self.database.generator = "rules/hardening.py"
         self.database.original_file = " ".join(str(path) for path in paths)
-        self.database.description = "Hardening rules HR1 and HR2"
+        self.database.description = "Hardening rules HR1 to HR4"
         if len(paths) == 1:
             self.database.top_cell_name = paths[0].stem
         self.categories = {}
-        for name in ("HR1", "HR2"):
+        for name in ("HR1", "HR2", "HR3", "HR4"):
             category = self.database.create_category(name)
             rule = HARDENING_RULES[name]
             category.description = f"{name}: {rule.statement} (limit {rule.value:g} {rule.unit})"
             self.categories[name] = category
-        for name, text in (("farthest", "where the tie distance was measured"),
-                           ("stranded", "tie contacts whose Metal1 does not reach their rail")):
-            category = self.database.create_category(self.categories["HR2"], name)
+        for parent, name, text in (("HR2", "farthest", "where the tie distance was measured"),
+                                   ("HR2", "stranded", "tie contacts whose Metal1 does not reach their rail"),
+                                   ("HR3", "closest", "where the copy spacing was measured")):
+            category = self.database.create_category(self.categories[parent], name)
             category.description = text
             self.categories[name] = category
         self.to_microns = db.CplxTrans(RESOLUTION)
 
+    def item(self, cell, category, marker, text):
+        item = self.database.create_item(cell.rdb_id(), self.categories[category].rdb_id())
+        if isinstance(marker, db.Region):
+            for polygon in marker.each():
+                item.add_value(self.to_microns * polygon)
+        else:
+            item.add_value(self.to_microns * marker)
+        item.add_value(text)
+
     def add(self, result):
         cell = self.database.create_cell(result.top, result.path.name)
         for gate, reason in result.unguarded:
-            item = self.database.create_item(cell.rdb_id(), self.categories["HR1"].rdb_id())
-            item.add_value(self.to_microns * gate)
-            item.add_value(reason)
+            self.item(cell, "HR1", gate, reason)
         for name, shapes in (("HR2", result.beyond), ("farthest", result.farthest), ("stranded", result.stranded)):
             self.database.create_items(cell.rdb_id(), self.categories[name].rdb_id(), self.to_microns, shapes)
+        for category, entries in (("HR3", result.near), ("closest", [result.closest] if result.closest else [])):
+            for distance, first, second, marker in entries:
+                self.item(cell, category, marker, f"{first.part.name} and {second.part.name}, "
+                                                  f"{distance * RESOLUTION:.4f} um apart")
+        for well, holders in result.shared:
+            self.item(cell, "HR4", well, f"one NWell holds PMOS of {', '.join(holders)}")
 
     def save(self, path):
         self.database.save(str(path))
+
+
+def read_designs(paths):
+    """{DESIGN name: (path, design)} of each DEF given."""
+    designs = {}
+    for path in paths:
+        try:
+            design = read_def(path)
+        except Refusal as refusal:
+            raise Fault(str(refusal)) from None
+        if design.name is None:
+            raise Fault(f"{path}: no DESIGN statement")
+        if design.name in designs:
+            raise Fault(f"{path}: DESIGN {design.name} again, after {designs[design.name][0]}")
+        designs[design.name] = (path, design)
+    return designs
+
+
+def summary(result, designs):
+    notes = [f"{result.transistors} transistor{'s' * (result.transistors != 1)} in {result.parts} "
+             f"part{'s' * (result.parts != 1)}", f"{result.contacts} contacted tie contacts"]
+    if result.copies:
+        voters = f" and {result.voters} voter{'s' * (result.voters != 1)}" if result.voters else ""
+        notes.append(f"{result.copies} redundant copies{voters} in {result.scopes} cell{'s' * (result.scopes != 1)}")
+    if result.top in designs:
+        count, source = len(result.branches), designs[result.top][0].name
+        if count:
+            indices = ", ".join(map(str, sorted(set(result.branches))))
+            notes.append(f"{count} instance{'s' * (count != 1)} named in {source} on branches {indices}")
+        else:
+            notes.append(f"no instance named in {source} on a branch")
+    if not result.stranded.is_empty():
+        notes.append(f"{result.stranded.count()} tie contacts that reach no rail")
+    return notes
 
 
 def main():
@@ -393,6 +715,8 @@ def main():
     parser.add_argument("--report", type=Path, help="KLayout report database (.lyrdb) to write")
     parser.add_argument("--netlist", type=Path,
                         help="SPICE netlist whose subcircuit of each top cell must hold as many transistors")
+    parser.add_argument("--def", dest="defs", type=Path, action="append", default=[],
+                        help="DEF of a routed block, whose instance names give the branches of the GDS of its DESIGN")
     arguments = parser.parse_args()
     if not arguments.gds:
         print("hardening: no GDS file given", file=sys.stderr)
@@ -405,11 +729,16 @@ def main():
         except Fault as fault:
             print(f"hardening: {arguments.netlist}: {fault}", file=sys.stderr)
             return 1
+    try:
+        designs = read_designs(arguments.defs)
+    except Fault as fault:
+        print(f"hardening: {fault}", file=sys.stderr)
+        return 1
 
-    report, failed = Report(arguments.gds), False
+    report, failed, tops = Report(arguments.gds), False, set()
     for path in arguments.gds:
         try:
-            result = check(path, netlist)
+            result = check(path, netlist, designs, tops)
         except Fault as fault:
             print(f"hardening: {path}: {fault}", file=sys.stderr)
             failed = True
@@ -419,16 +748,27 @@ def main():
             print(f"hardening: {path}: deck failed ({error.__class__.__name__}: {first})", file=sys.stderr)
             failed = True
             continue
-        notes = [f"{result.transistors} transistor{'s' * (result.transistors != 1)} in {result.copies} "
-                 f"cop{'y' if result.copies == 1 else 'ies'}", f"{result.contacts} contacted tie contacts"]
-        if not result.stranded.is_empty():
-            notes.append(f"{result.stranded.count()} tie contacts that reach no rail")
+        notes = summary(result, designs)
         if netlist is not None:
             notes.append("transistor count " + ("matches the netlist" if result.compared else "not in the netlist"))
         print(f"{path}: top cell {result.top}, {', '.join(notes)}")
         print(f"unguarded_devices = {len(result.unguarded)}")
         print(f"tie_distance_um = {result.distance:.4f}")
         report.add(result)
+        if result.undecided:
+            print(f"hardening: {path}: {result.undecided}", file=sys.stderr)
+            failed = True
+            continue
+        if result.closest is None:
+            print("copy spacing not measured, no sensitive diffusions of two copies or branches to compare")
+        else:
+            print(f"copy_spacing_um = {result.closest[0] * RESOLUTION:.4f}")
+        print(f"shared_wells = {len(result.shared)}")
+
+    for name, (path, _) in designs.items():
+        if name not in tops:
+            print(f"hardening: {path}: DESIGN {name} is the top cell of no GDS checked", file=sys.stderr)
+            failed = True
 
     if arguments.report is not None:
         try:

@@ -11,6 +11,8 @@ from gorse.lefdef import Rect, Tracks, read_def, read_lef
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "block"
 LEF_CASES = ROOT / "tests" / "cases" / "lef"
+TRACK_CASES = ROOT / "tests" / "cases" / "tracks"
+PINS = TRACK_CASES / "pins.lef"
 LEF = ROOT / "lef" / "gorse.lef"
 
 
@@ -21,6 +23,14 @@ def run(case, capsys):
 
 def microns(*values):
     return Rect(*(Fraction(str(value)) for value in values))
+
+
+def access(shapes, grid=Tracks("X", 240, 20, 480, ["Metal2"], 0)):
+    return tracks.pin_access(shapes, tracks.crossing(grid, 1000, shapes))
+
+
+def failures(out):
+    return [line for line in out.splitlines() if line.startswith("FAIL ")]
 
 
 # Whole blocks
@@ -34,7 +44,8 @@ def test_block_on_the_grid_passes(case, capsys):
 
 def test_good_block_judges_every_signal_pin(capsys):
     _, out = run("good.def", capsys)
-    assert "signal pins: 12 of 12 reach" in out
+    assert ("signal pins: 12 of 12 reach a Metal2 track, 12 by a Via1 landing on Metal1 "
+            "and 0 by a Via2 landing on Metal2") in out
 
 
 def test_command_line_exit_status():
@@ -46,9 +57,9 @@ def test_command_line_exit_status():
 
 # Pins at the edge of their landing
 
-def test_landing_comes_from_the_rules():
-    assert tracks.LANDING_SIDE == Fraction("0.21")
-    assert tracks.LANDING_END == Fraction("0.29")
+def test_landings_come_from_the_rules():
+    assert tracks.VIA1_LANDING == ("Metal1", "Via1", Fraction("0.21"), Fraction("0.29"))
+    assert tracks.VIA2_LANDING == ("Metal2", "Via2", Fraction("0.2"), Fraction("0.29"))
 
 
 def test_pins_exactly_at_the_limit_pass(capsys):
@@ -68,28 +79,107 @@ def test_voter_one_dbu_off_fails_on_pin_c(capsys):
 def test_inverter_past_the_limit_fails_on_pin_a(capsys):
     code, out = run("limit_off_inv.def", capsys)
     assert code == 1
-    assert "FAIL inv gorse_inv_1 N pin A: no Metal2 track reaches a Via1 landing on (1.096 1.57 1.316 4.11)" in out
+    assert ("FAIL inv gorse_inv_1 N pin A: no Metal2 track reaches a Via1 landing on Metal1 "
+            "(1.096 1.57 1.316 4.11)") in out
     assert "pin Y" not in out
 
 
 def test_landing_turned_across_the_track():
-    metal2 = Tracks("X", 240, 1, 480, ["Metal2"], 0)
     flat = [microns(0.095, 1.0, 0.385, 1.21)]
-    assert tracks.access_point(flat, metal2, 1000) == (Fraction("0.24"), Fraction("1.105"))
-    assert tracks.access_point([microns(0.1, 1.0, 0.38, 1.28)], metal2, 1000) is None
+    assert access({"Metal1": flat}) == (tracks.VIA1_LANDING, (Fraction("0.24"), Fraction("1.105")))
+    assert access({"Metal1": [microns(0.1, 1.0, 0.38, 1.28)]}) is None
 
 
 def test_landing_across_abutting_rectangles():
-    metal2 = Tracks("X", 240, 1, 480, ["Metal2"], 0)
     halves = [microns(0.1, 1.0, 0.24, 1.5), microns(0.24, 1.2, 0.4, 1.6)]
-    assert tracks.access_point(halves, metal2, 1000) == (Fraction("0.24"), Fraction("1.345"))
-    assert tracks.access_point(halves[:1], metal2, 1000) is None
+    assert access({"Metal1": halves}) == (tracks.VIA1_LANDING, (Fraction("0.24"), Fraction("1.345")))
+    assert access({"Metal1": halves[:1]}) is None
 
 
 def test_track_outside_the_grid_is_not_used():
-    pin = [microns(1.09, 1.57, 1.31, 4.11)]
-    assert tracks.access_point(pin, Tracks("X", 240, 3, 480, ["Metal2"], 0), 1000) is not None
-    assert tracks.access_point(pin, Tracks("X", 240, 2, 480, ["Metal2"], 0), 1000) is None
+    pin = {"Metal1": [microns(1.09, 1.57, 1.31, 4.11)]}
+    assert access(pin, Tracks("X", 240, 3, 480, ["Metal2"], 0)) is not None
+    assert access(pin, Tracks("X", 240, 2, 480, ["Metal2"], 0)) is None
+    assert tracks.crossing(Tracks("X", 240, 20, 480, ["Metal2"], 0), 1000, {}) == []
+
+
+# Pins on Metal2
+
+def test_spine_on_a_track_passes_in_every_orientation(capsys):
+    code = tracks.main([str(TRACK_CASES / "spine.def"), str(PINS)])
+    out = capsys.readouterr().out
+    assert code == 0, out
+    assert ("signal pins: 8 of 8 reach a Metal2 track, 4 by a Via1 landing on Metal1 "
+            "and 4 by a Via2 landing on Metal2") in out
+    assert out.splitlines()[-1] == "PASS"
+
+
+def test_metal2_landing_limits(capsys):
+    # Each pin sits round the track at x 1.2 of its cell, 0.01 inside or outside the 0.29 by 0.20 landing.
+    code = tracks.main([str(TRACK_CASES / "limits.def"), str(PINS)])
+    out = capsys.readouterr().out
+    assert code == 1
+    assert "signal pins: 4 of 8 reach a Metal2 track, 0 by a Via1 landing on Metal1 and 4 by" in out
+    assert failures(out) == [
+        "FAIL short landing_short N pin D: no Metal2 track reaches a Via2 landing on Metal2 (8.26 3.68 8.54 3.88)",
+        "FAIL thin landing_thin N pin D: no Metal2 track reaches a Via2 landing on Metal2 "
+        "(13.055 3.685 13.345 3.875)",
+        "FAIL stub stub N pin D: no Metal2 track reaches a Via2 landing on Metal2 (14.74 3.5 15.02 4.1)",
+        "FAIL narrow narrow_spine N pin D: no Metal2 track reaches a Via2 landing on Metal2 (16.8 3.68 19.2 3.87)",
+        "FAIL with 4 failures",
+    ]
+
+
+def test_metal2_pin_moved_off_its_track_fails(capsys):
+    # The 0.30 pin still holds its landing 0.005 off the track, the 0.29 pin no longer does 0.01 off.
+    code = tracks.main([str(TRACK_CASES / "moved.def"), str(PINS)])
+    out = capsys.readouterr().out
+    assert code == 1
+    assert failures(out) == [
+        "FAIL landing landing N pin D: no Metal2 track reaches a Via2 landing on Metal2 (3.465 3.68 3.755 3.88)",
+        "FAIL with 1 failure",
+    ]
+
+
+def test_pin_on_both_layers_passes_on_either(capsys):
+    code = tracks.main([str(TRACK_CASES / "layers.def"), str(PINS)])
+    out = capsys.readouterr().out
+    assert code == 1
+    assert ("signal pins: 3 of 5 reach a Metal2 track, 2 by a Via1 landing on Metal1 "
+            "and 1 by a Via2 landing on Metal2") in out
+    assert failures(out) == [
+        "FAIL neither neither_reached N pin D: no Metal2 track reaches a Via1 landing on Metal1 (8.3 1.57 8.5 4.11) "
+        "or a Via2 landing on Metal2 (7.54 3.5 7.82 4.1)",
+        "FAIL metal3 metal3_only N pin D: no Metal1 or Metal2 shape",
+        "FAIL with 2 failures",
+    ]
+
+
+@pytest.mark.parametrize("metal1, metal2, landing", [
+    ([microns(1.09, 1.57, 1.31, 4.11)], [microns(0.34, 3.5, 0.62, 4.1)], tracks.VIA1_LANDING),
+    ([microns(1.1, 1.57, 1.3, 4.11)], [microns(1.1, 3.5, 1.3, 4.1)], tracks.VIA2_LANDING),
+    ([microns(1.09, 1.57, 1.31, 4.11)], [microns(1.1, 3.5, 1.3, 4.1)], tracks.VIA1_LANDING),
+    ([microns(1.1, 1.57, 1.3, 4.11)], [microns(0.34, 3.5, 0.62, 4.1)], None),
+])
+def test_pin_access_by_layer(metal1, metal2, landing):
+    found = access({"Metal1": metal1, "Metal2": metal2})
+    assert (found and found[0]) == landing
+
+
+def test_metal2_landing_turned_along_the_track():
+    upright = {"Metal2": [microns(1.1, 3.635, 1.3, 3.925)]}
+    assert access(upright) == (tracks.VIA2_LANDING, (Fraction("1.2"), Fraction("3.78")))
+    assert access({"Metal2": [microns(1.11, 3.635, 1.31, 3.925)]}) is None
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled_rect.lef", "garbled_rect.lef:25: cannot read RECT 0.100 3.680 2.300 ; in spine pin D"),
+    ("garbled_number.lef", "garbled_number.lef:25: '3.68O' is not a number"),
+])
+def test_garbled_metal2_rect_fails(case, message, capsys):
+    code = tracks.main([str(TRACK_CASES / "spine.def"), str(TRACK_CASES / case)])
+    assert code == 1
+    assert capsys.readouterr().out == f"FAIL {TRACK_CASES}/{message}\n"
 
 
 # Orientation
@@ -100,18 +190,28 @@ def test_mirrored_placements_give_mirrored_shapes():
     shapes = {(component.name, pin): shape for (component, pin), shape in tracks.signal_shapes(design, macros).items()}
 
     # Inverter pin Y in N at x 0 and in FN at x 2.4, mirrored about x 2.4
-    assert shapes["inv_n", "Y"] == [microns(1.51, 0.73, 1.785, 5.86)]
-    assert shapes["inv_fn", "Y"] == [microns(3.015, 0.73, 3.29, 5.86)]
+    assert shapes["inv_n", "Y"] == {"Metal1": [microns(1.51, 0.73, 1.785, 5.86)]}
+    assert shapes["inv_fn", "Y"] == {"Metal1": [microns(3.015, 0.73, 3.29, 5.86)]}
 
     # Voter pin C in FS at x 0 and in S at x 6.24, mirrored about x 6.24
-    assert shapes["maj_fs", "C"][3] == microns(3.495, 11.92, 3.735, 13.02)
-    assert shapes["maj_s", "C"][3] == microns(8.745, 11.92, 8.985, 13.02)
+    assert shapes["maj_fs", "C"]["Metal1"][3] == microns(3.495, 11.92, 3.735, 13.02)
+    assert shapes["maj_s", "C"]["Metal1"][3] == microns(8.745, 11.92, 8.985, 13.02)
 
     for one, other, axis in (("inv_n", "inv_fn", Fraction("2.4")), ("maj_fs", "maj_s", Fraction("6.24"))):
         for pin in ("A", "Y") if one.startswith("inv") else ("A", "B", "C", "X"):
             mirrored = {Rect(2 * axis - rect.right, rect.bottom, 2 * axis - rect.left, rect.top)
-                        for rect in shapes[one, pin]}
-            assert mirrored == set(shapes[other, pin]), pin
+                        for rect in shapes[one, pin]["Metal1"]}
+            assert mirrored == set(shapes[other, pin]["Metal1"]), pin
+
+
+def test_metal2_shapes_are_placed_with_the_cell():
+    design = read_def(TRACK_CASES / "spine.def")
+    shapes = {(component.name, pin): shape
+              for (component, pin), shape in tracks.signal_shapes(design, read_lef(PINS)).items()}
+    assert shapes["spine_n", "D"] == {"Metal2": [microns(0.1, 3.68, 2.3, 3.88), microns(0.62, 2.0, 0.82, 3.68)]}
+    assert shapes["spine_fn", "D"] == {"Metal2": [microns(2.5, 3.68, 4.7, 3.88), microns(3.98, 2.0, 4.18, 3.68)]}
+    assert shapes["spine_s", "D"] == {"Metal2": [microns(2.5, 11.24, 4.7, 11.44), microns(3.98, 11.44, 4.18, 13.12)]}
+    assert set(shapes["spine_fs", "Y"]) == {"Metal1"}
 
 
 def test_rotated_placement_is_refused(capsys):

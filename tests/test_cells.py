@@ -1,5 +1,6 @@
 import importlib
 import re
+from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as db
@@ -7,6 +8,7 @@ import pytest
 
 from gorse import template
 from gorse.abstracts import pin_info
+from gorse.block.tracks import pin_access
 from gorse.lefdef import read_lef
 from gorse.cells import CELLS
 from gorse.layers import layer
@@ -55,11 +57,20 @@ def test_outline(built):
 
 def test_pins_and_labels(built):
     name, layout, _ = built
-    pins = list(region(layout, "Metal1.pin").each())
-    labels = list(db.Texts(layout.top_cell().begin_shapes_rec(layer(layout, "Metal1.text"))).each())
-    assert sorted(label.string for label in labels) == sorted(pin_info(name))
-    for label in labels:
-        assert any(pin.inside(label.position()) for pin in pins), f"label {label.string} is off its pin"
+    found = []
+    for metal in ("Metal1", "Metal2"):
+        pins = list(region(layout, f"{metal}.pin").each())
+        labels = list(db.Texts(layout.top_cell().shapes(layer(layout, f"{metal}.text"))).each())
+        for label in labels:
+            assert any(pin.inside(label.position()) for pin in pins), f"{metal} label {label.string} is off its pin"
+        found += [label.string for label in labels]
+    assert sorted(found) == sorted(pin_info(name))
+
+    # Parts drawn from other cells carry no labels of their own
+    texts = [layer(layout, f"{metal}.{kind}") for metal in ("Metal1", "Metal2") for kind in ("text", "pin")]
+    for cell in layout.each_cell():
+        if cell.cell_index() != layout.top_cell().cell_index():
+            assert all(cell.shapes(index).is_empty() for index in texts), f"{cell.name} holds pins or labels"
 
 
 def test_gate_poly_inside_outline(built):
@@ -96,10 +107,67 @@ def test_spice_ports_match_verilog(name):
     assert declared == {port: DIRECTIONS[pin_info(name)[port]] for port in signals}
 
 
-def test_lef_signal_pins_reach_metal1():
-    # Magic's lef write -toplayer keeps only a pin's top layer, so a pin joined on Metal2 loses its Metal1.
+# LEF pin access
+
+def unreached(macros):
+    """Signal pins that no Metal2 track of the template reaches through a Via1 or a Via2 landing."""
+    missed = []
+    for macro in macros.values():
+        positions = [Fraction(str(x)) - macro.origin[0] for x in template.metal2_tracks(macro.width)]
+        missed += [(macro.name, pin.name) for pin in macro.pins.values()
+                   if not pin.supply and pin_access(pin.shapes, positions) is None]
+    return missed
+
+
+def test_lef_signal_pins_reach_a_metal2_track():
+    # Magic's lef write -toplayer keeps only a pin's top layer, so a pin joined on Metal2 is judged on its Metal2.
     macros = read_lef(ROOT / "lef" / "gorse.lef")
     assert {"gorse_inv_1", "gorse_maj3_1"} <= set(macros)
-    bare = [(macro.name, pin.name) for macro in macros.values() for pin in macro.pins.values()
-            if not pin.supply and not pin.rects]
-    assert not bare
+    assert unreached(macros) == []
+
+
+def test_lef_pin_test_takes_metal2_on_a_track_only():
+    macros = read_lef(ROOT / "tests" / "cases" / "tracks" / "pins.lef")
+    assert unreached(macros) == [
+        ("landing_short", "D"), ("landing_thin", "D"), ("stub", "D"), ("narrow_spine", "D"),
+        ("neither_reached", "D"), ("metal3_only", "D")]
+
+
+# NWell spans of a cell with several wells
+
+SPAN_SITES = 40
+
+
+@pytest.mark.parametrize("spans, problem", [
+    ([(2.16, 6.0), (8.16, 19.2)], None),
+    ([(2.16, 6.0), (8.15, 19.2)], "gap of 2.15 between NWell spans"),
+    ([(0.0, 6.0), (8.16, 19.2)], None),
+    ([(2.15, 6.0), (8.16, 19.2)], "gap of 2.15 at the cell edge"),
+    ([(2.16, 6.0), (8.16, 17.04)], None),
+    ([(2.16, 6.0), (8.16, 17.05)], "gap of 2.15 at the cell edge"),
+    ([(2.16, 6.0), (6.0, 19.2)], "gap of 0 between NWell spans"),
+    ([(2.16, 2.63), (8.16, 19.2)], "under one site"),
+    ([(8.16, 19.2), (2.16, 6.0)], "gap of -17.04 between NWell spans"),
+])
+def test_nwell_spans_keep_their_gaps(spans, problem):
+    from gorse.cells.frame import WELL_GAP, CellDrawing
+    assert WELL_GAP == 2.16
+    cell = CellDrawing("spans", SPAN_SITES)
+    if problem is None:
+        assert cell.well_spans(spans) == spans
+    else:
+        with pytest.raises(ValueError, match=problem):
+            cell.well_spans(spans)
+
+
+def test_wells_and_rings_follow_the_spans():
+    from gorse.cells.frame import CellDrawing
+    cell = CellDrawing("spans", SPAN_SITES)
+    cell.frame(wells=[(2.40, 6.24), (8.64, 16.80)])
+    top = cell.top
+    wells = db.Region(top.begin_shapes_rec(layer(cell.layout, "NWell"))).merged()
+    assert [(round(box.left / 1000, 3), round(box.right / 1000, 3)) for box in (p.bbox() for p in wells.each())] == \
+        [(1.63, 7.01), (7.87, 17.57)]
+    # Five ptap1 rings between the edges 0, 2.40, 6.24, 8.64, 16.80 and 19.20, and an ntap1 ring in each span
+    rings = [instance for instance in top.each_inst() if instance.cell.is_proxy()]
+    assert len(rings) == 7

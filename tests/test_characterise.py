@@ -206,7 +206,7 @@ def test_netlist_cases_are_refused(name, problem):
     assert "\n" not in str(caught.value)
 
 
-@pytest.mark.parametrize("cell", ["gorse_inv_1", "gorse_maj3_1"])
+@pytest.mark.parametrize("cell", ["gorse_inv_1", "gorse_maj3_1", "gorse_dfrq_1", "gorse_tmrdfrq_1"])
 def test_extracted_netlists_pass(cell, extracted):
     netlist.check(cell, NETLIST.parent / f"{cell}.spice")
 
@@ -262,6 +262,30 @@ def test_extra_device_is_refused(tmp_path, extracted):
     path = changed(tmp_path, extracted, device, f"{device}\n{device.replace('X1', 'X2')}")
     with pytest.raises(netlist.NetlistError, match=r"lines 4, 5: sg13_hv_nmos of l=0.45u adds up to w=1.8u, .* has w=0.9u"):
         netlist.check("gorse_inv_1", path)
+
+
+# Schematics that place subcircuits of their own
+
+HIERARCHY = CASES / "characterise" / "hierarchy"
+
+
+def test_subcircuits_of_the_schematic_add_up():
+    netlist.check("pair_1", HIERARCHY / "pair_1.spice", schematics=HIERARCHY)
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("Xsecond mid Y VDD VSS pair_1_half\n", "", "sg13_hv_nmos of l=0.45u adds up to w=1.8u, "),
+    ("Xsecond mid Y VDD VSS pair_1_half", "Xsecond mid Y VDD VSS pair_1_half m=2", "Xsecond gives parameters to pair_1_half"),
+    ("XMP1 Y A VDD VDD", "Xloop A Y VDD VSS pair_1_half\nXMP1 Y A VDD VDD", "Xloop places pair_1_half inside itself"),
+    (".subckt pair_1 A Y", ".subckt other A Y", "has no .subckt pair_1"),
+])
+def test_schematic_hierarchy_faults_fail(tmp_path, old, new, problem):
+    text = (HIERARCHY / "pair_1" / "pair_1.spice").read_text()
+    assert old in text
+    (tmp_path / "pair_1").mkdir()
+    (tmp_path / "pair_1" / "pair_1.spice").write_text(text.replace(old, new, 1))
+    with pytest.raises(netlist.NetlistError, match=re.escape(problem)):
+        netlist.check("pair_1", HIERARCHY / "pair_1.spice", schematics=tmp_path)
 
 
 def test_missing_schematic_fails(tmp_path, extracted):

@@ -13,6 +13,8 @@ RESULTS = ROOT / "build/characterise/tt/gorse_inv_1.json"
 NETLIST = ROOT / "build/extracted/gorse_inv_1.spice"
 FLOP_RESULTS = ROOT / "build/characterise/tt/gorse_dfrq_1.json"
 FLOP_NETLIST = ROOT / "build/extracted/gorse_dfrq_1.spice"
+TMR_RESULTS = ROOT / "build/characterise/tt/gorse_tmrdfrq_1.json"
+TMR_NETLIST = ROOT / "build/extracted/gorse_tmrdfrq_1.spice"
 VDD = 3.3
 
 # A grid point inside the table, away from the corners where sign-off re-simulates
@@ -37,7 +39,8 @@ def measure(deck, folder, slew, load, netlist=NETLIST, extra=""):
     names = {"inv_delay.sp": ("fall_delay", "rise_delay", "fall_slew", "rise_slew"),
              "inv_capacitance.sp": ("rise_charge", "fall_charge"),
              "dff_clock.sp": ("rise_delay", "supply_charge", "q_end"),
-             "dff_width.sp": ("q_end",)}[deck]
+             "dff_width.sp": ("q_end",),
+             "tmr_constraint.sp": ("q_end",)}[deck]
     missing = [name for name in names if name not in found]
     assert not missing, f"{deck}: no value for {missing}\n{run.stdout[-2000:]}"
     return {name: float(found[name]) for name in names}
@@ -91,3 +94,42 @@ def test_flip_flop_clock_pulse_width_against_plain_deck(tmp_path, share, capture
     width = data["pulse_widths_ns"]["CLK"]["high"] * share
     second = measure("dff_width.sp", tmp_path, 0.03, 0.007, FLOP_NETLIST, f"width={width:.6g}n")
     assert (second["q_end"] > 0.9 * VDD) == captured, (width, second["q_end"])
+
+
+# TMR flip-flop: its constraints, which sign-off does not simulate with the vectors that its legal resets need.
+# Each is run at the middle of its table, where it must hold, and three bisection steps short of it, where
+# the bisection has shown that it fails.
+
+CLOCK_NS = 5.0
+SHORT_NS = 3 * 3.5 / 2 ** 8
+
+
+@pytest.mark.parametrize("short", [False, True])
+@pytest.mark.parametrize("kind, pin, table", [
+    ("setup_rising", "D", "rise_constraint"),
+    ("hold_rising", "D", "fall_constraint"),
+    ("recovery_rising", "RESET_B0", "rise_constraint"),
+    ("removal_rising", "RESET_B0", "rise_constraint"),
+])
+def test_tmr_constraint_against_plain_deck(tmp_path, kind, pin, table, short):
+    data = results(TMR_RESULTS, TMR_NETLIST)
+    entry = next(entry for entry in data["constraints"] if entry["type"] == kind and entry["pin"] == pin)
+    value = entry[table][1][1] - (SHORT_NS if short else 0.0)
+
+    # D rises before the edge for a setup and falls after it for a hold. For a recovery or a removal D rises
+    # early and the resets let go the given time before the edge (after it, where negative) or after it.
+    # Q ends high where the edge takes D = 1.
+    events = {
+        "setup_rising": (1.0, 0, CLOCK_NS - value),
+        "hold_rising": (1.0, 1, CLOCK_NS + value),
+        "recovery_rising": (CLOCK_NS - value, 0, 2.0),
+        "removal_rising": (CLOCK_NS + value, 0, 2.0),
+    }[kind]
+    release, d_from, d_at = events
+    slew = data["constraint_index_ns"][1]
+    extra = f"release={release:.6g}n d_from={d_from} d_at={d_at:.6g}n clock={CLOCK_NS}n"
+    second = measure("tmr_constraint.sp", tmp_path, slew, 0.007, TMR_NETLIST, extra)
+    captured = second["q_end"] > 0.9 * VDD
+    assert captured or second["q_end"] < 0.1 * VDD, second
+    expected = {"setup_rising": True, "hold_rising": True, "recovery_rising": True, "removal_rising": False}[kind]
+    assert captured == (expected != short), (kind, value, second["q_end"])

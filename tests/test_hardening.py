@@ -9,20 +9,32 @@ import klayout.rdb as rdb
 import pytest
 
 from gorse import template as t
+from gorse.block.branches import branch
 from gorse.cells import CELLS, generator
 from gorse.hardening_rules import hardening_rule
 from gorse.kit_rules import rule
+from gorse.pcells.stack import diffusion_widths, parse_contacted
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "rules/hardening.py"
 CASES = ROOT / "tests/cases/hardening"
 BUILT = ROOT / "build/gds"
+BANK = ROOT / "build/block/results/gorse/regbank16/base"
 LIMIT = hardening_rule("HR2")
-FIGURES = ("unguarded_devices", "tie_distance_um")
+SPACING = hardening_rule("HR3")
+FIGURES = ("unguarded_devices", "tie_distance_um", "copy_spacing_um", "shared_wells")
+NO_SPACING = "copy spacing not measured"
 
-spec = importlib.util.spec_from_file_location("hardening_cases", CASES / "draw.py")
-draw = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(draw)
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+draw = load("hardening_cases", CASES / "draw.py")
+deck = load("hardening_deck", DECK)
 
 
 def run(*arguments):
@@ -30,11 +42,19 @@ def run(*arguments):
 
 
 def figures(done):
-    """(unguarded devices, tie distance) of each file checked, in order."""
+    """{figure: value} of each file checked, in order. copy_spacing_um is missing where the deck says why."""
     assert done.returncode == 0, done.stderr
-    found = re.findall(r"^\s*(\w+)\s*=\s*(\S+)", done.stdout, re.M)
-    assert found and [name for name, _ in found] == list(FIGURES) * (len(found) // 2), done.stdout
-    return [(int(found[k][1]), float(found[k + 1][1])) for k in range(0, len(found), 2)]
+    blocks = re.split(r"^\S.*: top cell .*$", done.stdout, flags=re.M)
+    assert len(blocks) > 1 and not blocks[0].strip(), done.stdout
+    found = []
+    for block in blocks[1:]:
+        pairs = re.findall(r"^\s*(\w+)\s*=\s*(\S+)", block, re.M)
+        names = [name for name, _ in pairs]
+        measured = "copy_spacing_um" in names
+        assert names == [name for name in FIGURES if measured or name != "copy_spacing_um"], done.stdout
+        assert (NO_SPACING in block) != measured, done.stdout
+        found.append({name: float(value) for name, value in pairs})
+    return found
 
 
 def one(path, *options):
@@ -64,25 +84,25 @@ def report(path):
 
 @pytest.mark.parametrize("offset, unguarded", [(0.01, 0), (-0.01, 1)])
 def test_nmos_just_inside_and_just_outside_its_ring(tmp_path, offset, unguarded):
-    assert one(draw.nmos_in_ring(tmp_path / "case.gds", offset))[0] == unguarded
+    assert one(draw.nmos_in_ring(tmp_path / "case.gds", offset))["unguarded_devices"] == unguarded
 
 
 def test_ring_with_a_gap_does_not_guard(tmp_path):
-    assert one(draw.ring_with_gap(tmp_path / "case.gds"))[0] == 1
+    assert one(draw.ring_with_gap(tmp_path / "case.gds"))["unguarded_devices"] == 1
 
 
 @pytest.mark.parametrize("kind", ["NMOS", "PMOS"])
 def test_ring_of_the_wrong_kind_does_not_guard(tmp_path, kind):
-    assert one(draw.wrong_ring(tmp_path / "case.gds", kind))[0] == 1
+    assert one(draw.wrong_ring(tmp_path / "case.gds", kind))["unguarded_devices"] == 1
 
 
 @pytest.mark.parametrize("kind", ["NMOS", "PMOS"])
 def test_ring_without_its_select_or_well_does_not_guard(tmp_path, kind):
-    assert one(draw.unmarked_ring(tmp_path / "case.gds", kind))[0] == 1
+    assert one(draw.unmarked_ring(tmp_path / "case.gds", kind))["unguarded_devices"] == 1
 
 
 def test_pmos_in_ntap_ring_is_guarded(tmp_path):
-    assert one(draw.pmos_in_ring(tmp_path / "case.gds"))[0] == 0
+    assert one(draw.pmos_in_ring(tmp_path / "case.gds"))["unguarded_devices"] == 0
 
 
 @pytest.mark.parametrize("arrangement, names, unguarded", [
@@ -92,8 +112,8 @@ def test_pmos_in_ntap_ring_is_guarded(tmp_path):
     ("shared", ("pair_stack1", "pair_stack2"), 0),
 ])
 def test_copies_need_rings_of_their_own(tmp_path, arrangement, names, unguarded):
-    # PCell statics of the top cell belong to it, so two of them are one copy
-    assert one(draw.two_devices(tmp_path / "case.gds", arrangement, names))[0] == unguarded
+    # PCell statics of the top cell belong to it, so two of them are one part
+    assert one(draw.two_devices(tmp_path / "case.gds", arrangement, names))["unguarded_devices"] == unguarded
 
 
 def test_report_lists_unguarded_devices(tmp_path):
@@ -107,7 +127,7 @@ def test_report_lists_unguarded_devices(tmp_path):
 @pytest.mark.parametrize("arm", [round(LIMIT - 0.01, 3), round(LIMIT + 0.01, 3)])
 def test_tie_distance_either_side_of_the_limit(tmp_path, arm):
     case = draw.tie_arms(tmp_path / "case.gds", 0.0, arm)
-    _, distance = one(case, "--report", tmp_path / "case.lyrdb")
+    distance = one(case, "--report", tmp_path / "case.lyrdb")["tie_distance_um"]
     assert distance == pytest.approx(arm, abs=0.005)
     assert (distance <= LIMIT) == (arm < LIMIT)
     assert ("HR2" in report(tmp_path / "case.lyrdb")) == (arm > LIMIT)
@@ -115,7 +135,7 @@ def test_tie_distance_either_side_of_the_limit(tmp_path, arm):
 
 @pytest.mark.parametrize("left, right", [(2.50, 2.80), (2.80, 2.50)])
 def test_larger_of_two_distances_in_either_order(tmp_path, left, right):
-    _, distance = one(draw.tie_arms(tmp_path / "case.gds", left, right))
+    distance = one(draw.tie_arms(tmp_path / "case.gds", left, right))["tie_distance_um"]
     assert distance == pytest.approx(2.80, abs=0.005)
 
 
@@ -143,7 +163,192 @@ def test_tie_distance_of_a_cell_against_hand_calculation(tmp_path, cell):
 
     path = tmp_path / f"{cell}.gds"
     generator(cell).draw().write(path)
-    assert one(path)[1] == pytest.approx(hand, abs=0.005)
+    assert one(path)["tie_distance_um"] == pytest.approx(hand, abs=0.005)
+
+
+# HR3
+
+def report_texts(path, category):
+    database = rdb.ReportDatabase("")
+    database.load(str(path))
+    return [str(value) for item in database.each_item()
+            if database.category_by_id(item.category_id()).path() == category for value in item.each_value()]
+
+
+@pytest.mark.parametrize("gap", [round(SPACING - 0.01, 3), round(SPACING + 0.01, 3)])
+def test_copy_spacing_either_side_of_the_limit(tmp_path, gap):
+    case = draw.copies(tmp_path / "case.gds", (gap,))
+    spacing = one(case, "--report", tmp_path / "case.lyrdb")["copy_spacing_um"]
+    assert spacing == pytest.approx(gap, abs=0.001)
+    assert (spacing >= SPACING) == (gap > SPACING)
+    assert ("HR3" in report(tmp_path / "case.lyrdb")) == (gap < SPACING)
+
+
+@pytest.mark.parametrize("gaps", [(5.5, 6.5), (6.5, 5.5)])
+def test_least_of_three_copy_spacings_in_either_order(tmp_path, gaps):
+    assert one(draw.copies(tmp_path / "case.gds", gaps))["copy_spacing_um"] == pytest.approx(5.5, abs=0.001)
+
+
+@pytest.mark.parametrize("placements, spacing", [
+    (((0.0, 1.0), (4.4, 4.0), (-13.5, 1.0)), 2.3),
+    (((-13.5, 1.0), (4.4, 4.0), (0.0, 1.0)), 2.3),
+    (((0.0, 1.0), (4.4, 6.0), (-16.3, 1.0)), 5.1),
+])
+def test_nearest_copies_need_not_have_the_nearest_boxes(tmp_path, placements, spacing):
+    # The copy above the one at (0, 1) has the nearest box, 2.1 or 4.1 above it, but its devices lie
+    # hypot(3.2, 2.1) or hypot(3.2, 4.1) = 5.2 away. The copy on the left ends 2.3 or 5.1 short of them.
+    case = draw.scattered_copies(tmp_path / "case.gds", placements)
+    assert one(case)["copy_spacing_um"] == pytest.approx(spacing, abs=0.001)
+
+
+def test_report_names_the_nearest_copies(tmp_path):
+    case = draw.copies(tmp_path / "case.gds", (6.5, 4.5))
+    figures(run("--report", tmp_path / "case.lyrdb", case))
+    [text] = [value for value in report_texts(tmp_path / "case.lyrdb", "HR3") if value.startswith("text")]
+    assert "case_core[1] and case_core[2], 4.5000 um apart" in text
+
+
+@pytest.mark.parametrize("kind", ["NMOS", "PMOS"])
+@pytest.mark.parametrize("tied, counted", [("rail", False), ("pad", True), (None, True)])
+def test_diffusion_on_a_rail_is_not_sensitive(tmp_path, kind, tied, counted):
+    # The right source/drain of each copy faces the next copy; tied to its rail, the far left one counts instead
+    gap = 4.5
+    expected = gap if counted else gap + draw.FINGER_LENGTH - draw.GATE_OFFSET
+    spacing = one(draw.copies(tmp_path / "case.gds", (gap,), kind, tied))["copy_spacing_um"]
+    assert spacing == pytest.approx(expected, abs=0.001)
+
+
+# HR4
+
+CORE, VOTER = "case_core", "case_voter"
+
+
+@pytest.mark.parametrize("placements, bridge, shared", [
+    (((CORE, 0.0), (CORE, 6.2)), True, 1),
+    (((CORE, 0.0), (CORE, 6.2)), False, 0),
+    (((CORE, 0.0), (CORE, 12.4), (VOTER, 4.0)), False, 1),
+    (((CORE, 0.0), (CORE, 12.4), (VOTER, 6.2)), False, 0),
+])
+def test_wells_of_copies_and_voter(tmp_path, placements, bridge, shared):
+    case = draw.well_row(tmp_path / "case.gds", placements, bridge)
+    assert one(case, "--report", tmp_path / "case.lyrdb")["shared_wells"] == shared
+    texts = [value for value in report_texts(tmp_path / "case.lyrdb", "HR4") if value.startswith("text")]
+    assert len(texts) == shared
+    if shared:
+        holders = "case_core[0], case_core[1]" if bridge else "case_core[0], case_voter"
+        assert f"one NWell holds PMOS of {holders}" in texts[0]
+
+
+def test_plain_cell_has_no_copies(tmp_path):
+    # Two different subcells in one NWell, each placed once
+    case = draw.well_row(tmp_path / "case.gds", (("case_left", 0.0), ("case_right", 6.2)), bridge=True)
+    [found] = figures(run(case))
+    assert "copy_spacing_um" not in found and found["shared_wells"] == 0
+
+
+def test_two_repeated_subcells_cannot_be_told_apart(tmp_path):
+    placements = (("case_left", 0.0), ("case_left", 6.2), ("case_right", 12.4), ("case_right", 18.6))
+    case = draw.well_row(tmp_path / "case.gds", placements)
+    done = run(case)
+    assert "ambiguous" in fails(done, case)
+    assert "unguarded_devices = 0" in done.stdout and "shared_wells" not in done.stdout
+
+
+# Which pairs are judged
+
+BIT, OTHER_BIT = "bit r0 at (0, 0)", "bit r0 at (20, 0)"
+
+
+@pytest.mark.parametrize("first, second, voters, expected", [
+    (((BIT, 0),), ((BIT, 1),), False, True),
+    (((BIT, 1),), ((BIT, 1),), False, False),
+    (((BIT, 0),), ((OTHER_BIT, 1),), False, False),
+    (((deck.BLOCK, 0),), ((deck.BLOCK, 2),), False, True),
+    (((deck.BLOCK, 0),), ((deck.BLOCK, 0),), False, False),
+    (((deck.BLOCK, 0),), ((BIT, 1),), False, True),
+    (((deck.BLOCK, 1),), ((BIT, 1),), False, False),
+    (((deck.BLOCK, 0),), ((BIT, deck.VOTER),), True, False),
+    (((BIT, deck.VOTER),), ((BIT, 2),), False, False),
+    (((BIT, deck.VOTER),), ((BIT, 2),), True, True),
+    (((BIT, deck.VOTER),), ((OTHER_BIT, 2),), True, False),
+    (((deck.BLOCK, 0),), ((deck.BLOCK, 0), (BIT, 1)), False, False),
+    (((deck.BLOCK, 1),), ((deck.BLOCK, 0), (BIT, 1)), False, True),
+    ((), ((BIT, 1),), True, False),
+])
+def test_judged_pairs_in_both_orders(first, second, voters, expected):
+    assert deck.judged(first, second, voters) == expected
+    assert deck.judged(second, first, voters) == expected
+
+
+# Branches of a routed block
+
+@pytest.mark.parametrize("name, index", [
+    ("strobe0_inv0", 0), ("strobe2_inv1", 2), ("strobe1_lo", 1), ("strobe2_hi", 2), ("voter1", 1),
+    ("reset0_inv1", 0), ("strobe12_inv0", 12), ("voter10", 10),
+    ("strobe_join", None), ("written_reg", None), ("strobe0", None), ("voter", None), ("voter01", None),
+    ("FILLER_0_1", None), ("PHY_EDGE_ROW_0_Left_4", None), ("rebuffer3", None),
+])
+def test_branch_names(name, index):
+    assert branch(name) == index
+
+
+def test_every_instance_of_the_bank_source_has_its_branch():
+    source = (ROOT / "block/regbank16/regbank16.v").read_text()
+    names = set(re.findall(r"^\s*gorse_\w+\s+(\w+)\s*\(", source, re.M))
+    assert {"strobe0_inv0", "voter2", "reset1_inv1", "strobe_join", "written_reg"} <= names
+    for name in names:
+        stem = re.fullmatch(r"(?:strobe|reset|voter)(\d)(?:_\w+)?", name)
+        assert branch(name) == (int(stem[1]) if stem else None), name
+
+
+@pytest.mark.parametrize("names, spacing, shared", [
+    ("branches", 2.4, 1),      # strobe0_inv0 and strobe1_inv0 abut
+    ("same_branch", 4.8, 0),   # strobe0_inv0 and strobe0_inv1 abut, so the bit's cores are nearest
+    ("core_other", 3.0, 1),    # reset0_inv0 beside core 1
+    ("core_same", 4.8, 0),     # reset1_inv0 beside core 1
+])
+def test_branches_from_def(tmp_path, names, spacing, shared):
+    case = draw.bank(tmp_path / "bank.gds")
+    found = one(case, "--def", CASES / f"bank_{names}.def")
+    assert found["copy_spacing_um"] == pytest.approx(spacing, abs=0.001)
+    assert found["shared_wells"] == shared
+
+
+@pytest.mark.parametrize("names, names_gds", [
+    ("unmatched", True),    # one component 1 DBU off its instance
+    ("orientation", True),  # FN given as N
+    ("extra", True),        # a component with no instance
+    ("garbled", False),
+    ("other", False),       # DESIGN other_bank
+])
+def test_def_that_does_not_fit_fails(tmp_path, names, names_gds):
+    case = draw.bank(tmp_path / "bank.gds")
+    named = CASES / f"bank_{names}.def"
+    line = fails(run("--def", named, case), case if names_gds else named)
+    assert named.name in line
+
+
+def test_missing_def_fails(tmp_path):
+    case = draw.bank(tmp_path / "bank.gds")
+    fails(run("--def", tmp_path / "absent.def", case), tmp_path / "absent.def")
+
+
+def test_two_defs_of_one_design_fail(tmp_path):
+    case = draw.bank(tmp_path / "bank.gds")
+    fails(run("--def", CASES / "bank_branches.def", "--def", CASES / "bank_core_other.def", case),
+          CASES / "bank_core_other.def")
+
+
+def test_routed_bank_with_its_def():
+    # The bank does not meet HR3 and HR4 yet, so only the reading is tested here
+    paths = [BANK / "6_final.gds", BANK / "6_final.def"]
+    missing = [path.name for path in paths if not path.is_file()]
+    if missing:
+        pytest.fail(f"{BANK.relative_to(ROOT)} lacks {', '.join(missing)}, which come from 'make block'")
+    done = run("--def", paths[1], paths[0])
+    [found] = figures(done)
+    assert "named in 6_final.def on branches 0, 1, 2" in done.stdout
+    assert found["unguarded_devices"] == 0 and "copy_spacing_um" in found
 
 
 # Library cells, as built
@@ -155,9 +360,48 @@ def test_every_built_cell_passes():
         pytest.fail(f"{BUILT.relative_to(ROOT)} lacks {', '.join(missing)}, which come from 'make gds'")
     results = figures(run(*paths))
     assert len(results) == len(paths)
-    for path, (unguarded, distance) in zip(paths, results):
-        assert unguarded == 0, path.name
-        assert distance <= LIMIT, path.name
+    for path, found in zip(paths, results):
+        assert found["unguarded_devices"] == 0, path.name
+        assert found["tie_distance_um"] <= LIMIT, path.name
+        assert found.get("copy_spacing_um", SPACING) >= SPACING, path.name
+        assert found["shared_wells"] == 0, path.name
+
+
+# The TMR cell, as built
+
+def built_tmr():
+    path = BUILT / "gorse_tmrdfrq_1.gds"
+    if not path.is_file():
+        pytest.fail(f"{BUILT.relative_to(ROOT)} lacks {path.name}, which comes from 'make gds'")
+    done = run(path)
+    assert "3 redundant copies and 1 voter in 1 cell" in done.stdout, done.stdout
+    [found] = figures(done)
+    return found
+
+
+def test_tmr_cores_keep_hr3_apart():
+    tmr, core = generator("gorse_tmrdfrq_1"), generator("gorse_dfrq_1")
+    core_width = core.SITES * t.SITE_WIDTH
+
+    # Each core's NMOS strips run from clk_n at the left end of the first to slave_n at the right end of the
+    # last, and its PMOS strips sit farther in on both sides, so cores 1 and 2 are nearest across their gap
+    first_left, first_nets = core.N_STRIPS[0]
+    last_left, last_nets = core.N_STRIPS[-1]
+    assert first_nets[0] == "clk_n" and last_nets[-1] == "slave_n"
+    assert core.P_STRIPS[0][0] > first_left and core.P_STRIPS[-1][1][-1] == "VDD"
+    gates = len(last_nets) - 1
+    pattern = "".join("0" if net in core.SERIES_NODES else "1" for net in last_nets)
+    last_right = last_left + sum(diffusion_widths(gates, parse_contacted(pattern, gates))) + gates * t.LENGTH_N
+    gap = tmr.CORES[2] - (tmr.CORES[1] + core_width)
+    hand = (core_width - last_right) + gap + first_left
+
+    found = built_tmr()["copy_spacing_um"]
+    assert found == pytest.approx(hand, abs=0.001)
+    assert found >= SPACING
+
+
+def test_tmr_cores_and_voter_share_no_well():
+    assert built_tmr()["shared_wells"] == 0
 
 
 # Netlist count
@@ -234,7 +478,7 @@ def test_ties_whose_contacts_reach_no_rail_fail(tmp_path):
 
 
 def test_ties_alone_pass(tmp_path):
-    assert one(draw.tie_only(tmp_path / "case.gds"))[0] == 0
+    assert one(draw.tie_only(tmp_path / "case.gds"))["unguarded_devices"] == 0
 
 
 def test_unwritable_report_fails(tmp_path):

@@ -288,3 +288,38 @@ def test_garbled_flip_flop_results_fail(flip_flop, tmp_path, change, message):
     (tmp_path / "gorse_dfrq_1.json").write_text(json.dumps(data))
     with pytest.raises(LibertyError, match=message):
         library_text("tt", tmp_path, ["gorse_dfrq_1"])
+
+
+# TMR flip-flop, whose three resets are tied
+
+RESETS = ("RESET_B0", "RESET_B1", "RESET_B2")
+
+
+def tmr_cell():
+    return parse_liberty(library_text("tt", f"{CASES}/tt", ["gorse_tmrdfrq_1"])).get_groups("cell", "gorse_tmrdfrq_1")[0]
+
+
+def test_tmr_clear_is_the_majority_of_its_resets():
+    group = tmr_cell().get_groups("ff")[0]
+    assert group["clear"] == "(!RESET_B0&!RESET_B1)|(!RESET_B0&!RESET_B2)|(!RESET_B1&!RESET_B2)"
+
+
+def test_every_tmr_reset_has_its_arc_checks_and_width():
+    cell = tmr_cell()
+    output = cell.get_groups("pin", "Q")[0]
+    clears = sorted(str(timing["related_pin"]).strip('"') for timing in output.get_groups("timing")
+                    if str(timing["timing_type"]) == "clear")
+    assert clears == list(RESETS)
+    for name in RESETS:
+        pin = cell.get_groups("pin", name)[0]
+        assert sorted(str(timing["timing_type"]) for timing in pin.get_groups("timing")) == ["recovery_rising",
+                                                                                          "removal_rising"]
+        assert pin["min_pulse_width_low"] > 0 and pin["capacitance"] > 0
+
+
+def test_tmr_resets_share_one_measurement_and_keep_their_own_capacitance():
+    data = json.loads(open(f"{CASES}/tt/gorse_tmrdfrq_1.json").read())
+    clears = [arc for arc in data["arcs"] if arc["type"] == "clear"]
+    assert [arc["related"] for arc in clears] == list(RESETS)
+    assert clears[0]["cell_fall"] == clears[1]["cell_fall"] == clears[2]["cell_fall"]
+    assert len({data["pins"][name]["rise_capacitance_pf"] for name in RESETS}) == 3

@@ -2,7 +2,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from gorse.characterise import sequential
-from gorse.characterise.cells import Cell
+from gorse.characterise.cells import Cell, check_tied, clear_pin, legal_states
 from gorse.characterise.corners import read_corners
 from gorse.characterise.sequential import BISECTION_STEPS, RANGES_NS, Event, FlipFlopJob
 from gorse.characterise.simulate import CharacteriseError
@@ -151,3 +151,61 @@ def test_setup_check_takes_the_larger_edge_in_either_order(rise, fall):
 def test_pulse_widths_become_width_checks():
     lines = checks(library_with(0.1, 0.1))["flop"]
     assert "$width(posedge CLK, 0.2000);" in lines and "$width(negedge CLK, 0.2500);" in lines
+
+
+# Pins tied to the clear
+
+TMR = Cell("gorse_tmrdfrq_1", ("D", "CLK", "R0", "R1", "R2"), {"Q": "IQ"}, 1, {},
+           {"next_state": "D", "clocked_on": "CLK", "clear": "(!R0&!R1)|(!R0&!R2)|(!R1&!R2)"},
+           tied=(("R0", "R1", "R2"),))
+
+
+def test_majority_clear_over_tied_pins_reads_as_its_first_pin():
+    assert clear_pin(TMR) == ("R0", 0)
+    assert clear_pin(FLOP) == ("RESET_B", 0)
+
+
+@pytest.mark.parametrize("clear", ["!R0&!D", "!R0|!R1", "R0^R1"])
+def test_clear_that_no_single_pin_decides_fails(clear):
+    loose = Cell("loose", ("D", "CLK", "R0", "R1"), {"Q": "IQ"}, 1, {},
+                 {"next_state": "D", "clocked_on": "CLK", "clear": clear})
+    with pytest.raises(ValueError, match="is not one input pin or its complement"):
+        clear_pin(loose)
+
+
+def test_legal_states_hold_tied_pins_equal():
+    found = list(legal_states(TMR))
+    assert len(found) == 8
+    assert all(state["R0"] == state["R1"] == state["R2"] for state in found)
+    assert {(state["D"], state["CLK"], state["R0"]) for state in found} == {(a, b, c) for a in (0, 1) for b in (0, 1) for c in (0, 1)}
+
+
+def test_tied_pins_take_the_edges_of_their_first_pin():
+    events = [Event("R0", 1.0, 1, 0.1), Event("D", 2.0, 1, 0.1), Event("R1", 3.0, 0, 0.1)]
+    points = sequential.sources(TMR, events)
+    assert points["R1"] == points["R2"] == points["R0"]
+    assert points["R0"][0] == (0.0, 0) and points["R0"][-1][1] == 1
+
+
+@pytest.mark.parametrize("groups, problem", [
+    ((("R0", "R0"),), "overlap or hold one pin"),
+    ((("R0",),), "overlap or hold one pin"),
+    ((("R0", "R9"),), "tied pin R9 is not an input"),
+])
+def test_bad_tied_groups_fail(groups, problem):
+    with pytest.raises(ValueError, match=problem):
+        check_tied(Cell("bad", TMR.inputs, TMR.outputs, 1, {}, TMR.flip_flop, tied=groups))
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({(0, 0): 0.30, (1, 1): 0.31}, (1, 1)),
+    ({(1, 1): 0.31, (0, 0): 0.30}, (1, 1)),
+    ({(0, 1): 0.30, (1, 0): 0.30}, (0, 1)),
+])
+def test_largest_side_state_in_either_order(values, expected):
+    assert sequential.largest(values) == expected
+
+
+def test_largest_of_nothing_fails():
+    with pytest.raises(ValueError, match="no side state"):
+        sequential.largest({})

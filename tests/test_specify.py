@@ -126,3 +126,23 @@ def test_garbled_library_fails(tmp_path, change, problem):
     message, out = failed(tmp_path, ["gorse_inv_1"], text=text)
     assert "gorse_tt.lib" in message and re.search(problem, message)
     assert not out.exists()
+
+
+# A clear written over tied pins
+
+def tmr_library(clear=None):
+    text = library_text("tt", f"{CASES}/tt", ["gorse_tmrdfrq_1"])
+    if clear is not None:
+        start = text.index("clear : ") + len("clear : ")
+        text = text[:start] + f'"{clear}"' + text[text.index(";", start):]
+    return parse_liberty(text)
+
+
+def test_each_tied_reset_clears_on_its_falling_edge():
+    paths = [(related, pin) for related, pin, *_ in delays(tmr_library())["gorse_tmrdfrq_1"]]
+    assert paths == [("posedge CLK", "(Q +: D)")] + [(f"negedge RESET_B{k}", f"(Q +: RESET_B{k})") for k in range(3)]
+
+
+def test_clear_that_is_not_unate_in_its_pin_fails():
+    with pytest.raises(SpecifyError, match="is not unate in RESET_B0"):
+        delays(tmr_library("RESET_B0^RESET_B1"))

@@ -32,13 +32,13 @@ def test_one_thread_stage_counts_twice(tmp_path):
     write(tmp_path, "block", "block 30 2 33\n")
     write(tmp_path, "signoff", "signoff 50 10 30\n")
     rows = {row[0]: row for row in table(tmp_path)[0]}
-    assert rows["register bank"] == ("register bank", 32.0, 64.0, 32.0, 600)
-    assert rows["signoff run itself"] == ("signoff run itself", 60.0, 60.0, 30.0, 1100)
+    assert rows["register bank"] == ("register bank", 32.0, 64.0, 32.0, 300)
+    assert rows["signoff run itself"] == ("signoff run itself", 60.0, 60.0, 30.0, 600)
     assert table(tmp_path)[1]["counted"] == 124.0
 
 
 def test_budget_lines_add_up_to_the_total():
-    # 200 + 100 + 900 + 1600 + 900 + 2 x 300 + 1100, which leaves a fifth of 2 cores for an hour spare
+    # 200 + 100 + 1700 + 1600 + 900 + 2 x 150 + 600, which leaves a fifth of 2 cores for an hour spare
     assert sum(budget * weight for _, _, budget, weight in BUDGET) == TOTAL_BUDGET == 5400
 
 

@@ -1,6 +1,7 @@
-// Voted write strobe and reset trees of the 16-bit TMR register bank
+// Voted write strobe, reset trees and the first TMR bit of the 16-bit register bank
 module regbank16 (
     input  clk,
+    input  d0,
     input  strobe0,
     input  strobe1,
     input  strobe2,
@@ -17,7 +18,8 @@ module regbank16 (
     output bank_reset_b1,
     output bank_reset_b2,
     output strobe_pair,
-    output written
+    output written,
+    output q0
 );
 
     wire strobe0_n, strobe1_n, strobe2_n;
@@ -51,6 +53,10 @@ module regbank16 (
 
     // Voted strobe of copy 0 sampled at each clock edge, cleared by reset tree 0
     gorse_dfrq_1 written_reg (.D(strobe_voted0), .CLK(clk), .RESET_B(bank_reset_b0), .Q(written));
+
+    // First TMR bit, each core cleared by its own reset tree
+    gorse_tmrdfrq_1 bit0 (.D(d0), .CLK(clk), .RESET_B0(bank_reset_b0), .RESET_B1(bank_reset_b1),
+                          .RESET_B2(bank_reset_b2), .Q(q0));
 
     // Reset trees
     gorse_inv_1 reset0_inv0 (.A(reset_b0), .Y(reset_n0));

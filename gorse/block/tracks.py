@@ -5,6 +5,7 @@ import math
 import sys
 from dataclasses import dataclass, field
 from fractions import Fraction
+from typing import NamedTuple
 
 from gorse import template
 from gorse.kit_rules import rule
@@ -15,16 +16,26 @@ def exact(value):
     return Fraction(str(value))
 
 
-# Template and Via1 landing
+class Landing(NamedTuple):
+    layer: str
+    via: str
+    side: Fraction
+    end: Fraction
+
+
+# Template
 METAL1_PITCH = exact(template.METAL1_PITCH)
 METAL1_OFFSET = exact(template.METAL1_OFFSET)
 METAL2_PITCH = exact(template.METAL2_PITCH)
 METAL2_OFFSET = exact(template.METAL2_OFFSET)
 JUDGED_TRACKS = [("Metal1", "Y", METAL1_PITCH, METAL1_OFFSET), ("Metal2", "X", METAL2_PITCH, METAL2_OFFSET)]
 
+# Via landings in the pin, tried in this order
 VIA1 = exact(rule("V1.a"))
-LANDING_SIDE = VIA1 + 2 * exact(rule("V1.c"))
-LANDING_END = VIA1 + 2 * exact(rule("V1.c1"))
+VIA2 = exact(rule("V2.a"))
+VIA1_LANDING = Landing("Metal1", "Via1", VIA1 + 2 * exact(rule("V1.c")), VIA1 + 2 * exact(rule("V1.c1")))
+VIA2_LANDING = Landing("Metal2", "Via2", VIA2 + 2 * exact(rule("V2.c")), VIA2 + 2 * exact(rule("V2.c1")))
+LANDINGS = (VIA1_LANDING, VIA2_LANDING)
 
 
 # Track grid
@@ -101,31 +112,55 @@ def landing_centre(shape, low, high, length):
     return None
 
 
-def access_point(shape, tracks, units):
-    """The first point on a Metal2 track where a Via1 and its Metal1 landing sit inside the shape, or None."""
-    if not shape:
-        return None
-    start, step = Fraction(tracks.start, units), Fraction(tracks.step, units)
-    first = max(0, math.ceil((min(rect.left for rect in shape) - start) / step))
-    last = min(tracks.count - 1, math.floor((max(rect.right for rect in shape) - start) / step))
-    for index in range(first, last + 1):
-        x = start + index * step
-        for across, along in ((LANDING_SIDE, LANDING_END), (LANDING_END, LANDING_SIDE)):
+def landing_point(shape, positions, landing):
+    """The first point on a track at one of the x positions where the landing, either way round, fits in the shape."""
+    for x in positions:
+        for across, along in ((landing.side, landing.end), (landing.end, landing.side)):
             y = landing_centre(shape, x - across / 2, x + across / 2, along)
             if y is not None:
                 return x, y
     return None
 
 
+def pin_access(shapes, positions):
+    """The landing and point where a Metal2 track at one of the x positions reaches a pin's shapes by layer, or None."""
+    for landing in LANDINGS:
+        point = landing_point(shapes.get(landing.layer, []), positions, landing)
+        if point is not None:
+            return landing, point
+    return None
+
+
+def crossing(tracks, units, shapes):
+    """X positions of the DEF tracks from the leftmost to the rightmost edge of the shapes."""
+    rects = [rect for shape in shapes.values() for rect in shape]
+    if not rects:
+        return []
+    start, step = Fraction(tracks.start, units), Fraction(tracks.step, units)
+    first = max(0, math.ceil((min(rect.left for rect in rects) - start) / step))
+    last = min(tracks.count - 1, math.floor((max(rect.right for rect in rects) - start) / step))
+    return [start + index * step for index in range(first, last + 1)]
+
+
 def signal_shapes(design, macros):
-    """Placed Metal1 shape of every signal pin, keyed by component and pin name."""
+    """Placed Metal1 and Metal2 shapes of every signal pin by layer, keyed by component and pin name."""
     shapes = {}
     for component in design.components:
         macro = macros[component.macro]
         for pin in macro.pins.values():
-            if not pin.supply:
-                shapes[component, pin.name] = [place(rect, macro, component, design.units) for rect in pin.rects]
+            if pin.supply:
+                continue
+            shapes[component, pin.name] = {
+                landing.layer: [place(rect, macro, component, design.units) for rect in pin.shapes[landing.layer]]
+                for landing in LANDINGS if landing.layer in pin.shapes}
     return shapes
+
+
+def unreached(component, pin, shapes):
+    drawn = [f"a {landing.via} landing on {landing.layer} " + ", ".join(f"({rect})" for rect in shapes[landing.layer])
+             for landing in LANDINGS if landing.layer in shapes]
+    reason = f"no Metal2 track reaches {' or '.join(drawn)}" if drawn else "no Metal1 or Metal2 shape"
+    return f"{component.name} {component.macro} {component.orientation} pin {pin}: {reason}"
 
 
 # Whole check
@@ -167,16 +202,16 @@ def check(def_path, lef_path):
         verdict.failures.append("pin access not judged without one Metal2 X track grid")
         return verdict
 
-    shapes = signal_shapes(design, macros)
-    reached = 0
-    for (component, pin), shape in shapes.items():
-        if access_point(shape, metal2, design.units) is not None:
-            reached += 1
-            continue
-        drawn = ", ".join(f"({rect})" for rect in shape) or "no Metal1"
-        verdict.failures.append(f"{component.name} {component.macro} {component.orientation} pin {pin}: "
-                                f"no Metal2 track reaches a Via1 landing on {drawn}")
-    verdict.summary.append(f"signal pins: {reached} of {len(shapes)} reach a Metal2 track with a Via1 landing")
+    pins = signal_shapes(design, macros)
+    reached = {landing: 0 for landing in LANDINGS}
+    for (component, pin), shapes in pins.items():
+        access = pin_access(shapes, crossing(metal2, design.units, shapes))
+        if access is None:
+            verdict.failures.append(unreached(component, pin, shapes))
+        else:
+            reached[access[0]] += 1
+    ways = " and ".join(f"{count} by a {landing.via} landing on {landing.layer}" for landing, count in reached.items())
+    verdict.summary.append(f"signal pins: {sum(reached.values())} of {len(pins)} reach a Metal2 track, {ways}")
     return verdict
 
 

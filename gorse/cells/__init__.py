@@ -1,6 +1,6 @@
 import importlib
 
-CELLS = ["gorse_inv_1", "gorse_maj3_1", "gorse_cel2_1", "gorse_dfrq_1", "gorse_tap_1", "gorse_fill_1", "gorse_fill_2", "gorse_fill_4", "gorse_fill_8"]
+CELLS = ["gorse_inv_1", "gorse_maj3_1", "gorse_cel2_1", "gorse_dfrq_1", "gorse_tmrdfrq_1", "gorse_tap_1", "gorse_fill_1", "gorse_fill_2", "gorse_fill_4", "gorse_fill_8"]
 
 
 def generator(name):

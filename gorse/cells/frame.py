@@ -31,15 +31,20 @@ VIA1_REACH = rule("V1.a") / 2 + rule("V1.c1")
 # The VDD strap and rail together are wider than M1.e.width, so signal Metal1 keeps M1.e below the strap.
 SIGNAL_TOP = round(t.VDD_TIE.low - rule("M1.e"), 3)
 
+# Least gap between two NWell spans, each with its ntap side bars and the NWell past them
+WELL_GAP = round(-2 * t.NWELL_SIDE + rule("NW.b"), 3)
+
 
 class CellDrawing:
-    def __init__(self, name, sites):
+    def __init__(self, name, sites, labelled=True):
         library()
         self.name = name
         self.width = round(sites * t.SITE_WIDTH, 3)
+        self.labelled = labelled
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
+        self.parts = {}
 
     def add(self, name, left, bottom, right, top):
         self.top.shapes(layer(self.layout, name)).insert(box(left, bottom, right, top))
@@ -49,10 +54,21 @@ class CellDrawing:
         self.top.insert(db.CellInstArray(variant.cell_index(), db.Trans(nm(x), nm(y))))
         return variant
 
-    def pin(self, net, left, bottom, right, top, label_at=None):
-        self.add("Metal1.pin", left, bottom, right, top)
+    def pin(self, net, left, bottom, right, top, label_at=None, metal="Metal1"):
+        """Pin shape and label, which a part drawn for another cell leaves out."""
+        if not self.labelled:
+            return
+        self.add(f"{metal}.pin", left, bottom, right, top)
         x, y = label_at or ((left + right) / 2, (bottom + top) / 2)
-        self.top.shapes(layer(self.layout, "Metal1.text")).insert(db.Text(net, db.Trans(nm(x), nm(y))))
+        self.top.shapes(layer(self.layout, f"{metal}.text")).insert(db.Text(net, db.Trans(nm(x), nm(y))))
+
+    def place_part(self, part, x):
+        """Place a frozen drawing of another cell as a subcell with its origin at x on the row."""
+        if part.name not in self.parts:
+            cell = self.layout.create_cell(part.name)
+            cell.copy_tree(part.top)
+            self.parts[part.name] = cell
+        self.top.insert(db.CellInstArray(self.parts[part.name].cell_index(), db.Trans(nm(x), 0)))
 
     # Template parts
 
@@ -67,28 +83,55 @@ class CellDrawing:
             self.pin(net, 0, band.low, self.width, band.high)
         self.add("Metal1", 0, t.VDD_TIE.low, self.width, t.rail("VDD").low)
 
-    def wells(self):
-        self.add("NWell", t.NWELL_SIDE, t.NWELL.low, self.width - t.NWELL_SIDE, t.NWELL.high)
+    def well_spans(self, spans):
+        """Check the NWell spans of a cell, left to right, and return them.
+
+        A span that ends inside the cell leaves room for its neighbour's NWell, which reaches as far past
+        its own edge as ours does, so that the two wells stay apart.
+        """
+        spans = [(round(left, 3), round(right, 3)) for left, right in spans]
+        edges = [0.0] + [x for span in spans for x in span] + [self.width]
+        for index, (left, right) in enumerate(zip(edges, edges[1:])):
+            size = round(right - left, 3)
+            if index % 2:
+                if size < t.SITE_WIDTH:
+                    raise ValueError(f"{self.name}: NWell span from {left:g} to {right:g} is under one site")
+            elif 0 < index < len(edges) - 2:
+                if size < WELL_GAP:
+                    raise ValueError(f"{self.name}: gap of {size:g} between NWell spans at {left:g} is under {WELL_GAP:g}")
+            elif size != 0 and size < WELL_GAP:
+                raise ValueError(f"{self.name}: gap of {size:g} at the cell edge by {left:g} is neither 0 nor {WELL_GAP:g} or more")
+        return spans
+
+    def wells(self, spans):
+        for left, right in spans:
+            self.add("NWell", left + t.NWELL_SIDE, t.NWELL.low, right - t.NWELL_SIDE, t.NWELL.high)
         self.add("ThickGateOx", t.THICK_OXIDE_SIDE, t.THICK_OXIDE.low, self.width - t.THICK_OXIDE_SIDE, t.THICK_OXIDE.high)
 
-    def p_select(self):
-        self.add("pSD", t.P_SELECT_SIDE, t.P_SELECT.low, self.width - t.P_SELECT_SIDE, t.P_SELECT.high)
+    def p_select(self, spans):
+        for left, right in spans:
+            self.add("pSD", left + t.P_SELECT_SIDE, t.P_SELECT.low, right - t.P_SELECT_SIDE, t.P_SELECT.high)
 
-    def rings(self):
-        inner = round(self.width - t.TIE_WIDTH, 3)
+    def rings(self, spans):
+        """A ptap1 ring from each span edge to the next, so that the VSS tie row runs on, and an ntap1 ring in each span."""
         half = t.TIE_WIDTH / 2
-        self.place("ring", half, t.VSS_TIE.high, type="ptap1", inner_width=inner,
-                   inner_height=round(t.P_TIE_BAR.low - t.VSS_TIE.high, 3), contacted="bottom")
-        self.place("ring", half, t.N_TIE_BAR.high, type="ntap1", inner_width=inner,
-                   inner_height=round(t.VDD_TIE.low - t.N_TIE_BAR.high, 3), contacted="top")
+        edges = sorted({0.0, self.width, *(x for span in spans for x in span)})
+        for left, right in zip(edges, edges[1:]):
+            self.place("ring", left + half, t.VSS_TIE.high, type="ptap1", inner_width=round(right - left - t.TIE_WIDTH, 3),
+                       inner_height=round(t.P_TIE_BAR.low - t.VSS_TIE.high, 3), contacted="bottom")
+        for left, right in spans:
+            self.place("ring", left + half, t.N_TIE_BAR.high, type="ntap1", inner_width=round(right - left - t.TIE_WIDTH, 3),
+                       inner_height=round(t.VDD_TIE.low - t.N_TIE_BAR.high, 3), contacted="top")
 
-    def frame(self, with_rings=True, with_p_select=True):
+    def frame(self, with_rings=True, with_p_select=True, wells=None):
+        """Outline, rails, thick oxide, and an NWell with its rings in each span (the whole cell by default)."""
+        spans = self.well_spans(wells or [(0.0, self.width)])
         self.outline()
-        self.wells()
+        self.wells(spans)
         if with_rings:
-            self.rings()
+            self.rings(spans)
         if with_p_select:
-            self.p_select()
+            self.p_select(spans)
         self.rails()
 
     # Wiring
@@ -130,8 +173,8 @@ class CellDrawing:
 
     # Output
 
-    def write(self, path):
-        """Write the GDS with every PCell variant made static and named after this cell."""
+    def freeze(self):
+        """Make every PCell variant of the top cell static, named after this cell."""
         counts = {}
         for index in sorted(self.top.each_child_cell()):
             child = self.layout.cell(index)
@@ -145,6 +188,10 @@ class CellDrawing:
                 if instance.cell_index == index:
                     instance.cell_index = static
         self.layout.cleanup()
+        return self
+
+    def write(self, path):
+        self.freeze()
         options = db.SaveLayoutOptions()
         options.format = "GDS2"
         options.write_context_info = False

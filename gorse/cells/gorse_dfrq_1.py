@@ -128,6 +128,12 @@ def place_strips(cell, kind, strips, width, length, gate_side):
 def draw():
     cell = CellDrawing("gorse_dfrq_1", SITES)
     cell.frame()
+    draw_core(cell)
+    return cell
+
+
+def draw_core(cell):
+    """Devices, wiring and pins of the flip-flop, which gorse_tmrdfrq_1 also draws as each of its cores."""
     n_strap = diffusion_strap("n", t.WIDEST_N)
     p_strap = diffusion_strap("p", PMOS_WIDTH)
     n_pad_bottom = round(t.N_GATE_CONTACT.low - rule("M1.c1"), 3)
@@ -236,4 +242,4 @@ def draw():
     column(p_gates[D], p_pad_bottom, D_LANDING + VIA1_REACH)
     cell.pin("D", *landing(D_TRACK, D_LANDING))
     cell.pin("Q", *landing(Q_TRACK, Q_LANDING))
-    return cell
+    return {"clock": (n_gates[CLK], p_gates[CLK]), "output": n["Q"][0], "reset": reset_bar}

@@ -22,6 +22,12 @@ VOTER_PMOS_WIDTH = 1.60
 def draw():
     cell = CellDrawing("gorse_maj3_1", SITES)
     cell.frame()
+    draw_voter(cell)
+    return cell
+
+
+def draw_voter(cell):
+    """Devices, wiring and pins of the majority gate, which gorse_tmrdfrq_1 also draws as its voter."""
     voter = diffusion_strap("p", VOTER_PMOS_WIDTH)
 
     # Devices, gate columns left to right XN B A C B A
@@ -46,7 +52,7 @@ def draw():
     c_pad = (3.495, 2.10, 3.735, 3.20)
     cell.add("Metal1", *c_pad)
     cell.join(4.485, 4.53)
-    cell.join(5.315, 5.18)
+    a_column = cell.join(5.315, 5.18)
 
     # B columns meet under the NMOS on the track at y = 0.42, A columns over the PMOS
     b_run = 0.42
@@ -79,4 +85,4 @@ def draw():
     cell.pin("B", *b_column)
     cell.pin("C", *c_pad)
     cell.pin("X", *x_step)
-    return cell
+    return {"A": a_column, "B": b_column, "C": c_pad, "X": x_step}

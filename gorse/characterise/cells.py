@@ -18,6 +18,16 @@ class Cell:
     state: dict = field(default_factory=dict)
     flip_flop: dict = field(default_factory=dict)
     nodesets: dict = field(default_factory=dict)
+    tied: tuple = ()
+
+    @property
+    def leaders(self):
+        """{pin: the first pin of its group} for every input that is legal only when equal to another."""
+        return {pin: group[0] for group in self.tied for pin in group[1:]}
+
+    @property
+    def free_inputs(self):
+        return tuple(pin for pin in self.inputs if pin not in self.leaders)
 
     @property
     def node(self):
@@ -62,9 +72,24 @@ class Arc:
 def from_generator(name):
     """The cell as its generator states it: sites, inputs and output functions."""
     generator = importlib.import_module(f"gorse.cells.{name}")
-    return Cell(name, tuple(getattr(generator, "INPUTS", ())), dict(getattr(generator, "OUTPUTS", {})), generator.SITES,
+    cell = Cell(name, tuple(getattr(generator, "INPUTS", ())), dict(getattr(generator, "OUTPUTS", {})), generator.SITES,
                 dict(getattr(generator, "STATE", {})), dict(getattr(generator, "FLIP_FLOP", {})),
-                dict(getattr(generator, "NODESETS", {})))
+                dict(getattr(generator, "NODESETS", {})), tuple(tuple(group) for group in getattr(generator, "TIED", ())))
+    check_tied(cell)
+    return cell
+
+
+def check_tied(cell):
+    if not cell.tied:
+        return
+    if not cell.flip_flop:
+        raise ValueError(f"{cell.name}: tied inputs are taken only in flip-flops")
+    pins = [pin for group in cell.tied for pin in group]
+    if len(set(pins)) != len(pins) or any(len(group) < 2 for group in cell.tied):
+        raise ValueError(f"{cell.name}: tied groups {cell.tied} overlap or hold one pin")
+    unknown = [pin for pin in pins if pin not in cell.inputs]
+    if unknown:
+        raise ValueError(f"{cell.name}: tied pin {unknown[0]} is not an input")
 
 
 CELLS = {name: from_generator(name) for name in LIBRARY}
@@ -86,6 +111,12 @@ def evaluate(function, state):
 def states(inputs):
     for values in itertools.product((0, 1), repeat=len(inputs)):
         yield dict(zip(inputs, values))
+
+
+def legal_states(cell):
+    """Every input state in which tied pins are equal, in the order of the cell's inputs."""
+    for levels in states(cell.free_inputs):
+        yield {pin: levels[cell.leaders.get(pin, pin)] for pin in cell.inputs}
 
 
 def arcs(cell):
@@ -225,7 +256,7 @@ def state_arcs(cell):
 def flip_flop_states(cell):
     """Every settled state of a flip-flop: the input levels with each stored value that the clear allows."""
     found = []
-    for levels in states(cell.inputs):
+    for levels in legal_states(cell):
         cleared = evaluate(cell.flip_flop["clear"], levels)
         for stored in (0,) if cleared else (0, 1):
             found.append({**levels, **{pin: output_of(cell, pin, levels, stored) for pin in cell.outputs}})
@@ -233,9 +264,16 @@ def flip_flop_states(cell):
 
 
 def clear_pin(cell):
-    """The clear pin and the level that clears, from a clear of the form X or !X."""
-    text = cell.flip_flop["clear"].strip()
-    pin = text.lstrip("!").strip()
-    if pin not in cell.inputs or text.count("!") > 1:
-        raise ValueError(f"{cell.name}: clear {text!r} is not one input pin or its complement")
-    return pin, 0 if text.startswith("!") else 1
+    """The clear pin and the level that clears: the one free input whose level alone decides the clear in
+    every legal state. Tied pins follow it, so a clear written over a whole tied group also has one."""
+    function = cell.flip_flop["clear"]
+    found = [(pin, active) for pin in cell.free_inputs for active in (0, 1)
+             if all(evaluate(function, levels) == (levels[pin] == active) for levels in legal_states(cell))]
+    if len(found) != 1:
+        raise ValueError(f"{cell.name}: clear {function.strip()!r} is not one input pin or its complement")
+    return found[0]
+
+
+def followers(cell, pin):
+    """The pin and the inputs tied to it, which the characteriser drives together."""
+    return (pin, *(other for other, leader in cell.leaders.items() if leader == pin))

@@ -96,16 +96,52 @@ def transistor(path, line_number, words, required, optional):
     return positional[-1].lower(), parameters
 
 
-def widths(path, required, optional):
-    """Total width in um of every (model, length in um), and the lines that add to it."""
-    total, lines = defaultdict(float), defaultdict(list)
+def subcircuits(path):
+    """{name in lower case: (line number, words) of each element line in it}."""
+    found, current = {}, None
     for line_number, words in statements(path):
-        if not words[0].lower().startswith("x"):
-            continue
-        model, parameters = transistor(path, line_number, words, required, optional)
-        key = (model, round(parameters["l"] * 1e6, LENGTH_DIGITS_UM))
-        total[key] += parameters["w"] * parameters.get("m", 1) * 1e6
-        lines[key].append(line_number)
+        kind = words[0].lower()
+        if kind == ".subckt":
+            if current is not None or len(words) < 2:
+                raise NetlistError(f"{path} line {line_number}: a .subckt inside another or without a name")
+            current = words[1].lower()
+            if current in found:
+                raise NetlistError(f"{path} line {line_number}: a second .subckt {words[1]}")
+            found[current] = []
+        elif kind == ".ends":
+            current = None
+        elif current is not None:
+            found[current].append((line_number, words))
+    return found
+
+
+def widths(path, required, optional, top):
+    """Total width in um of every (model, length in um) in the subcircuit `top` and those it places from the
+    same file, and the lines that add to it."""
+    blocks = subcircuits(path)
+    if top.lower() not in blocks:
+        raise NetlistError(f"{path} has no .subckt {top}")
+    total, lines = defaultdict(float), defaultdict(list)
+
+    def add(name, count, seen):
+        for line_number, words in blocks[name]:
+            if not words[0].lower().startswith("x"):
+                continue
+            positional = [word for word in words[1:] if "=" not in word]
+            child = positional[-1].lower() if positional else ""
+            if child in blocks:
+                if child in seen:
+                    raise NetlistError(f"{path} line {line_number}: {words[0]} places {child} inside itself")
+                if len(positional) == len(words) - 1:
+                    add(child, count, (*seen, child))
+                    continue
+                raise NetlistError(f"{path} line {line_number}: {words[0]} gives parameters to {child}")
+            model, parameters = transistor(path, line_number, words, required, optional)
+            key = (model, round(parameters["l"] * 1e6, LENGTH_DIGITS_UM))
+            total[key] += parameters["w"] * parameters.get("m", 1) * 1e6 * count
+            lines[key].append(line_number)
+
+    add(top.lower(), 1, (top.lower(),))
     return total, lines
 
 
@@ -145,8 +181,8 @@ def check(cell, netlist, schematics=SCHEMATICS):
         raise NetlistError(f"no schematic at {schematic} to check {netlist} against")
 
     check_lines(netlist)
-    found, lines = widths(netlist, EXTRACTED, EXTRACTED_OPTIONAL)
-    drawn, _ = widths(schematic, DRAWN, DRAWN_OPTIONAL)
+    found, lines = widths(netlist, EXTRACTED, EXTRACTED_OPTIONAL, cell)
+    drawn, _ = widths(schematic, DRAWN, DRAWN_OPTIONAL, cell)
     schematic = shown(schematic)
 
     # Fingers of one drawn device come out as several devices, so widths are compared as sums

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from gorse.characterise import grid, measure
-from gorse.characterise.cells import CELLS, clear_pin
+from gorse.characterise.cells import CELLS, clear_pin, followers
 from gorse.characterise.grid import significant
 from gorse.characterise.simulate import (CONTROL_START, DRIVE_KOHM, RAMP_SHARE, STOP_SHARE,
                                          CharacteriseError, Timing, edge, header, ngspice, prepare, read_columns)
@@ -37,7 +37,7 @@ PASS_SHARE = 0.1
 # Time steps. Delay tables take 20 steps over a guessed output edge. A pass or fail needs only the final
 # level, so bisection runs let ngspice choose its own steps up to this one.
 STEPS_PER_OUTPUT_EDGE = 20
-BISECTION_STEP_NS = 0.02
+BISECTION_STEP_NS = 0.05
 
 # A flip-flop's output moves up to about 0.7 ns after its clock at ss, later than a gate's after its input,
 # so every window and every pass check waits this much longer than a combinational arc would
@@ -185,13 +185,17 @@ def width_events(cell, which, width):
 
 
 def sources(cell, events):
-    """Piecewise-linear corner points of each input, from every input low but the clear, which starts active."""
+    """Piecewise-linear corner points of each input, from every input low but the clear, which starts active.
+
+    A pin tied to another takes that pin's edges.
+    """
     _, _, clear, active = pins(cell)
     found = {}
     for pin in cell.inputs:
-        level = active if pin == clear else 0
+        leader = cell.leaders.get(pin, pin)
+        level = active if leader == clear else 0
         points = [(0.0, level)]
-        for event in sorted((event for event in events if event.pin == pin), key=lambda event: event.time):
+        for event in sorted((event for event in events if event.pin == leader), key=lambda event: event.time):
             begin = event.time - event.ramp / 2
             if begin <= points[-1][0]:
                 raise ValueError(f"{cell.name}: the edge of {pin} at {event.time:.4g} ns overlaps the one before it")
@@ -328,7 +332,8 @@ def width(job, ports, folder):
 # Clock and clear arcs
 
 def clock_events(cell, transition_ns, load_pf, side=None):
-    """Q rises at one clock edge and falls at the next, then one edge of each sense leaves Q alone.
+    """Q rises at one clock edge and falls at the next, then a rising edge leaves Q alone. Each falling
+    edge between them leaves Q alone too.
 
     Returns the events, the windows (clock edge, end, input rises, output edge or None) and the end.
     """
@@ -337,7 +342,7 @@ def clock_events(cell, transition_ns, load_pf, side=None):
     hold = hold_ns(transition_ns, load_pf)
     events = released(cell, 0.2) + [Event(data, 1.2, 1, side)]
     at, windows = 2.2 + timed, []
-    for level, output in ((1, "rise"), (0, None), (1, "fall"), (0, None), (1, None), (0, None)):
+    for level, output in ((1, "rise"), (0, None), (1, "fall"), (0, None), (1, None)):
         events.append(Event(clock, at, level, timed))
         windows.append((at - timed / 2, at - timed / 2 + hold, bool(level), output))
         at += hold
@@ -373,10 +378,16 @@ def delay_tables(job, ports, folder):
     size = (len(grid.TRANSITIONS_NS), len(grid.LOADS_PF))
     tables, energies, windows_ns = {}, {}, {}
     capacitance, quiet = {}, {}
+    tied = {pin: {} for pin in followers(cell, job.related)[1:]}
     core_seconds, processes = 0.0, 0
 
-    # A clear arc is measured with data and clock at each level, and each entry keeps the slowest
-    sides = [None] if job.kind == "clock" else [(data, clock) for data in (0, 1) for clock in (0, 1)]
+    # A clear arc is run over the grid in the side states of data and clock that give the slowest edge and the
+    # largest energy at the middle of the grid, and each entry keeps the worse of them
+    sides, probe = [None], {}
+    if job.kind == "clear":
+        sides, probe, seconds = worst_sides(job, ports, folder)
+        core_seconds += seconds
+        processes += 1
 
     # One process for each load, since the load cannot be altered together with the sources here
     for column, load in enumerate(grid.LOADS_PF):
@@ -393,6 +404,10 @@ def delay_tables(job, ports, folder):
             _, windows, _ = build(cell, transition, load, side)
             where = f"transition {transition} ns, load {load} pF"
             for begin, end, rising, output in windows:
+                if (row, column) == (grid.CAPACITANCE_TRANSITION, grid.CAPACITANCE_LOAD):
+                    for pin, found in tied.items():
+                        charge = -measure.integral(wave["time"], wave[f"i(Vpin_{pin})"], begin * 1e-9, end * 1e-9)
+                        found.setdefault("rise" if rising else "fall", (charge if rising else -charge) / vdd * 1e12)
                 try:
                     if output is None:
                         supply = -vdd * measure.integral(wave["time"], wave["i(Vrail_VDD)"], begin * 1e-9, end * 1e-9)
@@ -415,7 +430,42 @@ def delay_tables(job, ports, folder):
                 windows_ns.setdefault(target, [[None] * size[1] for _ in range(size[0])])[row][column] = found["window_ns"]
     return {"job": job.name, "kind": job.kind, "related": job.related, "pin": job.pin, "tables": tables,
             "windows_ns": windows_ns, "quiet_energy_pj": quiet, "capacitance_pf": capacitance,
-            "transients": size[0] * size[1] * len(sides), "processes": processes, "core_seconds": core_seconds}
+            "tied_capacitance_pf": tied, "side_delays_ns": probe,
+            "transients": size[0] * size[1] * len(sides) + len(probe), "processes": processes,
+            "core_seconds": core_seconds}
+
+
+def worst_sides(job, ports, folder):
+    """The side states of data and clock with the slowest clear edge and with its largest energy at the middle
+    grid point, the delay and energy of each side state there, and the core-seconds of the one process."""
+    cell = CELLS[job.cell]
+    vdd = job.corner.vdd
+    transition = grid.TRANSITIONS_NS[grid.CAPACITANCE_TRANSITION]
+    load = grid.LOADS_PF[grid.CAPACITANCE_LOAD]
+    sides = [(data, clock) for data in (0, 1) for clock in (0, 1)]
+    runs = [(f"side_{data}{clock}", *clear_events(cell, transition, load, (data, clock))[::2]) for data, clock in sides]
+    waves, seconds = simulate_runs(job, ports, folder, runs, load, "sides")
+    delays, energies = {}, {}
+    for data, clock in sides:
+        _, windows, _ = clear_events(cell, transition, load, (data, clock))
+        begin, end, rising, output = windows[0]
+        try:
+            _, found = edge(job, waves[f"side_{data}{clock}"], vdd, load, rising, output == "rise", begin * 1e-9,
+                            end * 1e-9)
+        except measure.MeasureError as error:
+            raise job.error(f"side state data {data}, clock {clock}: {error}") from None
+        delays[data, clock], energies[data, clock] = found["delay"], found["energy"]
+    chosen = list(dict.fromkeys((largest(delays), largest(energies))))
+    probe = {f"data {data} clock {clock}": {"delay_ns": delays[data, clock], "energy_pj": energies[data, clock]}
+             for data, clock in sides}
+    return chosen, probe, seconds
+
+
+def largest(values):
+    """The key of the largest value; the first of equal ones."""
+    if not values:
+        raise ValueError("no side state was run")
+    return max(values, key=values.get)
 
 
 def data_capacitance(job, ports, folder):
@@ -470,6 +520,8 @@ def assemble(cell_name, corner, results, leakage_nw):
         return [[energy - mean_leakage * window * 1e-6 for energy, window in zip(energies, spans)]
                 for energies, spans in zip(tables, windows)]
 
+    # Pins tied to the clear take its arc, constraints and width, each measured with the whole group moving
+    clears = followers(cell, clear)
     arcs = []
     for kind, related, edges, sense, timing_type in (("clock", clock, ("rise", "fall"), "non_unate", "rising_edge"),
                                                     ("clear", clear, ("fall",), "positive_unate", "clear")):
@@ -480,7 +532,7 @@ def assemble(cell_name, corner, results, leakage_nw):
                 entry[key] = significant(result["tables"][key])
             entry[f"{target}_energy_pj"] = significant(less_leakage(result["tables"][f"{target}_energy_pj"],
                                                                    result["windows_ns"][target]))
-        arcs.append(entry)
+        arcs += [{**entry, "related": pin} for pin in (clears if kind == "clear" else (related,))]
 
     clock_result = by_name["clock"]
     hold = [[hold_ns(transition, load) for load in grid.LOADS_PF] for transition in grid.TRANSITIONS_NS]
@@ -493,14 +545,16 @@ def assemble(cell_name, corner, results, leakage_nw):
         entry = {"pin": pin, "related": clock, "type": f"{kind}_rising"}
         for edge_name in edge_list:
             entry[f"{edge_name}_constraint"] = significant(by_name[f"{kind}_{edge_name}"]["table"])
-        constraints.append(entry)
+        constraints += [{**entry, "pin": other} for other in (clears if pin == clear else (pin,))]
 
-    widths = {clock: {"high": by_name["width_clock_high"]["width_ns"], "low": by_name["width_clock_low"]["width_ns"]},
-              clear: {"low" if pins(cell)[3] == 0 else "high": by_name["width_clear_active"]["width_ns"]}}
+    widths = {clock: {"high": by_name["width_clock_high"]["width_ns"], "low": by_name["width_clock_low"]["width_ns"]}}
+    for pin in clears:
+        widths[pin] = {"low" if pins(cell)[3] == 0 else "high": by_name["width_clear_active"]["width_ns"]}
     capacitances = {
         data: clock_result["data_capacitance_pf"],
         clock: clock_result["capacitance_pf"],
         clear: by_name["clear"]["capacitance_pf"],
+        **by_name["clear"].get("tied_capacitance_pf", {}),
     }
     for pin, found in capacitances.items():
         if set(found) != {"rise", "fall"}:

@@ -245,3 +245,136 @@ def stranded_contact(path):
     rails(sketch, -0.15, 3.15)
     ring(sketch, "ptap1", (0.0, 1.15, 3.00, 3.00))
     return sketch.write(path)
+
+
+# Cases for HR3 and HR4
+
+CORE_HOLE = (0.0, 0.15, 3.00, 2.00)
+DEVICE_LEFT = 0.90
+NMOS_BOTTOM = 0.60
+PMOS_BOTTOM = 5.60
+CONTACT_BOTTOM = {"NMOS": 0.97, "PMOS": 5.97}
+SUPPLY_RAIL = {"NMOS": VSS_RAIL, "PMOS": VDD_RAIL}
+
+
+def nmos_core(sketch, cell, tied=None):
+    """A ptap1 ring around one NMOS, whose right source/drain carries a contact on VSS, on a pad, or none."""
+    ring(sketch, "ptap1", CORE_HOLE, cell=cell)
+    transistor(sketch, "NMOS", DEVICE_LEFT, NMOS_BOTTOM, cell=cell)
+    if tied:
+        drain_contact(sketch, cell, "NMOS", tied)
+
+
+def pmos_core(sketch, cell, tied=None):
+    """An ntap1 ring in its own NWell around one PMOS, whose right source/drain may carry a contact."""
+    ring(sketch, "ntap1", N_HOLE, cell=cell)
+    transistor(sketch, "PMOS", DEVICE_LEFT, PMOS_BOTTOM, cell=cell)
+    if tied:
+        drain_contact(sketch, cell, "PMOS", tied)
+
+
+def drain_contact(sketch, cell, kind, tied):
+    """A contact on the right source/drain, with Metal1 run to the rail (tied = rail) or a pad of its own."""
+    middle = DEVICE_LEFT + FINGER_LENGTH - 0.20
+    bottom = CONTACT_BOTTOM[kind]
+    left = middle - CONTACT / 2
+    sketch.add("Cont", left, bottom, left + CONTACT, bottom + CONTACT, cell)
+    low, high = bottom - METAL_CAP, bottom + CONTACT + METAL_CAP
+    if tied == "rail":
+        rail = sum(SUPPLY_RAIL[kind]) / 2
+        low, high = min(low, rail), max(high, rail)
+    sketch.add("Metal1", left - METAL_CAP, low, left + CONTACT + METAL_CAP, high, cell)
+
+
+def copies(path, gaps, kind="NMOS", tied=None):
+    """Copies of one core cell in a row, with gaps between the Activ of neighbouring devices."""
+    sketch = Sketch()
+    core = sketch.cell("case_core")
+    (nmos_core if kind == "NMOS" else pmos_core)(sketch, core, tied)
+    x = 0.0
+    for gap in (None, *gaps):
+        if gap is not None:
+            x = round(x + FINGER_LENGTH + gap, 3)
+        sketch.place(core, x)
+    rails(sketch, -1.0, x + 4.0)
+    return sketch.write(path)
+
+
+TWIN_SPAN = 10.0
+
+
+def scattered_copies(path, placements):
+    """Copies of a cell with two NMOS TWIN_SPAN apart, at each (x, y) of placements, and one contacted tie.
+
+    The bounding box of a copy's diffusion is mostly empty, so copies whose boxes are near can be far apart.
+    """
+    sketch = Sketch()
+    core = sketch.cell("case_core")
+    for x in (0.0, TWIN_SPAN):
+        transistor(sketch, "NMOS", x, 0.0, cell=core)
+    for x, y in placements:
+        sketch.place(core, x, y)
+    rails(sketch, -20.0, 20.0)
+    tie_bar(sketch, -18.0, 0.0, 0.0)
+    return sketch.write(path)
+
+
+def well_row(path, placements, bridge=False):
+    """PMOS cells in a row, each given as (cell name, x); names repeat for copies. bridge joins the NWells
+    of the first two placements."""
+    sketch = Sketch()
+    cells = {}
+    for name, x in placements:
+        if name not in cells:
+            cells[name] = sketch.cell(name)
+            pmos_core(sketch, cells[name])
+        sketch.place(cells[name], x)
+    if bridge:
+        (_, first), (_, second) = placements[:2]
+        sketch.add("NWell", first, 4.0, second + 3.0, 7.0)
+    rails(sketch, -1.0, max(x for _, x in placements) + 4.0)
+    return sketch.write(path)
+
+
+# A routed block, for the DEF texts bank_*.def beside this file. Each gorse_case_inv is an NMOS and a PMOS in
+# rings of their own, 3.60 wide, with its devices at 1.20 to 2.40. gorse_case_tmr places gorse_case_tmr_core,
+# the same drawing, at 0 and 6.00.
+INVERTER_WIDTH = 3.60
+ROW_HEIGHT = 7.56
+TMR_WIDTH = 9.60
+TMR_CORES = (0.0, 6.0)
+BANK_INVERTERS = ((0.0, "N"), (3.60, "FN"), (22.20, "N"))
+BANK_TMR = 12.0
+
+
+def inverter(sketch, cell):
+    shift = (INVERTER_WIDTH - CORE_HOLE[2]) / 2
+    for kind, hole, bottom in (("ptap1", CORE_HOLE, NMOS_BOTTOM), ("ntap1", N_HOLE, PMOS_BOTTOM)):
+        left, low, right, high = hole
+        ring(sketch, kind, (left + shift, low, right + shift, high), cell=cell)
+        transistor(sketch, "NMOS" if kind == "ptap1" else "PMOS", DEVICE_LEFT + shift, bottom, cell=cell)
+
+
+def bank(path):
+    sketch = Sketch("bank")
+    inv = sketch.cell("gorse_case_inv")
+    inverter(sketch, inv)
+    sketch.add("prBoundary", 0, 0, INVERTER_WIDTH, ROW_HEIGHT, inv)
+    tmr = sketch.cell("gorse_case_tmr")
+    core = sketch.cell("gorse_case_tmr_core")
+    inverter(sketch, core)
+    # Placed right to left, so that their numbers must come from their positions
+    for x in reversed(TMR_CORES):
+        sketch.place(core, x, cell=tmr)
+    sketch.add("prBoundary", 0, 0, TMR_WIDTH, ROW_HEIGHT, tmr)
+
+    for x, orientation in BANK_INVERTERS:
+        # FN mirrors about the cell's left edge, so the origin moves to what becomes the right edge
+        if orientation == "FN":
+            sketch.top.insert(db.CellInstArray(inv.cell_index(), db.Trans(db.Trans.M90, nm(x + INVERTER_WIDTH), 0)))
+        else:
+            sketch.place(inv, x)
+    sketch.place(tmr, BANK_TMR)
+    rails(sketch, -1.0, 27.0)
+    return sketch.write(path)
+

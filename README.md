@@ -1,6 +1,6 @@
 # gorse
 
-gorse is a library of radiation-hardened row cells for IHP SG13G2, made only of `sg13_hv_nmos` and `sg13_hv_pmos` and supplied at 3.3 V. It is meant for the slow-control registers of a detector front-end: triple-modular-redundant flip-flops with voters, transient filters, C-elements and the cells around them. Every cell sits on one row template of 7.56 µm, keeps its transistors inside tie rings of their own well type, and draws the kit's RadHard marker over its outline. The template is explained in doc/template.rst, the characterisation in doc/characterisation.rst, the hardening rules and their deck in doc/hardening.rst, the routed register bank in doc/block.rst, and the reviews of the design in doc/design_review.rst.
+gorse is a library of radiation-hardened row cells for IHP SG13G2, made only of `sg13_hv_nmos` and `sg13_hv_pmos` and supplied at 3.3 V. It is meant for the slow-control registers of a detector front-end: triple-modular-redundant flip-flops with voters, transient filters, C-elements and the cells around them. Every cell sits on one row template of 7.56 µm, keeps its transistors inside tie rings of their own well type, and draws the kit's RadHard marker over its outline. The template is explained in doc/template.rst, the TMR flip-flop in doc/tmr.rst, the characterisation in doc/characterisation.rst, the hardening rules and their deck in doc/hardening.rst, the routed register bank in doc/block.rst, and the reviews of the design in doc/design_review.rst.
 
 ## Set-up
 
