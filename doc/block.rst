@@ -99,12 +99,12 @@ The figures come from ``make block`` and ``make block-slack`` (the ``block`` and
    * - pins with on-track access
      - 61 of 61, of which D and CLK of ``bit0`` by a Via2 on their Metal2
    * - worst setup slack, tt and ss
-     - 9.211 ns and 8.825 ns
+     - 9.213 ns and 8.827 ns
    * - worst hold slack, tt and ss
-     - 0.045 ns and 0.094 ns
+     - 0.045 ns and 0.093 ns
    * - worst setup slack into the registers, tt and ss
      - 29.280 ns and 28.878 ns
    * - worst hold slack into the registers, tt and ss
-     - 0.128 ns and 0.199 ns
+     - 0.127 ns and 0.197 ns
 
 The flow runs with one thread, router seed 7 and at most 32 detailed routing iterations, and two runs gave identical DEFs. Our budget gives this stage 150 core-seconds, counted twice because it runs on one thread, and CI prints what it took. ``make test`` runs the flow beside characterisation, so it reads the committed Liberty. The slack above is taken afterwards from the Liberty just built.

@@ -90,9 +90,9 @@ A flip-flop's generator declares an ``ff`` group (``FLIP_FLOP = {"next_state": "
    * - leakage
      - an operating point in each settled state, steered by nodesets on Q and on the latch nodes that the generator names
 
-Every window and every pass check of a flip-flop waits 1 ns longer than a combinational arc would, because CLK to Q alone is about 0.7 ns at ss. A bisection run passes when Q ends within 10 % of the swing from the level it should hold: the new value after a setup or recovery, the old one after a hold or removal. Both ends of the range are simulated first. The top must pass and the bottom must fail, or the job stops and prints no value, so a constraint outside the range is never written. Then 8 steps halve the range, and the passing end is written. All nine grid points of one constraint share each ngspice process, so a constraint costs 9 processes. A pass needs only the final level, so bisection runs let ngspice choose its own time step up to 50 ps, while the delay tables take 20 steps over a guessed output edge. On ``gorse_tmrdfrq_1`` at tt, a 50 ps step instead of 20 ps moved 5 of the 54 constraint entries by one bisection step (13.7 ps) and left the rest and the pulse widths as they were, and it took 548 core-seconds in place of 819 for the whole cell.
+Every window and every pass check of a flip-flop waits 1 ns longer than a combinational arc would, because CLK to Q alone is about 0.7 ns at ss. A bisection run passes when Q ends within 10 % of the swing from the level it should hold: the new value after a setup or recovery, the old one after a hold or removal. Both ends of the range are simulated first. The top must pass and the bottom must fail, or the job stops and prints no value, so a constraint outside the range is never written. Then 8 steps halve the range, and the passing end is written. All nine grid points of one constraint share each ngspice process, so a constraint costs 9 processes. A pass needs only the final level, so bisection runs let ngspice choose its own time step up to 50 ps, while the delay tables take 20 steps over a guessed output edge. On ``gorse_tmrdfrq_1`` at tt, a 50 ps step instead of 20 ps moved 5 of the 54 constraint entries by one bisection step (13.7 ps) and left the rest and the pulse widths as they were. The whole cell took 548 core-seconds against 819 in the run before, though the two runs shared the machine with other work in different measure.
 
-The clear arc has four side states of D and CLK. In both flip-flops they change the delay by under 1 % but the energy by up to 60 %, so one run at the middle grid point times all four, and the tables are then run in two of them, the one with the slowest clear edge and the one with the largest energy (one, where they agree). Each entry keeps the worse of the two. On both flip-flops at tt the tables came out within 0.04 % of a run over all four side states, at half the cost. The delay and energy of all four at the middle point are kept in the job's results as ``side_delays_ns``.
+The clear arc has four side states of D and CLK. In both flip-flops they change the clear delay by under 2 % and its slew by up to 7 %, but the largest energy is up to 1.8 times the smallest, so one run at the middle grid point times all four, and the tables are then run in two of them, the one with the slowest clear edge and the one with the largest energy (one, where they agree). Each entry keeps the worse of the two. On both flip-flops at tt the tables came out within 0.04 % of a run over all four side states, at half the cost. The delay and energy of all four at the middle point are kept in the job's results as ``side_delays_ns``.
 
 Inputs that are legal only when equal, such as the three resets of ``gorse_tmrdfrq_1``, are declared by the generator as a tied group (``TIED = (("RESET_B0", "RESET_B1", "RESET_B2"),)``). The first pin of a group leads, and the others move with its edges in every run. States, walks and leakage take only legal states. The clear may be written over the whole group, and the characteriser finds the one free pin whose level alone decides it in every legal state. Every pin of the group then gets the leader's clear arc, recovery, removal and pulse width, each measured with the whole group moving, and its own capacitance from its own source.
 
@@ -237,10 +237,12 @@ Second simulation
 
 ``tests/test_crosscheck.py`` runs two plain ngspice decks of its own (``tests/cases/crosscheck/``) with ``.meas`` on the extracted inverter at tt. The delay deck checks rise and fall delay and slew at 0.8 ns and 7 fF, a point that sign-off did not pick at tt in our runs, and the capacitance deck checks the charge over swing of pin A. Each must agree within 3 % for timing and 5 % for capacitance. Rise and fall delay at that point differ by a factor of two, so a swapped edge fails the test.
 
+The flip-flops get decks of their own on their extracted netlists at tt. For ``gorse_dfrq_1`` they check CLK to Q and its energy, and that a CLK pulse of the tabled high width captures D while one of half that width does not. For ``gorse_tmrdfrq_1``, whose constraints sign-off does not simulate (see the TMR flip-flop document), they check setup, hold, recovery and removal at the middle of each table, where the cell must capture or ignore the edge as the constraint says, and three bisection steps short of it, where it must not. The same pulse width check runs on it too.
+
 Budget
 ------
 
-Our budget allows 900 core-seconds for the characterisation of the whole first release (``gorse/stages.py``). The table gives what ``python3 -m gorse.characterise`` printed in a run of ``.ci/run`` on a clean clone, pinned to 2 cores, on the change that added ``gorse_dfrq_1``.
+Our budget now allows 1,700 core-seconds for the characterisation of the whole first release (``gorse/stages.py``). The line was 900 until ``gorse_tmrdfrq_1`` was measured. With the cuts above, which halve the clear arc's runs, drop one clock edge and let bisection runs take 50 ps steps, the TMR flip-flop still takes about 1,100 core-seconds at both corners, so the line took 800 from those of the sign-off run and the register bank, which ran far below theirs. The table gives what ``python3 -m gorse.characterise`` printed in a run of ``.ci/run`` on a clean clone, pinned to 2 cores, on the change that added ``gorse_tmrdfrq_1``.
 
 .. list-table::
    :header-rows: 1
@@ -253,22 +255,27 @@ Our budget allows 900 core-seconds for the characterisation of the whole first r
    * - ``gorse_inv_1``
      - 25
      - 2
-     - 1.1
+     - 2.1
      - 1.1
    * - ``gorse_maj3_1``
      - 150
      - 7
-     - 30.9
-     - 32.8
+     - 31.2
+     - 33.4
    * - ``gorse_cel2_1``
      - 50
      - 4
-     - 19.2
-     - 20.6
+     - 20.8
+     - 19.9
    * - ``gorse_dfrq_1``
-     - 696
-     - 96
-     - 253.6
-     - 274.3
+     - 650
+     - 97
+     - 164.7
+     - 175.9
+   * - ``gorse_tmrdfrq_1``
+     - 650
+     - 97
+     - 549.5
+     - 545.7
 
-A walk of the C-element runs four edges at each grid point, two of them measured, so its 50 transients take longer each than those of the combinational cells. The flip-flop takes most of the stage, 648 core-seconds of the 900 with both corners and all four logic cells, and its clear arc with four side states is the largest job (about 100 core-seconds at ss in a trial run on the schematic netlist). The cells still to come must therefore share about 250 core-seconds, or the budget line must be revisited with the single-event and glitch studies.
+A walk of the C-element runs four edges at each grid point, two of them measured, so its 50 transients take longer each than those of the combinational cells. The stage took 1,567 core-seconds in that run, of which the TMR flip-flop took 1,095. Each of its transients simulates three cores and a voter, so it costs about three times one of ``gorse_dfrq_1``. The cells still to come must share about 130 core-seconds, or the line must be revisited again with the single-event and glitch studies.

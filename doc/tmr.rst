@@ -91,9 +91,16 @@ All wiring between the parts is on Metal2. D and CLK cannot stay on Metal1, sinc
 
 The spines are the LEF pins of D and CLK. Magic would write every Metal2 shape of a spine into the pin. With two pins of about 45 µm, OpenROAD's pin access had not finished after 10 minutes, still in its search over patterns of access points. ``lef/write.tcl`` therefore writes the pins of this cell as their labelled shapes only, a piece of each spine over core 0 that crosses three Metal2 tracks, and the rest of the spine as obstruction. The router lands a Via2 on a pin where it crosses a Metal2 track. ``tests/test_cells.py`` and ``python3 -m gorse.block.tracks`` accept such a pin when a Via2 with the kit's least Metal2 enclosure (V2.a 0.19, V2.c 0.005 across, V2.c1 0.05 along) fits on it at a Metal2 track, and reject it otherwise.
 
-Magic traced the Q pin across nets that sign-off's LVS keeps apart while the cores were subcells, so ``lef/write.tcl`` flattens ``*_core`` and ``*_voter`` parts as it flattens our PCells.
+While the cores were subcells, Magic's LEF gave pin Q Metal2 of other nets, which sign-off's ``lef`` check refused, so ``lef/write.tcl`` flattens ``*_core`` and ``*_voter`` parts as it flattens our PCells.
 
 Area
 ----
 
 The cell covers 63.36 by 7.56, which is 479.0 µm². The three cores take 326.6 µm², the voter 47.2 µm² and the well breaks and gaps 105.2 µm². Our goal was at most 277 µm², what three kit flip-flops, a kit majority gate and a level shifter cost for one bit, so the cell is 1.73 times that goal. The cores alone already exceed it, since each ``gorse_dfrq_1`` is 2.07 times the kit's ``sg13g2_dfrbp_1``.
+
+Sign-off and checks
+-------------------
+
+Sign-off's configuration declares the resets ``legal`` only when equal and gives the cell a sequence of ``vectors``. Without them its logic check found that its sampled inputs never gave Q two known levels, and it asked for vectors. With vectors, sign-off simulates the delays, slews, energies, pin capacitances and leakage of the cell but not its constraints. ``tests/test_crosscheck.py`` therefore runs a plain ngspice deck of its own on the extracted cell at tt, one for each of setup, hold, recovery and removal at the middle of its table. The cell must capture or ignore the edge at the tabled value, and do the opposite three bisection steps (41 ps) short of it. Sign-off simulates no pulse width, so a further deck checks that a CLK pulse of the tabled high width captures D and one of half that width does not.
+
+Our hardening deck judges the cores as copies and the voter as their voter. ``tests/test_hardening.py`` holds the built cell to HR3 and HR4, and sign-off plants two faults in the generator (core 2 one site nearer core 1, and NWell across the gap between them), each of which must fail those tests. The hardening document has the figures.

@@ -40,7 +40,8 @@ def measure(deck, folder, slew, load, netlist=NETLIST, extra=""):
              "inv_capacitance.sp": ("rise_charge", "fall_charge"),
              "dff_clock.sp": ("rise_delay", "supply_charge", "q_end"),
              "dff_width.sp": ("q_end",),
-             "tmr_constraint.sp": ("q_end",)}[deck]
+             "tmr_constraint.sp": ("q_end",),
+             "tmr_width.sp": ("q_end",)}[deck]
     missing = [name for name in names if name not in found]
     assert not missing, f"{deck}: no value for {missing}\n{run.stdout[-2000:]}"
     return {name: float(found[name]) for name in names}
@@ -133,3 +134,11 @@ def test_tmr_constraint_against_plain_deck(tmp_path, kind, pin, table, short):
     assert captured or second["q_end"] < 0.1 * VDD, second
     expected = {"setup_rising": True, "hold_rising": True, "recovery_rising": True, "removal_rising": False}[kind]
     assert captured == (expected != short), (kind, value, second["q_end"])
+
+
+@pytest.mark.parametrize("share, captured", [(1.0, True), (0.5, False)])
+def test_tmr_clock_pulse_width_against_plain_deck(tmp_path, share, captured):
+    data = results(TMR_RESULTS, TMR_NETLIST)
+    width = data["pulse_widths_ns"]["CLK"]["high"] * share
+    second = measure("tmr_width.sp", tmp_path, 0.03, 0.007, TMR_NETLIST, f"width={width:.6g}n")
+    assert (second["q_end"] > 0.9 * VDD) == captured, (width, second["q_end"])
