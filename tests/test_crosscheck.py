@@ -90,10 +90,13 @@ def test_flip_flop_clock_to_q_and_energy_against_plain_deck(tmp_path):
 
 
 @pytest.mark.parametrize("share, captured", [(1.0, True), (0.5, False)])
-def test_flip_flop_clock_pulse_width_against_plain_deck(tmp_path, share, captured):
-    data = results(FLOP_RESULTS, FLOP_NETLIST)
+@pytest.mark.parametrize("cell", ["gorse_dfrq_1", "gorse_tmrdfrq_1"])
+def test_flip_flop_clock_pulse_width_against_plain_deck(tmp_path, cell, share, captured):
+    paths, deck = {"gorse_dfrq_1": ((FLOP_RESULTS, FLOP_NETLIST), "dff_width.sp"),
+                   "gorse_tmrdfrq_1": ((TMR_RESULTS, TMR_NETLIST), "tmr_width.sp")}[cell]
+    data = results(*paths)
     width = data["pulse_widths_ns"]["CLK"]["high"] * share
-    second = measure("dff_width.sp", tmp_path, 0.03, 0.007, FLOP_NETLIST, f"width={width:.6g}n")
+    second = measure(deck, tmp_path, 0.03, 0.007, paths[1], f"width={width:.6g}n")
     assert (second["q_end"] > 0.9 * VDD) == captured, (width, second["q_end"])
 
 
@@ -134,11 +137,3 @@ def test_tmr_constraint_against_plain_deck(tmp_path, kind, pin, table, short):
     assert captured or second["q_end"] < 0.1 * VDD, second
     expected = {"setup_rising": True, "hold_rising": True, "recovery_rising": True, "removal_rising": False}[kind]
     assert captured == (expected != short), (kind, value, second["q_end"])
-
-
-@pytest.mark.parametrize("share, captured", [(1.0, True), (0.5, False)])
-def test_tmr_clock_pulse_width_against_plain_deck(tmp_path, share, captured):
-    data = results(TMR_RESULTS, TMR_NETLIST)
-    width = data["pulse_widths_ns"]["CLK"]["high"] * share
-    second = measure("tmr_width.sp", tmp_path, 0.03, 0.007, TMR_NETLIST, f"width={width:.6g}n")
-    assert (second["q_end"] > 0.9 * VDD) == captured, (width, second["q_end"])
