@@ -19,7 +19,7 @@ time_stage = mkdir -p build/stages && /usr/bin/time -o build/stages/$(1).txt -f 
 .DELETE_ON_ERROR:
 
 .PHONY: all venv gds lef characterise update review test unit-tests library characterisation signoff pending stages clean \
-	block block-slack block-platform block-flow block-tracks block-timing
+	block block-slack block-platform block-flow block-tracks block-sim block-picture block-timing
 
 all: lef characterise block-flow
 
@@ -91,7 +91,7 @@ characterisation:
 	$(call time_stage,characterisation) $(MAKE) -j1 --no-print-directory characterise
 
 block:
-	$(call time_stage,block) $(MAKE) -j1 --no-print-directory block-flow block-tracks
+	$(call time_stage,block) $(MAKE) -j1 --no-print-directory block-flow block-tracks block-sim block-picture
 
 block-slack:
 	$(call time_stage,block-slack) $(MAKE) -j1 --no-print-directory block-timing
@@ -130,13 +130,29 @@ block-platform:
 block-flow: block-platform build/lef/gorse.lef $(GDS)
 	rm -rf $(foreach folder,logs objects reports results,$(BLOCK_WORK)/$(folder)/gorse/$(BLOCK))
 	mkdir -p $(BLOCK_WORK)
-	{ $(ORFS) synth do-floorplan do-3_1_place_gp_skip_io do-3_2_place_iop do-3_3_place_gp \
+	{ $(ORFS) synth do-floorplan \
+	  && RESULTS_DIR=$(CURDIR)/$(BLOCK_RESULTS) openroad -exit -no_init -no_splash -threads 1 block/$(BLOCK)/place.tcl \
+	  && $(ORFS) do-3_1_place_gp_skip_io do-3_2_place_iop do-3_3_place_gp \
 	  && $(call block_step,resize) \
 	  && $(ORFS) do-3_5_place_dp do-3_place do-3_place.sdc \
 	  && $(call block_step,cts) \
 	  && $(ORFS) do-4_cts do-route do-finish do-gds; \
 	} > $(BLOCK_WORK)/$(BLOCK).log 2>&1 || { tail -40 $(BLOCK_WORK)/$(BLOCK).log; exit 1; }
 	for view in odb def gds v spef; do test -s $(BLOCK_RESULTS)/6_final.$$view || exit 1; done
+
+# Gate-level run of the bank's netlist in the cells' Verilog models
+block-sim:
+	mkdir -p $(BLOCK_WORK)/sim
+	iverilog -g2012 -o $(BLOCK_WORK)/sim/$(BLOCK) block/$(BLOCK)/$(BLOCK)_tb.v block/$(BLOCK)/$(BLOCK).v \
+		$(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
+	vvp -n $(BLOCK_WORK)/sim/$(BLOCK) > $(BLOCK_WORK)/sim/$(BLOCK).log
+	cat $(BLOCK_WORK)/sim/$(BLOCK).log
+	grep -q '^PASS' $(BLOCK_WORK)/sim/$(BLOCK).log
+
+# Picture of the routed bank with its branches marked
+block-picture:
+	$(PYTHON) block/picture.py $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.def build/lef/gorse.lef \
+		$(BLOCK_WORK)/$(BLOCK).png
 
 block-tracks:
 	$(PYTHON) -m gorse.block.tracks $(BLOCK_RESULTS)/6_final.def build/lef/gorse.lef

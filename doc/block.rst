@@ -1,12 +1,12 @@
 Register bank block
 ===================
 
-The register bank ``regbank16`` is placed and routed with OpenROAD-flow-scripts on a platform of our own, so that sign-off's ``routed`` check sees every row cell in a real block. For now it holds the part of the bank that the existing cells can build, the voted write strobe, a C-element on two strobe copies, the three reset trees, one plain register and the first TMR bit, and every later cell joins it when it is added.
+The register bank ``regbank16`` is placed and routed with OpenROAD-flow-scripts on a platform of our own, so that sign-off's ``routed`` check sees every row cell in a real block. It holds 16 ``gorse_tmrdfrq_1`` bits, the voted write strobe, a C-element on two strobe copies, the three reset trees and one plain register, and every later cell joins it when it is added.
 
 Design
 ------
 
-Each of the three strobe copies enters through two ``gorse_inv_1`` and feeds three ``gorse_maj3_1`` voters, one for each register copy, so that no single voter serves all three copies. Each voter drives two inverters, one for bits 7 to 0 and one for bits 15 to 8 of its copy. A ``gorse_cel2_1`` joins the first two strobe copies into ``strobe_pair``, which moves only when both copies agree, so a transient on one copy alone cannot reach it. A ``gorse_dfrq_1`` (``written_reg``) samples the voted strobe of copy 0 at each rising edge of ``clk`` and is cleared by reset tree 0, so ``written`` shows that the last clock cycle wrote the bank. It becomes a sticky flag once the multiplexer can feed its Q back. The three active-low resets pass through separate inverter pairs and stay three trees. The first bit of the bank, ``bit0``, is a ``gorse_tmrdfrq_1`` that takes ``d0`` on ``clk`` and drives ``q0``, with each of its cores cleared by its own reset tree. Its D comes straight from the port until the multiplexer exists.
+Each of the three strobe copies enters through two ``gorse_inv_1`` and feeds three ``gorse_maj3_1`` voters, one for each register copy, so that no single voter serves all three copies. Each voter drives two inverters, one for bits 7 to 0 and one for bits 15 to 8 of its copy. A ``gorse_cel2_1`` joins the first two strobe copies into ``strobe_pair``, which moves only when both copies agree, so a transient on one copy alone cannot reach it. A ``gorse_dfrq_1`` (``written_reg``) samples the voted strobe of copy 0 at each rising edge of ``clk`` and is cleared by reset tree 0, so ``written`` shows that the last clock cycle wrote the bank. It becomes a sticky flag once the multiplexer can feed its Q back. The three active-low resets pass through separate inverter pairs and stay three trees. The bits ``bit0`` to ``bit15`` are ``gorse_tmrdfrq_1`` cells that take ``d[15:0]`` on ``clk`` and drive ``q[15:0]``, and core k of every bit is cleared by reset tree k. D comes straight from the bus until the multiplexer exists, so for now the bank loads the bus at every clock edge rather than holding a word.
 
 .. list-table::
    :header-rows: 1
@@ -35,16 +35,27 @@ Each of the three strobe copies enters through two ``gorse_inv_1`` and feeds thr
    * - ``written``
      - output
      - voted strobe of copy 0, registered
-   * - ``d0``
+   * - ``d[15:0]``
      - input
-     - data of bit 0
-   * - ``q0``
+     - data bus
+   * - ``q[15:0]``
      - output
-     - bit 0, voted
+     - the bits, voted
 
 The voters, the C-element and the reset inverters are marked ``dont_touch`` after the netlist is read (``block/regbank16/dont_touch.tcl``), so no repair step can remove, resize or merge them.
 
 The constraints put a 20 MHz clock on ``clk``. Inputs and outputs each take up to 20 ns of the 50 ns period, so a register's path from the inputs through the voter has 30 ns less its setup. Inputs are driven by ``gorse_inv_1`` and each output carries 0.02 pF.
+
+Placement
+---------
+
+The three strobe copies and the three reset trees are branches 0, 1 and 2, named by their index (``strobe1_inv0``, ``voter1``, ``reset1_inv1`` and so on). A strike that upsets two branches of different index, or a branch and a core of another index in any bit, can outvote the third copy, so the hardening deck holds them to HR3 and HR4 as it holds the cores of one bit (see the hardening document). Regions alone would separate nothing, because the fill cells carry the NWell along the whole row, and rows that meet at a rail put cells 1.16 µm apart across VSS.
+
+``block/regbank16/place.tcl`` therefore places every cell of the bank itself, after floorplanning and before global placement, and fixes it there. Row 0 holds branch 0, a ``gorse_wellbreak_9``, branch 1, a second well break and branch 2, each branch in one run of its seven cells (two input inverters, the voter, two fan-out inverters and the two reset inverters), and after them the C-element and ``written_reg``, which serve no single branch. Row 1 is left for fill. Rows 2 to 9 hold two bits each. A bit breaks its own NWell at both ends, so neighbouring bits never share a well.
+
+The well break is nine sites of ties and rails with no NWell of its own. Across it, the nearest sensitive diffusions of two branches are the drains of their end inverters, 0.635 + 4.32 + 1.425 = 6.38 µm apart, and the NWells that reach into it from both sides stand 2.78 µm apart. The fill row keeps every branch cell at least 23.26 - 13.46 = 9.80 µm from the nearest core (the top of the PMOS band in row 0 against the bottom of the NMOS band in row 2).
+
+``make block`` also writes ``build/block/regbank16.png``, a picture of the routed bank drawn by ``block/picture.py`` from the routed GDS and DEF, with the three branches outlined in red, green and blue and the well breaks in grey.
 
 Platform
 --------
@@ -76,7 +87,9 @@ The library has no buffer, tie or diode cell yet, and several ORFS steps stop wi
 Checks
 ------
 
-After routing, ``python3 -m gorse.block.tracks`` reads the routed DEF and our LEF. It fails unless the DEF's Metal1 and Metal2 tracks match the template and every signal pin of every placed cell has a Metal2 track that crosses its Metal1 with room for a Via1 landing, or, for the Metal2 pins D and CLK of ``gorse_tmrdfrq_1``, crosses its Metal2 with room for a Via2 landing. OpenSTA then reads our Liberty at each corner, the routed netlist and its SPEF, and reports the worst setup and hold slack of the whole block and of the paths into the registers' D pins (``block/sta.tcl``). The clock is ideal, since two registers need no tree, and it is routed as an ordinary net. Sign-off's ``routed`` check runs the kit's DRC and LVS on the block's GDS and checks that it uses every row cell as now drawn.
+After routing, ``python3 -m gorse.block.tracks`` reads the routed DEF and our LEF. It fails unless the DEF's Metal1 and Metal2 tracks match the template and every signal pin of every placed cell has a Metal2 track that crosses its Metal1 with room for a Via1 landing, or, for the Metal2 pins D and CLK of ``gorse_tmrdfrq_1``, crosses its Metal2 with room for a Via2 landing. OpenSTA then reads our Liberty at each corner, the routed netlist and its SPEF, and reports the worst setup and hold slack of the whole block and of the paths into the registers' D pins (``block/sta.tcl``). The clock is ideal, since the library has no clock buffer yet, and it is routed as an ordinary net. Sign-off's ``routed`` check runs the kit's DRC and LVS on the block's GDS and checks that it uses every row cell as now drawn, and its ``hardening`` bench runs our deck on the routed GDS with the branch names from the routed DEF.
+
+``make block-sim`` runs the bank's netlist in the cells' Verilog models with Icarus Verilog (``block/regbank16/regbank16_tb.v``). It resets all three trees, writes one word with every strobe copy high, and then runs 100 clocks with the bus toggling and every strobe copy low. Since D still comes straight from the bus, it checks that every bit captures the word on the bus at each edge and that ``written`` falls again. The run that shows Q unchanged while the strobe is low needs the multiplexer. ``tests/test_block_sim.py`` shows that the run fails with an inverted voter or with resets that set every copy, and passes when only one copy resets wrongly, which the voter outvotes.
 
 Results
 -------
@@ -89,22 +102,30 @@ The figures come from ``make block`` and ``make block-slack`` (the ``block`` and
    * - figure
      - value
    * - die
-     - 79.68 by 37.80 µm
+     - 141.12 by 90.72 µm
    * - core
-     - 66.24 by 22.68 µm, 3 rows of 138 sites, so that a row holds the 132-site TMR bit between its taps
+     - 127.68 by 75.60 µm, 10 rows of 266 sites
+   * - area
+     - 9,653 µm² of core
    * - instances
-     - 18 ``gorse_inv_1``, 3 ``gorse_maj3_1``, 1 ``gorse_cel2_1``, 1 ``gorse_dfrq_1``, 1 ``gorse_tmrdfrq_1``, 6 ``gorse_tap_1``, 29 fill (8, 8, 6 and 7 of sizes 1, 2, 4 and 8)
+     - 16 ``gorse_tmrdfrq_1``, 18 ``gorse_inv_1``, 3 ``gorse_maj3_1``, 1 ``gorse_cel2_1``, 1 ``gorse_dfrq_1``, 2 ``gorse_wellbreak_9``, 20 ``gorse_tap_1``, 43 fill (42 of size 8 and 1 of size 2)
    * - utilisation
-     - 75 % with taps
+     - 87 % with taps and well breaks
    * - pins with on-track access
-     - 61 of 61, of which D and CLK of ``bit0`` by a Via2 on their Metal2
+     - 151 of 151, of which D and CLK of the 16 bits by a Via2 on their Metal2
+   * - ``copy_spacing_um``, ``shared_wells``
+     - 5.3800 and 0
    * - worst setup slack, tt and ss
-     - 9.213 ns and 8.827 ns
+     - 9.015 ns and 8.505 ns
    * - worst hold slack, tt and ss
-     - 0.045 ns and 0.093 ns
+     - 0.119 ns and 0.187 ns
    * - worst setup slack into the registers, tt and ss
-     - 29.280 ns and 28.878 ns
+     - 29.242 ns and 28.813 ns
    * - worst hold slack into the registers, tt and ss
-     - 0.127 ns and 0.197 ns
+     - 0.119 ns and 0.187 ns
+   * - gate-level run
+     - 101 clocks, every bit as expected
+
+The least copy spacing in the bank is that of cores 1 and 2 inside each bit, so every pair of branches and every branch against a core of another index is at least 5.38 µm away, and the distances under Placement show by hand how far.
 
 The flow runs with one thread, router seed 7 and at most 32 detailed routing iterations, and two runs gave identical DEFs. Our budget gives this stage 150 core-seconds, counted twice because it runs on one thread, and CI prints what it took. ``make test`` runs the flow beside characterisation, so it reads the committed Liberty. The slack above is taken afterwards from the Liberty just built.

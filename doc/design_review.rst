@@ -41,7 +41,7 @@ First review
      - serious
      - With a free-running clock and no hold path every bit reloaded D at each edge, so the bank could not hold a configuration.
      - ``gorse_mux2_1`` feeds each bit's voted Q back while the strobe is low.
-     - Gate-level simulation of the bank (one write, then 100 clocks with the bus toggling), which comes with the register bank.
+     - ``make block-sim``, a gate-level run of the bank (one write, then 100 clocks with the bus toggling). Until ``gorse_mux2_1`` exists, D comes straight from the bus and the run checks only that every bit captures the word on the bus. The run with Q unchanged comes with the multiplexer (``release:cell:gorse_mux2_1``).
    * - R6
      - serious
      - Locked rows for unbuilt parts fail from the first landing, and a bank of central cells needs FILL, so CI would end in SIGNOFF FAIL.
@@ -96,7 +96,7 @@ Five more cases came from reading the design and the specification. All concern 
      - serious
      - Two buffers of different reset trees, abutted in one NWell, share one strike. Two copies of every bit clear and the hold path writes the vote into the third. The deck knows copies only as subcells of one cell, so it does not see this.
      - The bank labels each reset filter, reset buffer and strobe copy by branch and places each branch in a region of its own. The deck applies HR3 and HR4 between branches and against other branches' cores.
-     - The ``hardening`` bench on the routed bank (rows ``copy_spacing`` and ``shared_wells``) and the planted ``shared_wells`` fault, which come with the deck's copy rules and the bank of TMR bits. Pending as ``release:case:bank_branches``.
+     - The ``hardening`` bench on the routed bank, which names the branches from the routed DEF and gives ``copy_spacing_um = 5.3800`` and ``shared_wells = 0``. ``block/regbank16/place.tcl`` places each branch in a run of its own in row 0, between well breaks, and the fill row 1 between the branches and the bits. The planted ``copy_spacing`` and ``shared_wells`` faults fail those rows.
    * - filter strike width
      - serious
      - A 1 pC strike on a one-finger gate output makes a pulse far wider than the filters reject, so a strike on the strobe voter lets every bit capture the bus.
@@ -118,7 +118,7 @@ Five more cases came from reading the design and the specification. All concern 
      - The glitch study measures both polarities for the filters and the latch, counts a crossing of VDD/2 away from the idle level as a failure, and reports the smaller window.
      - The ``glitch`` bench (rows ``setf4_window`` and ``setf6_window``) with a test that picks the smaller of two unequal windows in both orders. Pending as ``release:case:glitch_polarity``.
 
-The first routed bank (see the register bank document) already shows the bank branches case. In its routed DEF, ``voter0`` and ``voter1`` abut in one row and so share one NWell, and so do an inverter of reset tree 0 and one of reset tree 2. The bank does not yet place branches in regions of their own. The hardening deck now applies HR3 and HR4 between the bank's branches, which it names from the routed DEF, and it flags both pairs. The same bank already marks its voters and reset inverters ``dont_touch``, which is the part of the filter protection case that the existing cells allow.
+The first routed bank (see the register bank document) already shows the bank branches case. In its routed DEF, ``voter0`` and ``voter1`` abut in one row and so share one NWell, and so do an inverter of reset tree 0 and one of reset tree 2. The hardening deck, which names the bank's branches from the routed DEF, flagged that bank, and the bank of 16 TMR bits now places its branches apart and passes. The same bank already marks its voters and reset inverters ``dont_touch``, which is the part of the filter protection case that the existing cells allow.
 
 For the filter strike width we ran the one part that exists. ``make review`` strikes the extracted ``gorse_inv_1`` output with 1 pC (rise 50 ps, fall 200 ps) while it drives four inverters at tt. The results below are from that run.
 
@@ -165,7 +165,7 @@ After the first bank was routed, one more reviewer read the requirements, the de
      - serious
      - FILL and TAP carry the NWell across their width, so each row is one NWell from tap to tap. Two branches in one row, or a branch beside a TMR core of another index, share a well, and cells in adjacent rows sit 1.16 µm apart across VSS and 3.32 µm across VDD, both under HR3.
      - A well-break spacer cell with no NWell across its middle (at least 9 sites, so that HR3 holds across it) is placed as a fixed cell before filling, a fill-only row separates branch rows of different index, and the TMR cell breaks its own well at both ends.
-     - The ``hardening`` bench on the routed bank and the planted ``shared_wells`` fault. Pending as ``release:case:row_wells`` and ``release:cell:gorse_wellbreak_9``.
+     - ``gorse_wellbreak_9`` and the fixed placement of ``block/regbank16/place.tcl``, checked by the ``hardening`` bench on the routed bank (``shared_wells = 0``, least spacing 5.38 µm inside the bits) and the planted ``shared_wells`` fault. ``gorse_tmrdfrq_1`` breaks its well at both ends (``tests/test_hardening.py`` on the built cell).
    * - R16
      - serious
      - The three cores of the TMR cell sit in one row, so D and CLK must cross a core or the voter, and no Metal1 track crosses a logic cell. The pins must join on Metal2, and both the LEF pin test and the bank's track check reject a Metal2-only pin today.

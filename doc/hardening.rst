@@ -45,11 +45,11 @@ A routed block is checked together with its DEF, which gives the instance names 
 
     $ build/venv/bin/python rules/hardening.py --def build/block/results/gorse/regbank16/base/6_final.def \
         build/block/results/gorse/regbank16/base/6_final.gds
-    build/block/results/gorse/regbank16/base/6_final.gds: top cell regbank16, 208 transistors in 27 parts, 673 contacted tie contacts, 3 redundant copies and 1 voter in 1 cell, 21 instances named in 6_final.def on branches 0, 1, 2
+    build/block/results/gorse/regbank16/base/6_final.gds: top cell regbank16, 1648 transistors in 87 parts, 3814 contacted tie contacts, 48 redundant copies and 16 voters in 16 cells, 21 instances named in 6_final.def on branches 0, 1, 2
     unguarded_devices = 0
     tie_distance_um = 2.9565
-    copy_spacing_um = 1.0200
-    shared_wells = 2
+    copy_spacing_um = 5.3800
+    shared_wells = 0
 
 ``--def`` may be given more than once. Each DEF applies to the GDS whose top cell has the DEF's ``DESIGN`` name.
 
@@ -57,7 +57,7 @@ A routed block is checked together with its DEF, which gives the instance names 
 
 ``--netlist FILE`` compares the number of transistors in each layout with the subcircuit of the same name in a SPICE netlist, including the subcircuits it places, and fails on a difference. A layout without a subcircuit of its name is noted and not compared. This lets a sign-off command bench read the extracted netlist that it is handed, and it shows that the deck sees the same transistors as LVS.
 
-The following figures were printed by ``build/venv/bin/python rules/hardening.py --def build/block/results/gorse/regbank16/base/6_final.def build/gds/*.gds build/block/results/gorse/regbank16/base/6_final.gds`` in a build of the ten cells and the routed bank. ``gorse_tmrdfrq_1`` is the only cell with copies, so it is the only one that prints ``copy_spacing_um``.
+The following figures were printed by ``build/venv/bin/python rules/hardening.py --def build/block/results/gorse/regbank16/base/6_final.def build/gds/*.gds build/block/results/gorse/regbank16/base/6_final.gds`` in a build of the eleven cells and the routed bank. ``gorse_tmrdfrq_1`` is the only cell with copies, so it is the only one that prints ``copy_spacing_um``.
 
 .. list-table::
    :header-rows: 1
@@ -118,17 +118,24 @@ The following figures were printed by ``build/venv/bin/python rules/hardening.py
      - 2.9565
      - not printed
      - 0
+   * - ``gorse_wellbreak_9``
+     - 0
+     - 0
+     - 0
+     - 2.1625
+     - not printed
+     - 0
    * - ``regbank16``
-     - 208
-     - 27
+     - 1648
+     - 87
      - 0
      - 2.9565
-     - 1.0200
-     - 2
+     - 5.3800
+     - 0
 
 In ``gorse_tmrdfrq_1`` the least spacing is that of cores 1 and 2, 9 sites apart, and ``tests/test_hardening.py`` holds it to a hand calculation from the generator's coordinates (0.49 + 4.32 + 0.57 = 5.38). Each core and the voter have an NWell of their own.
 
-The bank fails HR3 and HR4 as it is placed today. Its three strobe voters are branches 0, 1 and 2, and ``strobe2_hi`` of branch 2 abuts ``voter1``, with their nearest sensitive diffusions 1.02 µm apart. Core 2 of ``bit0`` lies 1.16 µm from ``strobe1_inv0`` across a VSS rail. Each of the two shared NWells spans most of a row and holds PMOS of several branches, ``voter0`` and ``voter2`` among them. The wells of ``bit0`` are its own, because the cell breaks its NWell at both ends. Branches need regions of their own in the bank, which is a separate change.
+The bank passes both rules. Its least spacing is that of cores 1 and 2 inside each bit, and no NWell holds PMOS of two branches or of a bit's core and another copy. Its branches sit in row 0, separated by ``gorse_wellbreak_9``, with a fill row between them and the bits (see the register bank document). An earlier placement that left branches to the placer put ``strobe2_hi`` of branch 2 beside ``voter1``, 1.02 µm apart, with two shared wells.
 
 In a single cell the farthest point is the outer corner of the ntap side bar on the middle bar, at (-0.15, 3.46). The nearest contact is the first one in the VDD tie, whose near corner is at (0.16, 6.40), which gives the 2.956 of ``doc/template.rst``. In the bank, neighbours and taps cover those corners, and the farthest points lie on the lower edge of the ntap middle bars, halfway between two VDD tie contacts.
 
@@ -238,6 +245,6 @@ Tests
 
 For HR3 it has two copies 0.01 either side of the limit, three copies with unequal gaps in both orders, copies whose nearest bounding boxes are not their nearest diffusions, and a source/drain tied to VSS or VDD, on a floating pad or uncontacted. For HR4 it has two copies in one NWell and in wells of their own, a voter in a copy's well and in its own, and a plain cell of two different subcells in one well. The rules of which pairs are judged are tested directly, in both orders. A small block, ``draw.bank``, comes with the DEF texts ``tests/cases/hardening/bank_*.def``: two abutted branches of different index and of the same index, a branch beside a core of another index and of its own index, and DEFs with one component 1 DBU off, a wrong orientation, a component without an instance, a garbled line and another ``DESIGN``, as well as a missing DEF. The branch names are tested on names with and without an index, two-digit indices, and every instance of ``block/regbank16/regbank16.v``.
 
-It also runs every library cell from ``build/gds`` and fails when one is missing, runs the routed bank with its DEF (without requiring it to pass), and checks that missing, garbled and truncated files, a missing rail label and transistors without a tie all fail.
+It also runs every library cell from ``build/gds`` and fails when one is missing, runs the routed bank with its DEF and requires it to pass all four rules, and checks that missing, garbled and truncated files, a missing rail label and transistors without a tie all fail.
 
-Sign-off runs the deck as the ``hardening`` bench of ``signoff/gorse.toml`` on every library cell and on the routed bank, and judges the rows ``unguarded_devices``, ``tie_distance``, ``copy_spacing`` and ``shared_wells`` on every value printed. Sign-off also plants ``tests/faults/ring_kind.patch`` in a copy of the project, which makes the deck look for a ptap1 ring around every transistor, and the tests above must fail on it. Two more faults change ``gorse_tmrdfrq_1`` itself. ``copy_spacing.patch`` moves core 2 one site towards core 1 (4.90 µm), and ``shared_wells.patch`` draws NWell across the gap between them. Sign-off rebuilds the cell's GDS in the copy, and the two tests of the built cell in ``tests/test_hardening.py`` must fail. The faults name those tests rather than the spec rows, because the rows still fail on the bank, where a fault could not turn a passing item into a failing one.
+Sign-off runs the deck as the ``hardening`` bench of ``signoff/gorse.toml`` on every library cell and on the routed bank, and judges the rows ``unguarded_devices``, ``tie_distance``, ``copy_spacing`` and ``shared_wells`` on every value printed. Sign-off also plants ``tests/faults/ring_kind.patch`` in a copy of the project, which makes the deck look for a ptap1 ring around every transistor, and the tests above must fail on it. Two more faults change ``gorse_tmrdfrq_1`` itself. ``copy_spacing.patch`` moves core 2 one site towards core 1 (4.90 µm), and ``shared_wells.patch`` draws NWell across the gap between them. Sign-off rebuilds the cell's GDS in the copy. The two tests of the built cell in ``tests/test_hardening.py`` fail on them as well. Each fault is a ``[[fault]]`` entry whose ``fails`` is the spec row, so sign-off runs the ``hardening`` bench on the copy and the row must fail.

@@ -172,6 +172,9 @@ Cells
    * - ``gorse_fill_2``, ``_4``, ``_8``
      - 2, 4, 8
      - both rings and nothing else
+   * - ``gorse_wellbreak_9``
+     - 9
+     - a ptap1 ring and the rails, with no NWell, so that it breaks a row's well between redundant branches
 
 The inverter uses the full height of both device bands with one finger each. That costs no area, because the width of the cell is set by its gates, contacts and keep-outs and not by W, and it gives the output node more charge to upset. Its P to N width ratio of 1.9 is meant to offset the lower hole mobility, and characterisation will show how well rise and fall balance. We chose five sites so that both gates sit on the Metal2 track at x = 1.20, which crosses pin A, and the output strap on the track at x = 1.68, which crosses pin Y. A four-site inverter has not been tried.
 

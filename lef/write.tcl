@@ -14,7 +14,7 @@ file mkdir $scratch
 # Cell classes, and pin order and directions from the schematics
 proc lef_class {cell} {
     if {[string match *_tap_* $cell]} { return "CORE WELLTAP" }
-    if {[string match *_fill_* $cell]} { return "CORE SPACER" }
+    if {[string match *_fill_* $cell] || [string match *_wellbreak_* $cell]} { return "CORE SPACER" }
     return "CORE"
 }
 

@@ -340,7 +340,6 @@ def test_two_defs_of_one_design_fail(tmp_path):
 
 
 def test_routed_bank_with_its_def():
-    # The bank does not meet HR3 and HR4 yet, so only the reading is tested here
     paths = [BANK / "6_final.gds", BANK / "6_final.def"]
     missing = [path.name for path in paths if not path.is_file()]
     if missing:
@@ -348,7 +347,8 @@ def test_routed_bank_with_its_def():
     done = run("--def", paths[1], paths[0])
     [found] = figures(done)
     assert "named in 6_final.def on branches 0, 1, 2" in done.stdout
-    assert found["unguarded_devices"] == 0 and "copy_spacing_um" in found
+    assert found["unguarded_devices"] == 0 and found["tie_distance_um"] <= LIMIT
+    assert found["copy_spacing_um"] >= SPACING and found["shared_wells"] == 0
 
 
 # Library cells, as built

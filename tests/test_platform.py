@@ -8,7 +8,7 @@ import pytest
 
 from gorse import cells, template
 from gorse.block import platform
-from gorse.cells import CELLS, fills, generator, physical_cells, tap
+from gorse.cells import CELLS, fills, generator, physical_cells, tap, well_breaks
 
 ROOT = Path(__file__).resolve().parents[1]
 TOML = ROOT / "signoff" / "gorse.toml"
@@ -71,8 +71,8 @@ def test_signoff_library_agrees():
 
 @pytest.mark.parametrize("old, new, found", [
     ('"gorse_fill_4", ', "", "lacks gorse_fill_4"),
-    ('"gorse_fill_8"]', '"gorse_fill_8", "gorse_nand2_1"]', "names gorse_nand2_1, which gorse.cells lacks"),
-    ('"gorse_fill_8"]', '"gorse_fill_8", "gorse_fill_8"]', "names gorse_fill_8 twice"),
+    ('"gorse_wellbreak_9"]', '"gorse_wellbreak_9", "gorse_nand2_1"]', "names gorse_nand2_1, which gorse.cells lacks"),
+    ('"gorse_wellbreak_9"]', '"gorse_wellbreak_9", "gorse_fill_8"]', "names gorse_fill_8 twice"),
     ('tap = "gorse_tap_1"', 'tap = "gorse_fill_1"', "has tap gorse_fill_1, the library gorse_tap_1"),
 ])
 def test_edited_signoff_library_disagrees(tmp_path, old, new, found):
@@ -86,7 +86,8 @@ def test_edited_signoff_library_disagrees(tmp_path, old, new, found):
 @pytest.mark.parametrize("old, new, found", [
     ('build/gds/gorse_maj3_1.gds ', "", "the hardening bench checks gorse_inv_1 gorse_cel2_1 gorse_dfrq_1"),
     (f" \\\n  {ROUTED_GDS}", "", "the hardening bench does not check the routed bank"),
-    ('"gorse_fill_8"]\nno_corners', '"gorse_fill_8", "gorse_fill_8"]\nno_corners', "the hardening bench reads the netlists of"),
+    ('"gorse_wellbreak_9"]\nno_corners', '"gorse_wellbreak_9", "gorse_fill_8"]\nno_corners',
+     "the hardening bench reads the netlists of"),
     ('name = "hardening"', 'name = "hardening_old"', "has 0 hardening benches"),
 ])
 def test_edited_hardening_bench_disagrees(tmp_path, old, new, found):
@@ -102,7 +103,7 @@ def test_edited_hardening_bench_disagrees(tmp_path, old, new, found):
 
 def test_physical_cells_have_no_outputs():
     assert physical_cells() == [name for name in CELLS if not getattr(generator(name), "OUTPUTS", None)]
-    assert sorted(physical_cells()) == sorted(fills() + [tap()])
+    assert sorted(physical_cells()) == sorted(fills() + [tap()] + well_breaks())
 
 
 def test_fills_widest_first():
@@ -110,7 +111,7 @@ def test_fills_widest_first():
     assert widths == sorted(widths, reverse=True) and len(set(widths)) == len(widths)
 
 
-@pytest.mark.parametrize("name", ["gorse_diode_1", "gorse_tap_fill_1"])
+@pytest.mark.parametrize("name", ["gorse_diode_1", "gorse_tap_fill_1", "gorse_fill_wellbreak_9"])
 def test_physical_cell_of_no_kind_is_refused(name):
     with pytest.raises(ValueError, match=name):
         cells.kind(name)

@@ -14,10 +14,10 @@ export SDC_FILE = $(REGBANK16)/regbank16.sdc
 export POST_SYNTH_TCL = $(REGBANK16)/dont_touch.tcl
 
 # Floorplan
-# Rows start on the 7.56 row grid and the core's left edge on the 0.48 site grid. A row holds the
-# 132-site TMR bit and a tap at each end, with room to spare.
-export DIE_AREA = 0 0 79.68 37.80
-export CORE_AREA = 6.72 7.56 72.96 30.24
+# Rows start on the 7.56 row grid and the core's left edge on the 0.48 site grid. Ten rows of 266 sites
+# hold two 132-site bits and a tap at each end (block/regbank16/place.tcl).
+export DIE_AREA = 0 0 141.12 90.72
+export CORE_AREA = 6.72 7.56 134.40 83.16
 export PLACE_DENSITY = 0.60
 
 # Threads, router seed and iteration limit

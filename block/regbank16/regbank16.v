@@ -1,7 +1,7 @@
-// Voted write strobe, reset trees and the first TMR bit of the 16-bit register bank
+// 16-bit TMR register bank with its voted write strobe and three reset trees
 module regbank16 (
     input  clk,
-    input  d0,
+    input  [15:0] d,
     input  strobe0,
     input  strobe1,
     input  strobe2,
@@ -19,7 +19,7 @@ module regbank16 (
     output bank_reset_b2,
     output strobe_pair,
     output written,
-    output q0
+    output [15:0] q
 );
 
     wire strobe0_n, strobe1_n, strobe2_n;
@@ -54,9 +54,24 @@ module regbank16 (
     // Voted strobe of copy 0 sampled at each clock edge, cleared by reset tree 0
     gorse_dfrq_1 written_reg (.D(strobe_voted0), .CLK(clk), .RESET_B(bank_reset_b0), .Q(written));
 
-    // First TMR bit, each core cleared by its own reset tree
-    gorse_tmrdfrq_1 bit0 (.D(d0), .CLK(clk), .RESET_B0(bank_reset_b0), .RESET_B1(bank_reset_b1),
-                          .RESET_B2(bank_reset_b2), .Q(q0));
+    // TMR bits, each core cleared by its own reset tree. D comes straight from the bus until the multiplexer
+    // that holds a bit between writes exists.
+    gorse_tmrdfrq_1 bit0  (.D(d[0]),  .CLK(clk), .RESET_B0(bank_reset_b0), .RESET_B1(bank_reset_b1), .RESET_B2(bank_reset_b2), .Q(q[0]));
+    gorse_tmrdfrq_1 bit1  (.D(d[1]),  .CLK(clk), .RESET_B0(bank_reset_b0), .RESET_B1(bank_reset_b1), .RESET_B2(bank_reset_b2), .Q(q[1]));
+    gorse_tmrdfrq_1 bit2  (.D(d[2]),  .CLK(clk), .RESET_B0(bank_reset_b0), .RESET_B1(bank_reset_b1), .RESET_B2(bank_reset_b2), .Q(q[2]));
+    gorse_tmrdfrq_1 bit3  (.D(d[3]),  .CLK(clk), .RESET_B0(bank_reset_b0), .RESET_B1(bank_reset_b1), .RESET_B2(bank_reset_b2), .Q(q[3]));
+    gorse_tmrdfrq_1 bit4  (.D(d[4]),  .CLK(clk), .RESET_B0(bank_reset_b0), .RESET_B1(bank_reset_b1), .RESET_B2(bank_reset_b2), .Q(q[4]));
+    gorse_tmrdfrq_1 bit5  (.D(d[5]),  .CLK(clk), .RESET_B0(bank_reset_b0), .RESET_B1(bank_reset_b1), .RESET_B2(bank_reset_b2), .Q(q[5]));
+    gorse_tmrdfrq_1 bit6  (.D(d[6]),  .CLK(clk), .RESET_B0(bank_reset_b0), .RESET_B1(bank_reset_b1), .RESET_B2(bank_reset_b2), .Q(q[6]));
+    gorse_tmrdfrq_1 bit7  (.D(d[7]),  .CLK(clk), .RESET_B0(bank_reset_b0), .RESET_B1(bank_reset_b1), .RESET_B2(bank_reset_b2), .Q(q[7]));
+    gorse_tmrdfrq_1 bit8  (.D(d[8]),  .CLK(clk), .RESET_B0(bank_reset_b0), .RESET_B1(bank_reset_b1), .RESET_B2(bank_reset_b2), .Q(q[8]));
+    gorse_tmrdfrq_1 bit9  (.D(d[9]),  .CLK(clk), .RESET_B0(bank_reset_b0), .RESET_B1(bank_reset_b1), .RESET_B2(bank_reset_b2), .Q(q[9]));
+    gorse_tmrdfrq_1 bit10 (.D(d[10]), .CLK(clk), .RESET_B0(bank_reset_b0), .RESET_B1(bank_reset_b1), .RESET_B2(bank_reset_b2), .Q(q[10]));
+    gorse_tmrdfrq_1 bit11 (.D(d[11]), .CLK(clk), .RESET_B0(bank_reset_b0), .RESET_B1(bank_reset_b1), .RESET_B2(bank_reset_b2), .Q(q[11]));
+    gorse_tmrdfrq_1 bit12 (.D(d[12]), .CLK(clk), .RESET_B0(bank_reset_b0), .RESET_B1(bank_reset_b1), .RESET_B2(bank_reset_b2), .Q(q[12]));
+    gorse_tmrdfrq_1 bit13 (.D(d[13]), .CLK(clk), .RESET_B0(bank_reset_b0), .RESET_B1(bank_reset_b1), .RESET_B2(bank_reset_b2), .Q(q[13]));
+    gorse_tmrdfrq_1 bit14 (.D(d[14]), .CLK(clk), .RESET_B0(bank_reset_b0), .RESET_B1(bank_reset_b1), .RESET_B2(bank_reset_b2), .Q(q[14]));
+    gorse_tmrdfrq_1 bit15 (.D(d[15]), .CLK(clk), .RESET_B0(bank_reset_b0), .RESET_B1(bank_reset_b1), .RESET_B2(bank_reset_b2), .Q(q[15]));
 
     // Reset trees
     gorse_inv_1 reset0_inv0 (.A(reset_b0), .Y(reset_n0));

@@ -124,8 +124,9 @@ class CellDrawing:
                        inner_height=round(t.VDD_TIE.low - t.N_TIE_BAR.high, 3), contacted="top")
 
     def frame(self, with_rings=True, with_p_select=True, wells=None):
-        """Outline, rails, thick oxide, and an NWell with its rings in each span (the whole cell by default)."""
-        spans = self.well_spans(wells or [(0.0, self.width)])
+        """Outline, rails, thick oxide, and an NWell with its rings in each span (the whole cell by default,
+        none for an empty list)."""
+        spans = self.well_spans([(0.0, self.width)] if wells is None else wells)
         self.outline()
         self.wells(spans)
         if with_rings:

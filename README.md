@@ -21,8 +21,9 @@ The project needs these tools on PATH and the IHP SG13G2 kit under `$PDK_ROOT`:
 | Magic | LEF abstracts (`lef/write.tcl`) |
 | ngspice | characterisation (`gorse/characterise`) and the cross-check decks |
 | OpenROAD-flow-scripts in `$FLOW_HOME`, OpenROAD, OpenSTA | the routed register bank (`block/`) |
+| Icarus Verilog | the bank's gate-level run in the cells' Verilog models |
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality and the specification rows |
 
 `signoff run signoff/gorse.toml` judges the library. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each row with its reason, and CI prints that list at every run.
 
-`.ci/run` installs what it uses (the Debian packages `make` and `time` where missing, and the Python packages into `build/venv`), then runs `make test`. It prints `signoff/pending` and the core-seconds of each stage next to its line of our budget (`gorse/stages.py`, 5,400 core-seconds in all, so that CI ends within an hour on 2 cores with a fifth to spare), with the time projected on 2 cores.
+`.ci/run` installs what it uses (the Debian packages `make`, `time` and `iverilog` where missing, and the Python packages into `build/venv`), then runs `make test`. It prints `signoff/pending` and the core-seconds of each stage next to its line of our budget (`gorse/stages.py`, 5,400 core-seconds in all, so that CI ends within an hour on 2 cores with a fifth to spare), with the time projected on 2 cores.
