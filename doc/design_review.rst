@@ -26,7 +26,7 @@ First review
      - serious
      - The flipped row above ran its NWell 0.62 past the shared VDD rail into a TMR cell, so all three copies shared one well once placed.
      - Every cell keeps its NWell 0.31 inside the VDD edge. The VDD tie bar moved inside the cell at 6.33 to 6.63, and the row stays 7.56 high.
-     - The NW.b and NW.e1 rows of ``tests/test_template.py``. The ``hardening`` bench runs HR4 on every cell and on the routed bank, and ``gorse_tmrdfrq_1`` gives ``shared_wells = 0`` with a well for each core and for its voter. The planted ``shared_wells`` fault joins the wells of two cores and fails ``tests/test_hardening.py``. The bank still shares wells between its branches, so the ``shared_wells`` row stays pending until the branches have regions of their own (``release:case:bank_branches``).
+     - The NW.b and NW.e1 rows of ``tests/test_template.py``. The ``hardening`` bench runs HR4 on every cell and on the routed bank, and ``gorse_tmrdfrq_1`` gives ``shared_wells = 0`` with a well for each core and for its voter. The planted ``shared_wells`` fault joins the wells of two cores and fails the ``shared_wells`` row. The routed bank of 16 bits also gives ``shared_wells = 0``.
    * - R3
      - serious
      - One reset tree fed all three cores, so a 1 pC strike on it cleared every copy of every bit.
