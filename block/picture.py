@@ -10,6 +10,7 @@ import klayout.db as db  # noqa: E402
 import klayout.lay as lay  # noqa: E402
 
 from gorse.block.branches import branch  # noqa: E402
+from gorse.cells import well_breaks  # noqa: E402
 from gorse.layers import LAYERS  # noqa: E402
 from gorse.lefdef import PLACED, Refusal, read_def, read_lef  # noqa: E402
 
@@ -29,7 +30,7 @@ def regions(def_path, lef_path):
         if component.status not in PLACED or component.macro not in macros:
             continue
         index = branch(component.name)
-        key = "wellbreak" if "_wellbreak_" in component.macro else index
+        key = "wellbreak" if component.macro in well_breaks() else index
         if key is None:
             continue
         macro = macros[component.macro]
