@@ -35,7 +35,7 @@ def failures(out):
 
 # Whole blocks
 
-@pytest.mark.parametrize("case", ["good.def", "orientations.def", "units_2000.def"])
+@pytest.mark.parametrize("case", ["good.def", "orientations.def", "units_2000.def", "one_track.def"])
 def test_block_on_the_grid_passes(case, capsys):
     code, out = run(case, capsys)
     assert code == 0, out
@@ -227,6 +227,7 @@ def test_rotated_placement_is_refused(capsys):
     ("metal1_step.def", "Metal1 TRACKS Y at line 5: step 0.48, the template has 0.42"),
     ("metal2_start.def", "Metal2 TRACKS X at line 6: start 0 is not 0.24 modulo 0.48"),
     ("conflicting_tracks.def", "conflicting TRACKS X lines for Metal2 at lines 6, 7"),
+    ("no_track.def", "Metal1 TRACKS Y at line 10: no tracks"),
 ])
 def test_track_grid_off_the_template_fails(case, message, capsys):
     code, out = run(case, capsys)

@@ -307,6 +307,8 @@ def test_spice_numbers():
     (["--cells", "nokit_inv_1"], "nokit_inv_1 is not a cell of the library"),
     (["--cells", "gorse_inv_1", "--jobs", "0"], "--jobs 0 must be at least 1"),
     (["--cells", "gorse_inv_1", "--netlists", "missing"], "no netlists folder at"),
+    (["--cells", "gorse_tap_1", "gorse_fill_1"], "no cell with outputs among gorse_tap_1, gorse_fill_1"),
+    (["--cells"], "expected at least one argument"),
 ])
 def test_bad_arguments_fail_with_one_line(tmp_path, capsys, arguments, problem):
     if "--netlists" in arguments:

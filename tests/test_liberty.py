@@ -1,5 +1,8 @@
 import json
+import re
 import shutil
+import subprocess
+from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
@@ -323,3 +326,56 @@ def test_tmr_resets_share_one_measurement_and_keep_their_own_capacitance():
     assert [arc["related"] for arc in clears] == list(RESETS)
     assert clears[0]["cell_fall"] == clears[1]["cell_fall"] == clears[2]["cell_fall"]
     assert len({data["pins"][name]["rise_capacitance_pf"] for name in RESETS}) == 3
+
+
+def test_clock_alone_carries_the_clock_energy(flip_flop):
+    cell = flip_flop_cell()
+    energy = flip_flop_results()["clock_energy_pj"]
+    clock = cell.get_groups("pin", "CLK")[0].get_groups("internal_power")
+    assert len(clock) == 1
+    assert clock[0].get_groups("rise_power")[0].get_array("values").tolist()[0][0] == energy["rise"][2][0]
+    for name in ("D", "RESET_B"):
+        assert not cell.get_groups("pin", name)[0].get_groups("internal_power")
+
+
+# OpenSTA read-back, which refuses what liberty-parser lets through (a trailing comma in a table, for one)
+
+def opensta_reads(path, tmp_path):
+    if shutil.which("sta") is None:
+        pytest.fail("the OpenSTA read-back needs sta on PATH")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\n")
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    said = (done.stdout + done.stderr).strip()
+    return done.returncode == 0 and not re.search(r"^(Error|Warning)", said, re.M), said
+
+
+def test_written_liberty_of_every_cell_reads_in_opensta(tmp_path):
+    path = tmp_path / "gorse_tt.lib"
+    path.write_text(library_text("tt", f"{CASES}/tt"))
+    read, said = opensta_reads(path, tmp_path)
+    assert read, said
+
+
+def test_table_with_a_trailing_comma_is_refused_by_opensta(tmp_path):
+    path = tmp_path / "gorse_tt.lib"
+    path.write_text(re.sub(r'" \\$', '", \\\\', library_text("tt", f"{CASES}/tt", CELLS), flags=re.M))
+    read, said = opensta_reads(path, tmp_path)
+    assert not read and "syntax error" in said
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_built_liberty_reads_in_opensta(corner, tmp_path):
+    path = Path(f"build/lib/gorse_{corner}.lib")
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run make characterise first")
+    read, said = opensta_reads(path.resolve(), tmp_path)
+    assert read, said
+
+
+def test_no_cell_names_are_refused(capsys):
+    with pytest.raises(SystemExit) as raised:
+        main(["--corner", "tt", "--results", CASES, "--cells"])
+    assert "expected at least one argument" in str(raised.value)
+    with pytest.raises(LibertyError, match="no cell with outputs"):
+        library_text("tt", f"{CASES}/tt", [])

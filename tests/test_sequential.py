@@ -116,6 +116,17 @@ def test_separation_is_taken_on_the_right_side_of_the_clock(kind, sign):
     assert timed.time == pytest.approx(edge_at + sign * 0.4)
 
 
+def test_pins_that_are_not_timed_move_with_the_ramp_of_a_0_1_ns_transition():
+    # A 0.1 ns transition from 20 to 80 % is a full-swing ramp of 0.1 / 0.6 ns
+    events, edge_at, _ = sequential.constraint_events(FLOP, "setup", "rise", 0.4, 2.0, 2.0)
+    timed = [event for event in events if (event.pin == "CLK" and event.time == edge_at) or
+             (event.pin == "D" and event.time == pytest.approx(edge_at - 0.4))]
+    untimed = [event for event in events if event not in timed]
+    assert len(timed) == 2 and untimed
+    assert all(event.ramp == pytest.approx(2.0 / 0.6) for event in timed)
+    assert all(event.ramp == pytest.approx(0.1 / 0.6) for event in untimed)
+
+
 # Timing checks picked from the tables
 
 def library_with(rise, fall):
@@ -145,12 +156,12 @@ def library_with(rise, fall):
 @pytest.mark.parametrize("rise, fall", [(0.15, 0.11), (0.11, 0.15)])
 def test_setup_check_takes_the_larger_edge_in_either_order(rise, fall):
     lines = checks(library_with(rise, fall))["flop"]
-    assert "$setup(D, posedge CLK, 0.1500);" in lines
+    assert "$setup(D, posedge CLK, 0.1500, notifier);" in lines
 
 
 def test_pulse_widths_become_width_checks():
     lines = checks(library_with(0.1, 0.1))["flop"]
-    assert "$width(posedge CLK, 0.2000);" in lines and "$width(negedge CLK, 0.2500);" in lines
+    assert "$width(posedge CLK, 0.2000, 0, notifier);" in lines and "$width(negedge CLK, 0.2500, 0, notifier);" in lines
 
 
 # Pins tied to the clear

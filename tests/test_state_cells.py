@@ -112,6 +112,49 @@ def test_walk_with_two_rises_of_one_output_is_refused(tmp_path):
         simulate.arc(job, tmp_path, tmp_path)
 
 
+def source_points(deck, pin):
+    """Time and volts of each corner of one input's first pwl source in a deck."""
+    line = next(line for line in deck.splitlines() if line.startswith(f"Vpin_{pin} "))
+    return [float(value) for value in line.split("pwl(")[1].rstrip(")").split()]
+
+
+def test_walk_deck_moves_each_input_in_the_order_of_the_walk(monkeypatch):
+    monkeypatch.setitem(simulate.CELLS, "gorse_cel2_1", C_ELEMENT)
+    corner = read_corners()["tt"]
+    arc = next(arc for arc in arcs(C_ELEMENT) if arc.related == "A")
+    job = simulate.Job("gorse_cel2_1", corner, "A", "Q", walk=arc.walk)
+    deck = simulate.walk_deck(job, ["A", "B", "Q", "VDD", "VSS"], corner.vdd)
+    timing = simulate.WalkTiming.of(simulate.grid.TRANSITIONS_NS[0], simulate.grid.LOADS_PF[0], 4)
+    first, second, third, fourth = timing.starts
+    ramp = timing.ramp
+
+    # B+, A+ (measured), B-, A- (measured), from both inputs low
+    assert source_points(deck, "B") == pytest.approx([0, 0, first, 0, first + ramp, 3.3, third, 3.3, third + ramp, 0])
+    assert source_points(deck, "A") == pytest.approx([0, 0, second, 0, second + ramp, 3.3, fourth, 3.3, fourth + ramp, 0])
+
+
+def test_leakage_adds_the_core_seconds_of_each_deck(tmp_path, monkeypatch):
+    monkeypatch.setitem(simulate.CELLS, "gorse_cel2_1", C_ELEMENT)
+    spent = iter([1.25, 2.5])
+
+    def prepare(job, netlists, folder):
+        folder.mkdir(parents=True)
+        return ["A", "B", "Q", "VDD", "VSS"]
+
+    # Each deck's states read back at the level that its nodeset on Q holds
+    def ngspice(job, folder, deck, log):
+        text = (folder / deck).read_text()
+        level = text.split(".nodeset v(Q)=")[1].split()[0]
+        for name in text.split("wrdata ")[1:]:
+            (folder / name.split()[0]).write_text(f"i(Vrail_VDD) v(Q)\n-1e-12 {level}\n")
+        return next(spent)
+
+    monkeypatch.setattr(simulate, "prepare", prepare)
+    monkeypatch.setattr(simulate, "ngspice", ngspice)
+    result = simulate.leakage(simulate.Job("gorse_cel2_1", read_corners()["tt"]), tmp_path, tmp_path / "out")
+    assert result["processes"] == 2 and result["core_seconds"] == 3.75
+
+
 @pytest.fixture
 def kit():
     if not os.environ.get("PDK_ROOT") or not shutil.which("ngspice"):

@@ -140,6 +140,8 @@ def main(argv=None):
     if arguments.jobs < 1:
         parser.error(f"--jobs {arguments.jobs} must be at least 1")
     logic = [name for name in dict.fromkeys(names) if not CELLS[name].physical]
+    if not logic:
+        parser.error(f"no cell with outputs among {', '.join(names)}")
 
     # A failed run must not leave an older table behind
     folder = arguments.out / corner.name

@@ -439,7 +439,7 @@ def flip_flop_cell(cell, results, path):
 
 def library_text(corner_name, folder, cells=None, limits=LIMITS):
     entry = corner(corner_name, limits)
-    names = cells or list(CELLS)
+    names = list(CELLS) if cells is None else list(cells)
     unknown = [name for name in names if name not in CELLS]
     if unknown:
         raise LibertyError(f"{', '.join(unknown)} is not a cell of the library")
@@ -478,12 +478,19 @@ def library_text(corner_name, folder, cells=None, limits=LIMITS):
     return "\n".join(lines) + "\n"
 
 
+class Parser(argparse.ArgumentParser):
+    """Usage errors in one line, without the usage text."""
+
+    def error(self, message):
+        raise SystemExit(f"gorse.characterise.liberty: {message}")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m gorse.characterise.liberty")
+    parser = Parser(prog="python -m gorse.characterise.liberty")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--results", default="build/characterise")
     parser.add_argument("--out", default="build/lib")
-    parser.add_argument("--cells", nargs="*")
+    parser.add_argument("--cells", nargs="+", help="default: every cell")
     arguments = parser.parse_args(argv)
     try:
         text = library_text(arguments.corner, Path(arguments.results) / arguments.corner, arguments.cells)
