@@ -1,6 +1,7 @@
 """Picture of a routed block with its redundant branches marked, from the routed GDS and DEF."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -19,6 +20,36 @@ MARKERS = {0: (1000, 0), 1: (1001, 0), 2: (1002, 0), "wellbreak": (1003, 0)}
 COLOURS = {0: 0xd62728, 1: 0x2ca02c, 2: 0x1f77b4, "wellbreak": 0x7f7f7f}
 SHOWN = {"Activ": 0x3fa03f, "GatPoly": 0xc03030, "Metal1": 0x4060ff, "Metal2": 0xd040d0, "NWell": 0xb0b0b0}
 PIXELS = (2400, 1600)
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
+def reason(error):
+    """First line of a KLayout error, without the file name and call that the caller gives anyway."""
+    first = (str(error).splitlines() or [""])[0]
+    return re.sub(r"(,? in file: .*| in \w+\.\w+)$", "", first)
+
+
+def read_gds(path):
+    """The layout of a GDS and its one top cell."""
+    try:
+        with open(path, "rb") as stream:
+            header = stream.read(len(GDS_HEADER))
+    except OSError as error:
+        raise Refusal(f"{path}: cannot read ({error.strerror})") from None
+    if not header:
+        raise Refusal(f"{path}: empty file, not a GDS")
+    if header != GDS_HEADER:
+        raise Refusal(f"{path}: not a GDS file (no GDS header record)")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise Refusal(f"{path}: unreadable GDS ({reason(error)})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = "".join(f" {name}" for name in sorted(cell.name for cell in tops)[:4])
+        raise Refusal(f"{path}: {len(tops)} top cells{names}, the picture shows one")
+    return layout, tops[0]
 
 
 def regions(def_path, lef_path):
@@ -42,16 +73,17 @@ def regions(def_path, lef_path):
 
 
 def draw(gds, def_path, lef_path, out):
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
+    layout, top = read_gds(gds)
     for key, boxes in regions(def_path, lef_path).items():
         target = top.shapes(layout.layer(*MARKERS[key]))
         for box in boxes:
             target.insert(db.DBox(*box))
 
     path = Path(out).with_suffix(".gds")
-    layout.write(str(path))
+    try:
+        layout.write(str(path))
+    except RuntimeError as error:
+        raise Refusal(f"{path}: not written ({reason(error)})") from None
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.load_layout(str(path), True)
@@ -70,7 +102,10 @@ def draw(gds, def_path, lef_path, out):
         view.set_layer_properties(layer, properties)
         layer.next()
     view.zoom_fit()
-    view.save_image(str(out), *PIXELS)
+    try:
+        view.save_image(str(out), *PIXELS)
+    except RuntimeError as error:
+        raise Refusal(f"{out}: not written ({reason(error)})") from None
 
 
 def main():

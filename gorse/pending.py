@@ -46,15 +46,27 @@ def read_built(path):
     except tomllib.TOMLDecodeError as error:
         raise PendingError(f"{path}: not TOML ({error})") from None
 
+    # Without entries of a kind, the release rows of that kind would pass unchecked
+    for kind, rows in (("fault", "release:fault"), ("bench", "release:study")):
+        entries = configuration.get(kind, [])
+        if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+            raise PendingError(f"{path}: {kind} is not a list of [[{kind}]] tables")
+        if not entries:
+            raise PendingError(f"{path}: no [[{kind}]] entry, so {rows} rows cannot be checked")
+
     faults = set()
-    for entry in configuration.get("fault", []):
+    for entry in configuration["fault"]:
         if "name" in entry:
             faults.add(entry["name"])
         elif "patch" in entry:
             faults.add(Path(entry["patch"]).stem)
         else:
             raise PendingError(f"{path}: a [[fault]] has neither name nor patch")
-    benches = {entry["name"] for entry in configuration.get("bench", []) if "name" in entry}
+    benches = set()
+    for entry in configuration["bench"]:
+        if "name" not in entry:
+            raise PendingError(f"{path}: a [[bench]] has no name")
+        benches.add(entry["name"])
     return faults, benches
 
 

@@ -61,6 +61,8 @@ def table(folder, expected=()):
     missing = [name for name in expected if name not in stages]
     if missing:
         raise StageError(f"no time was written for stage {', '.join(missing)}")
+    if not stages:
+        raise StageError(f"{folder}: no stage times (NAME.txt) in the folder")
     known = {name for _, names, _, _ in BUDGET for name in names}
     unknown = sorted(set(stages) - known)
     if unknown:

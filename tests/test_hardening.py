@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import klayout.rdb as rdb
 import pytest
 
@@ -218,6 +219,49 @@ def test_diffusion_on_a_rail_is_not_sensitive(tmp_path, kind, tied, counted):
     assert spacing == pytest.approx(expected, abs=0.001)
 
 
+def closest_marker(path):
+    """Polygons of the HR3 closest item, in nanometres."""
+    database = rdb.ReportDatabase("")
+    database.load(str(path))
+    found = db.Region()
+    for item in database.each_item():
+        if database.category_by_id(item.category_id()).path() == "HR3.closest":
+            for value in item.each_value():
+                if value.is_polygon():
+                    found.insert(value.polygon().to_itype(0.001))
+    return found
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("second", [
+    pytest.param((draw.FINGER_LENGTH, 0.0), id="abutting"),
+    pytest.param((draw.FINGER_LENGTH - 0.1, 0.0), id="overlapping"),
+    pytest.param((draw.FINGER_LENGTH, draw.FINGER_WIDTH), id="corner"),
+])
+def test_touching_copies_are_0_apart(tmp_path, second, reverse):
+    # The right source/drain of each device of the first copy meets the left one of the second copy's
+    # device, and the two merge into one diffusion that both copies share
+    x, y = second
+    placements = ((0.0, 0.0), second)
+    case = draw.scattered_copies(tmp_path / "case.gds", placements[::-1] if reverse else placements)
+    spacing = one(case, "--report", tmp_path / "case.lyrdb")["copy_spacing_um"]
+    assert spacing == 0 and spacing < SPACING
+    assert report(tmp_path / "case.lyrdb").get("HR3") == 1
+
+    shared, width = db.Region(), draw.FINGER_WIDTH
+    for shift in (0.0, draw.TWIN_SPAN):
+        shared.insert(draw.box(shift + draw.GATE_OFFSET + t.LENGTH_N, 0.0, shift + draw.FINGER_LENGTH, width))
+        shared.insert(draw.box(shift + x, y, shift + x + draw.GATE_OFFSET, y + width))
+    assert (closest_marker(tmp_path / "case.lyrdb") ^ shared.merged()).is_empty()
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_copies_1_nm_apart_do_not_touch(tmp_path, reverse):
+    placements = ((0.0, 0.0), (draw.FINGER_LENGTH + 0.001, 0.0))
+    case = draw.scattered_copies(tmp_path / "case.gds", placements[::-1] if reverse else placements)
+    assert one(case)["copy_spacing_um"] == pytest.approx(0.001, abs=1e-4)
+
+
 # HR4
 
 CORE, VOTER = "case_core", "case_voter"
@@ -427,6 +471,42 @@ def test_transistor_count_sums_subcircuits(tmp_path):
 def test_netlist_without_subcircuit_fails(tmp_path):
     case = draw.nmos_in_ring(tmp_path / "case.gds", 0.01)
     fails(run("--netlist", CASES / "no_subcircuit.spice", case), CASES / "no_subcircuit.spice")
+
+
+def test_continued_lines_are_joined(tmp_path):
+    case = draw.nmos_in_ring(tmp_path / "case.gds", 0.01)
+    done = run("--netlist", CASES / "continued.spice", case)
+    figures(done)
+    assert "matches the netlist" in done.stdout
+
+
+@pytest.mark.parametrize("netlist, cut", [
+    ("no_ends.spice", None),
+    ("cut_device.spice", "line 3 'X0 VSS G VSS'"),
+    ("cut_model.spice", "line 3 'X0 VSS G VSS VSS sg13_hv_nm'"),
+    ("cut_before_subckt.spice", "line 3 'X0 VSS G VSS'"),
+])
+def test_truncated_netlist_fails(tmp_path, netlist, cut):
+    # The layout holds the one NMOS that the whole netlist would, so only the netlist can be blamed
+    case = draw.nmos_in_ring(tmp_path / "case.gds", 0.01)
+    done = run("--netlist", CASES / netlist, case)
+    line = fails(done, CASES / netlist)
+    assert "subcircuit case has no .ends" in line and "truncated" in line and "layout" not in line
+    assert ("is a device line cut short" in line) == (cut is not None)
+    if cut:
+        assert cut in line
+    assert done.stdout == ""
+
+
+@pytest.mark.parametrize("netlist, reason", [
+    ("unknown_model.spice", "names sg13_hv_nfet, which is no MOS model and no subcircuit"),
+    ("mos_nodes.spice", "gives its MOS 3 nodes, not 4"),
+    ("wrong_ports.spice", "line 7 'X1 G half' gives half 1 node, not its 2 ports"),
+    ("stray_ends.spice", "line 3: .ends with no .subckt open"),
+])
+def test_device_line_that_cannot_be_counted_fails(tmp_path, netlist, reason):
+    case = draw.two_devices(tmp_path / "case.gds", "neighbours")
+    assert reason in fails(run("--netlist", CASES / netlist, case), CASES / netlist)
 
 
 # Inputs that must fail

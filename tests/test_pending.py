@@ -49,6 +49,25 @@ def test_garbled_configuration_fails():
         read_built(f"{CASES}/garbled.toml")
 
 
+@pytest.mark.parametrize("configuration, message", [
+    ("empty.toml", r"empty.toml: no \[\[fault\]\] entry, so release:fault rows cannot be checked"),
+    ("no_entries.toml", r"no_entries.toml: no \[\[fault\]\] entry"),
+    ("no_fault.toml", r"no_fault.toml: no \[\[fault\]\] entry"),
+    ("no_bench.toml", r"no_bench.toml: no \[\[bench\]\] entry, so release:study rows cannot be checked"),
+    ("fault_table.toml", r"fault_table.toml: fault is not a list of \[\[fault\]\] tables"),
+    ("nameless_bench.toml", r"nameless_bench.toml: a \[\[bench\]\] has no name"),
+])
+def test_configuration_that_cannot_check_release_rows_fails(configuration, message):
+    with pytest.raises(PendingError, match=message):
+        read_built(f"{CASES}/{configuration}")
+
+
+def test_command_refuses_a_configuration_without_entries(capsys):
+    assert main([f"{CASES}/open", "--configuration", f"{CASES}/no_entries.toml"]) == 1
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1 and "no_entries.toml: no [[fault]] entry" in lines[0]
+
+
 def test_command_exits_non_zero_on_a_finished_row(capsys):
     assert main([f"{CASES}/finished_cell", "--configuration", f"{CASES}/faults.toml"]) == 1
     assert "release:cell:gorse_inv_1 names a cell that the library has" in capsys.readouterr().err

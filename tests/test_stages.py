@@ -1,3 +1,7 @@
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from gorse.stages import BUDGET, TOTAL_BUDGET, StageError, projected, read_stage, table
@@ -65,6 +69,22 @@ def test_byte_that_is_not_utf8_fails(tmp_path):
     (tmp_path / "library.txt").write_bytes(b"library 1 1 \xff1\n")
     with pytest.raises(StageError, match=r"library.txt: byte 12 is not UTF-8"):
         table(tmp_path)
+
+
+@pytest.mark.parametrize("other", [None, "notes.log"])
+def test_folder_without_stage_times_fails(tmp_path, other):
+    if other:
+        (tmp_path / other).write_text("library 1 1 1\n")
+    with pytest.raises(StageError, match="no stage times"):
+        table(tmp_path)
+
+
+def test_command_refuses_a_folder_without_stage_times(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "gorse.stages", str(tmp_path)], capture_output=True, text=True,
+                          cwd=Path(__file__).resolve().parent.parent)
+    lines = done.stderr.strip().splitlines()
+    assert done.returncode != 0 and done.stdout == ""
+    assert len(lines) == 1 and f"{tmp_path}: no stage times" in lines[0], done.stderr
 
 
 def test_missing_folder_fails(tmp_path):

@@ -18,6 +18,7 @@ VDD_RAIL = (7.41, 7.71)
 
 # Transistor
 FINGER_LENGTH = 1.20
+FINGER_WIDTH = 0.90
 GATE_OFFSET = 0.35
 GATE_END = 0.18
 OXIDE_MARGIN = 0.34
@@ -107,7 +108,7 @@ def ring(sketch, kind, hole, gap=False, well="full", select=True, contacted=True
         sketch.add_region("NWell", outer.sized(grow) - inside, cell)
 
 
-def transistor(sketch, kind, left, bottom, width=0.90, cell=None):
+def transistor(sketch, kind, left, bottom, width=FINGER_WIDTH, cell=None):
     """One finger, Activ from (left, bottom), FINGER_LENGTH long and width wide, gate across it."""
     right, top = left + FINGER_LENGTH, bottom + width
     sketch.add("Activ", left, bottom, right, top, cell)

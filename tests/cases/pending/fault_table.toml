@@ -1,0 +1,5 @@
+[fault]
+name = "glitch_range"
+
+[[bench]]
+name = "glitch"

@@ -1,0 +1,5 @@
+[[fault]]
+name = "glitch_range"
+
+[[bench]]
+command = "make glitch"

@@ -1,0 +1,4 @@
+[[fault]]
+name = "glitch_range"
+command = "make glitch-test"
+says = "range"

@@ -1,0 +1,2 @@
+[library]
+cells = ["gorse_inv_1"]
