@@ -14,8 +14,8 @@ NETLIST = ROOT / "block/regbank16/regbank16.v"
 def simulate(folder, models):
     if not shutil.which("iverilog") or not shutil.which("vvp"):
         pytest.fail("the bank's gate-level run needs iverilog and vvp on PATH")
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "bank"), str(BENCH), str(NETLIST), *map(str, models)],
-                           capture_output=True, text=True)
+    build = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(folder / "bank"), str(BENCH), str(NETLIST),
+                            *map(str, models)], capture_output=True, text=True)
     if build.returncode != 0:
         return build.returncode, build.stderr
     run = subprocess.run(["vvp", "-n", str(folder / "bank")], capture_output=True, text=True)
@@ -45,13 +45,15 @@ def test_bank_with_an_inverted_voter_fails(tmp_path):
 
 
 def test_bank_whose_resets_set_every_copy_fails(tmp_path):
-    change = ("gorse_tmrdfrq_1", "<= 1'b0;", "<= 1'b1;")
+    change = ("gorse_tmrdfrq_1", "?  ?     0        ?        : ? : 0 ;", "?  ?     0        ?        : ? : 1 ;")
     code, out = simulate(tmp_path, models(tmp_path, change))
     assert "FAIL after reset" in out, out
 
 
 def test_one_copy_that_resets_wrong_is_outvoted(tmp_path):
-    change = ("gorse_tmrdfrq_1", "copy0 <= 1'b0;", "copy0 <= 1'b1;")
+    # Copy 0 stores the inverse of D and drives copy0 through an inverter, so that its reset sets copy0
+    change = ("gorse_tmrdfrq_1", "gorse_tmrdfrq_1_copy flop0 (copy0, D, CLK, RESET_B0, notifier);",
+              "gorse_tmrdfrq_1_copy flop0 (copy0_n, ~D, CLK, RESET_B0, notifier);\n    not (copy0, copy0_n);")
     code, out = simulate(tmp_path, models(tmp_path, change))
     assert code == 0 and "PASS" in out and "FAIL" not in out, out
 
