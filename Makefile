@@ -37,6 +37,9 @@ $(VENV): pyproject.toml
 # Cell lists and the site, from the generators
 ifeq ($(filter clean venv,$(MAKECMDGOALS)),)
 include build/cells.mk
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech),)
+$(error PDK_ROOT must name the folder that holds the ihp-sg13g2 kit, found "$(PDK_ROOT)")
+endif
 endif
 
 build/cells.mk: $(VENV) $(wildcard gorse/cells/*.py) gorse/template.py gorse/makevars.py
@@ -56,12 +59,12 @@ $(GDS): build/cells.mk $(shell find gorse -name '*.py')
 lef: build/lef/gorse.lef
 
 build/lef/gorse.lef: $(GDS) lef/write.tcl $(wildcard cells/*/*.spice)
-	$(PYTHON) -m gorse.abstracts --kit $(MAGICRC)
-	mkdir -p build/lef
+	rm -rf build/lef
+	$(PYTHON) -m gorse.abstracts --kit $(MAGICRC) --magic-copies build/lef/gds
 	GORSE_CELLS="$(CELLS)" GORSE_SITE="$(SITE)" GORSE_LEF=build/lef/gorse.lef GORSE_METAL2_PINS="$(METAL2_PINS)" \
-		magic -dnull -noconsole -rcfile $(MAGICRC) lef/write.tcl > build/lef/magic.log 2>&1 \
+		GORSE_GDS=build/lef/gds magic -dnull -noconsole -rcfile $(MAGICRC) lef/write.tcl > build/lef/magic.log 2>&1 \
 		|| { tail -20 build/lef/magic.log; exit 1; }
-	$(PYTHON) -m gorse.abstracts build/lef/gorse.lef
+	$(PYTHON) -m gorse.abstracts build/lef/gorse.lef --magic-log build/lef/magic.log
 
 # Characterisation runs on the netlists that sign-off extracts, then Liberty and Verilog delays follow
 characterise: gds
@@ -115,6 +118,7 @@ clean:
 
 # The platform holds expanded paths to the kit, ORFS and build/
 block-platform:
+	test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME must name the flow folder of OpenROAD-flow-scripts, found \"$(FLOW_HOME)\""; exit 1; }
 	mkdir -p $(BLOCK_PLATFORM)
 	$(PYTHON) -m gorse.block.platform > $(BLOCK_PLATFORM).sed
 	for file in config.mk make_tracks.tcl pdn.tcl setRC.tcl tapcell.tcl resize.tcl cts.tcl; do \
@@ -143,7 +147,7 @@ block-flow: block-platform build/lef/gorse.lef $(GDS)
 # Gate-level run of the bank's netlist in the cells' Verilog models
 block-sim:
 	mkdir -p $(BLOCK_WORK)/sim
-	iverilog -g2012 -o $(BLOCK_WORK)/sim/$(BLOCK) block/$(BLOCK)/$(BLOCK)_tb.v block/$(BLOCK)/$(BLOCK).v \
+	iverilog -g2012 -gspecify -o $(BLOCK_WORK)/sim/$(BLOCK) block/$(BLOCK)/$(BLOCK)_tb.v block/$(BLOCK)/$(BLOCK).v \
 		$(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
 	vvp -n $(BLOCK_WORK)/sim/$(BLOCK) > $(BLOCK_WORK)/sim/$(BLOCK).log
 	cat $(BLOCK_WORK)/sim/$(BLOCK).log

@@ -7,14 +7,21 @@ import sys
 from fractions import Fraction
 from pathlib import Path
 
+import klayout.db as db
+
 from gorse import template
 from gorse.cells import CELLS, generator
+from gorse.layers import LAYERS
 from gorse.lefdef import Refusal, microns, read_lef, read_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 ROUTING_LAYERS = ("Metal1", "Metal2")
 SUPPLIES = ("VDD", "VSS")
 SCRIPT_FOLDER = "[file dirname [file normalize [info script]]]"
+
+# The kit's Magic input style has no layer for the RadHard marker, which the LEF does not carry anyway
+MARKER = "RadHard"
+MAGIC_ERROR = re.compile(r"\berror\b", re.I)
 
 
 # Kit
@@ -46,6 +53,31 @@ def kit_files(magicrc):
     if not tech.is_file():
         raise Refusal(f"{tech} is missing, though {magicrc} loads it (PDK_ROOT {kit_root()})")
     return [magicrc, tech]
+
+
+# Magic's input and log
+
+def without_marker(source, target):
+    """A copy of a cell's GDS with every layer but the RadHard marker, for Magic to read."""
+    layout = db.Layout()
+    try:
+        layout.read(str(source))
+    except RuntimeError as error:
+        raise Refusal(f"{source}: cannot read the GDS ({str(error).splitlines()[0]})") from None
+    marker = layout.find_layer(*LAYERS[MARKER])
+    if marker is None:
+        raise Refusal(f"{source}: no {MARKER} marker on {LAYERS[MARKER][0]}/{LAYERS[MARKER][1]}")
+    layout.delete_layer(marker)
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(target))
+
+
+def magic_errors(log):
+    """Every line of Magic's log that reports an error, with its line number."""
+    lines = read_lines(log)
+    if not any("Generating LEF output" in line for _, line in lines):
+        raise Refusal(f"{log}: Magic wrote no LEF output")
+    return [f"{log}:{number}: {line.strip()}" for number, line in lines if MAGIC_ERROR.search(line)]
 
 
 # Library
@@ -114,15 +146,25 @@ def main(argv=None):
                                      description="Check the kit files Magic needs, or the LEF that Magic wrote.")
     parser.add_argument("lef", nargs="?", metavar="LEF")
     parser.add_argument("--kit", metavar="MAGICRC", help="check the magicrc and the tech file it loads")
+    parser.add_argument("--magic-copies", metavar="FOLDER", type=Path,
+                        help="write each cell's GDS from build/gds without the RadHard marker into FOLDER")
+    parser.add_argument("--magic-log", metavar="LOG", help="fail on any error line of Magic's log")
     arguments = parser.parse_args(argv)
-    if arguments.lef is None and arguments.kit is None:
-        parser.error("give a LEF, --kit MAGICRC or both")
+    if arguments.lef is None and arguments.kit is None and arguments.magic_copies is None:
+        parser.error("give a LEF, --kit MAGICRC or --magic-copies FOLDER")
+    if arguments.magic_log and arguments.lef is None:
+        parser.error("--magic-log goes with the LEF that Magic wrote")
 
     try:
         if arguments.kit:
             tech = kit_files(arguments.kit)[1]
             print(f"kit: {arguments.kit} loads {tech}")
-        failures = check(arguments.lef) if arguments.lef else []
+        if arguments.magic_copies:
+            for cell in CELLS:
+                without_marker(ROOT / "build" / "gds" / f"{cell}.gds", arguments.magic_copies / f"{cell}.gds")
+            print(f"{arguments.magic_copies}: {len(CELLS)} cells without the {MARKER} marker")
+        failures = magic_errors(arguments.magic_log) if arguments.magic_log else []
+        failures += check(arguments.lef) if arguments.lef else []
     except Refusal as refusal:
         print(f"FAIL {refusal}")
         return 1

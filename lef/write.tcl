@@ -1,10 +1,12 @@
 # Magic script: LEF abstracts of the gorse cells, with the site, in one file.
 # Run from the project root as
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc lef/write.tcl
-# with GORSE_CELLS, GORSE_METAL2_PINS (the cells among them with Metal2 spines), GORSE_SITE (name width height)
-# and GORSE_LEF (the output file) in the environment.
+# with GORSE_CELLS, GORSE_METAL2_PINS (the cells among them with Metal2 spines), GORSE_SITE (name width height),
+# GORSE_GDS (the folder of GDS copies that python3 -m gorse.abstracts --magic-copies writes without the
+# RadHard marker) and GORSE_LEF (the output file) in the environment.
 
 set cells $env(GORSE_CELLS)
+set gds_folder $env(GORSE_GDS)
 set metal2_pins $env(GORSE_METAL2_PINS)
 lassign $env(GORSE_SITE) site_name site_width site_height
 set output $env(GORSE_LEF)
@@ -44,7 +46,7 @@ gds flatglob *_core
 gds flatglob *_voter
 
 foreach cell $cells {
-    gds read build/gds/$cell.gds
+    gds read $gds_folder/$cell.gds
     load $cell
     select top cell
     property LEFclass [lef_class $cell]

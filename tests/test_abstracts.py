@@ -3,10 +3,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from gorse import abstracts
 from gorse.cells import CELLS
+from gorse.layers import LAYERS
 from gorse.lefdef import Refusal
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -149,3 +151,69 @@ def test_command_needs_an_argument():
     with pytest.raises(SystemExit) as stop:
         abstracts.main([])
     assert stop.value.code == 2
+
+
+# Magic's input and log
+
+BUILT = ROOT / "build" / "gds"
+
+
+def test_clean_magic_log_passes():
+    assert abstracts.magic_errors(CASES / "magic_clean.log") == []
+
+
+def test_error_line_in_the_magic_log_fails():
+    found = abstracts.magic_errors(CASES / "magic_marker.log")
+    assert len(found) == 1 and found[0].startswith(f"{CASES / 'magic_marker.log'}:3: Error while reading cell")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("magic_no_output.log", "Magic wrote no LEF output"),
+    ("missing.log", "cannot read"),
+    ("not_utf8.lef", "is not UTF-8 text"),
+])
+def test_unreadable_magic_log_fails(case, message):
+    with pytest.raises(Refusal, match=message):
+        abstracts.magic_errors(CASES / case)
+
+
+def test_lef_step_fails_on_an_error_line_of_the_log(capsys):
+    assert abstracts.main([str(LEF), "--magic-log", str(CASES / "magic_marker.log")]) == 1
+    out = capsys.readouterr().out.splitlines()
+    assert out[-1] == "FAIL with 1 failure" and "layer=68 type=0" in out[-2]
+
+
+def test_magic_copy_keeps_every_layer_but_the_marker(tmp_path):
+    source = BUILT / "gorse_inv_1.gds"
+    if not source.is_file():
+        pytest.fail(f"{source} is missing; run make gds first")
+    abstracts.without_marker(source, tmp_path / "gorse_inv_1.gds")
+
+    def shapes(path):
+        """Shape count of each layer, through the hierarchy."""
+        layout = db.Layout()
+        layout.read(str(path))
+        top = layout.top_cell()
+        counts = {}
+        for index in layout.layer_indexes():
+            info = layout.get_info(index)
+            counts[(info.layer, info.datatype)] = sum(1 for _ in top.begin_shapes_rec(index))
+        return counts
+
+    before, after = shapes(source), shapes(tmp_path / "gorse_inv_1.gds")
+    assert before.pop(LAYERS["RadHard"]) and LAYERS["RadHard"] not in after
+    assert after == before
+
+
+def test_magic_copy_of_a_gds_without_the_marker_fails(tmp_path):
+    layout = db.Layout()
+    layout.create_cell("gorse_inv_1").shapes(layout.layer(*LAYERS["Metal1"])).insert(db.Box(0, 0, 100, 100))
+    layout.write(str(tmp_path / "bare.gds"))
+    with pytest.raises(Refusal, match="no RadHard marker on 68/0"):
+        abstracts.without_marker(tmp_path / "bare.gds", tmp_path / "copy.gds")
+
+
+def test_magic_copy_of_a_garbled_gds_fails(tmp_path):
+    (tmp_path / "garbled.gds").write_bytes(b"\x00\x06\x00\x02\x02\x58not a library")
+    with pytest.raises(Refusal, match="garbled.gds: cannot read the GDS"):
+        abstracts.without_marker(tmp_path / "garbled.gds", tmp_path / "copy.gds")
