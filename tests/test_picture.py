@@ -81,14 +81,26 @@ def no_top(path):
     return path
 
 
+def empty(path):
+    path.write_bytes(b"")
+    return path
+
+
+def truncated(path):
+    """The small bank cut off before its end."""
+    whole = draw.bank(path.with_name("whole.gds")).read_bytes()
+    path.write_bytes(whole[:len(whole) - 40])
+    return path
+
+
 def junk(path):
     path.write_bytes(b"\x13\x37junk")
     return path
 
 
 @pytest.mark.parametrize("make, says", [
-    (lambda folder: CASES / "empty.gds", "empty file, not a GDS"),
-    (lambda folder: CASES / "truncated.gds", "unreadable GDS (Unexpected end-of-file"),
+    (lambda folder: empty(folder / "empty.gds"), "empty file, not a GDS"),
+    (lambda folder: truncated(folder / "truncated.gds"), "unreadable GDS (Unexpected end-of-file"),
     (lambda folder: junk(folder / "junk.gds"), "not a GDS file"),
     (lambda folder: no_top(folder / "no_top.gds"), "0 top cells"),
     (lambda folder: two_tops(folder / "two_tops.gds"), "2 top cells first second"),
