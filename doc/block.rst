@@ -49,7 +49,7 @@ The constraints put a 20 MHz clock on ``clk``. Inputs and outputs each take up t
 Placement
 ---------
 
-The three strobe copies and the three reset trees are branches 0, 1 and 2, named by their index (``strobe1_inv0``, ``voter1``, ``reset1_inv1`` and so on). A strike that upsets two branches of different index, or a branch and a core of another index in any bit, can outvote the third copy, so the hardening deck holds them to HR3 and HR4 as it holds the cores of one bit (see the hardening document). Regions alone would separate nothing, because the fill cells carry the NWell along the whole row, and rows that meet at a rail put cells 1.16 µm apart across VSS.
+The three strobe copies and the three reset trees are branches 0, 1 and 2, named by their index (``strobe1_inv0``, ``voter1``, ``reset1_inv1`` and so on). A strike that upsets two branches of different index, or a branch and a core of another index in any bit, can outvote the third copy, so the hardening deck holds them to HR3 and HR4 as it holds the cores of one bit (see the hardening document). Regions alone would separate nothing, because the fill cells carry the NWell along the whole row, and rows that meet at a rail put cells 1.16 µm apart across VSS (core 2 of ``bit0`` and ``strobe1_inv0`` in the bank that ``bash .ci/run`` placed and routed at cdabcd9, before the placement below).
 
 ``block/regbank16/place.tcl`` therefore places every cell of the bank itself, after floorplanning and before global placement, and fixes it there. Row 0 holds branch 0, a ``gorse_wellbreak_9``, branch 1, a second well break and branch 2, each branch in one run of its seven cells (two input inverters, the voter, two fan-out inverters and the two reset inverters), and after them the C-element and ``written_reg``, which serve no single branch. Row 1 is left for fill. Rows 2 to 9 hold two bits each. A bit breaks its own NWell at both ends, so neighbouring bits never share a well.
 
@@ -87,14 +87,38 @@ The library has no buffer, tie or diode cell yet, and several ORFS steps stop wi
 Checks
 ------
 
-After routing, ``python3 -m gorse.block.tracks`` reads the routed DEF and our LEF. It fails unless the DEF's Metal1 and Metal2 tracks match the template and every signal pin of every placed cell has a Metal2 track that crosses its Metal1 with room for a Via1 landing, or, for the Metal2 pins D and CLK of ``gorse_tmrdfrq_1``, crosses its Metal2 with room for a Via2 landing. OpenSTA then reads our Liberty at each corner, the routed netlist and its SPEF, and reports the worst setup and hold slack of the whole block and of the paths into the registers' D pins (``block/sta.tcl``). The clock is ideal, since the library has no clock buffer yet, and it is routed as an ordinary net. Sign-off's ``routed`` check runs the kit's DRC and LVS on the block's GDS and checks that it uses every row cell as now drawn, and its ``hardening`` bench runs our deck on the routed GDS with the branch names from the routed DEF.
+After routing, ``python3 -m gorse.block.tracks`` reads the routed DEF and our LEF. It fails unless the DEF's Metal1 and Metal2 tracks match the template and every signal pin of every placed cell has a Metal2 track that crosses its Metal1 with room for a Via1 landing, or, for the Metal2 pins D and CLK of ``gorse_tmrdfrq_1``, crosses its Metal2 with room for a Via2 landing. OpenSTA then reads our Liberty at each corner, the routed netlist and its SPEF, and reports the worst setup and hold slack of the whole block and of the paths into the registers' D pins (``block/sta.tcl``). The clock is ideal, since the library has no clock buffer yet, and it is routed as an ordinary net. Timed with a propagated clock instead, the bank fails, and this waits for the clock and reset trees. ``CORNER=tt sta -no_init -no_splash -exit benches/review/bank_propagated.tcl`` (and ``CORNER=ss``) printed the figures below on the bank that ``bash .ci/run`` routed at e208dcf. The SDC drives the clock port with one ``gorse_inv_1``, which carries 16 TMR clock pins of 31.5 fF and the 5.7 fF clock pin of ``written_reg``, 0.51 pF before wire. Each reset inverter carries 16 RESET_B pins of 10.2 fF and the 0.02 pF port load, 0.18 pF before wire, and the one of tree 0 also carries ``written_reg`` (0.19 pF). The capacitance limit of ``gorse_inv_1`` is 0.12 pF.
 
-``make block-sim`` runs the bank's netlist in the cells' Verilog models with Icarus Verilog (``block/regbank16/regbank16_tb.v``). It resets all three trees, writes one word with every strobe copy high, and then runs 100 clocks with the bus toggling and every strobe copy low. Since D still comes straight from the bus, it checks that every bit captures the word on the bus at each edge and that ``written`` falls again. The run that shows Q unchanged while the strobe is low needs the multiplexer. ``tests/test_block_sim.py`` shows that the run fails with an inverted voter or with resets that set every copy, and passes when only one copy resets wrongly, which the voter outvotes.
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+   * - hold slack with a propagated clock
+     - -2.356 ns
+     - -3.870 ns
+   * - setup slack with a propagated clock
+     - 9.015 ns
+     - 8.505 ns
+   * - clock slew (limit 2.0 ns)
+     - 3.155 ns
+     - 4.863 ns
+   * - load of the clock port
+     - 0.534 pF
+     - 0.524 pF
+   * - load of ``reset0_inv1`` to ``reset2_inv1``
+     - 0.205 to 0.222 pF
+     - 0.199 to 0.215 pF
+
+The reset inverters exceed their limit with the ideal clock as well, since their load does not depend on the clock. Sign-off's ``routed`` check runs the kit's DRC and LVS on the block's GDS and checks that it uses every row cell as now drawn, and its ``hardening`` bench runs our deck on the routed GDS with the branch names from the routed DEF.
+
+``make block-sim`` runs the bank's netlist in the cells' Verilog models with Icarus Verilog (``block/regbank16/regbank16_tb.v``). It resets all three trees, writes one word with every strobe copy high, and then runs 100 clocks with the bus toggling and every strobe copy low. Since D still comes straight from the bus, it checks that every bit captures the word on the bus at each edge and that ``written`` falls again. The run that shows Q unchanged while the strobe is low needs the multiplexer. ``tests/test_block_sim.py`` shows that the run fails with an inverted voter or with resets that set every copy, and passes when only one copy resets wrongly, which the voter outvotes. The run is compiled with ``-gspecify``, as are the benches of the two flip-flop models in ``tests/test_models.py``, so that the models' path delays apply. These runs check function and delays only. Icarus ignores the timing checks of the specify blocks, so no notifier fires in them even on a violation, which is a shortcoming of the simulator, and timing is left to OpenSTA.
 
 Results
 -------
 
-The figures come from ``make block`` and ``make block-slack`` (the ``block`` and ``block-slack`` stages of ``make test``) on this change.
+The figures were printed by ``make block`` and ``make block-slack`` (the ``block`` and ``block-slack`` stages of ``make test``) in ``bash .ci/run`` at 26214a6, on a clean clone pinned to 2 cores. ``copy_spacing_um`` and ``shared_wells`` come from sign-off's ``hardening`` bench in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -128,4 +152,4 @@ The figures come from ``make block`` and ``make block-slack`` (the ``block`` and
 
 The least copy spacing in the bank is that of cores 1 and 2 inside each bit, so every pair of branches and every branch against a core of another index is at least 5.38 µm away, and the distances under Placement show by hand how far.
 
-The flow runs with one thread, router seed 7 and at most 32 detailed routing iterations, and two runs gave identical DEFs. Our budget gives this stage 150 core-seconds, counted twice because it runs on one thread, and CI prints what it took. ``make test`` runs the flow beside characterisation, so it reads the committed Liberty. The slack above is taken afterwards from the Liberty just built.
+The flow runs with one thread, router seed 7 and at most 32 detailed routing iterations, and ``bash .ci/run`` at 26214a6, 0838a18 and 6b8a4e0 routed the same DEF. Our budget gives this stage 150 core-seconds, counted twice because it runs on one thread, and CI prints what it took. ``make test`` runs the flow beside characterisation, so it reads the committed Liberty. The slack above is taken afterwards from the Liberty just built.

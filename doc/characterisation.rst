@@ -90,13 +90,13 @@ A flip-flop's generator declares an ``ff`` group (``FLIP_FLOP = {"next_state": "
    * - leakage
      - an operating point in each settled state, steered by nodesets on Q and on the latch nodes that the generator names
 
-Every window and every pass check of a flip-flop waits 1 ns longer than a combinational arc would, because CLK to Q alone is about 0.7 ns at ss. A bisection run passes when Q ends within 10 % of the swing from the level it should hold: the new value after a setup or recovery, the old one after a hold or removal. Both ends of the range are simulated first. The top must pass and the bottom must fail, or the job stops and prints no value, so a constraint outside the range is never written. Then 8 steps halve the range, and the passing end is written. All nine grid points of one constraint share each ngspice process, so a constraint costs 9 processes. A pass needs only the final level, so bisection runs let ngspice choose its own time step up to 50 ps, while the delay tables take 20 steps over a guessed output edge. On ``gorse_tmrdfrq_1`` at tt, a 50 ps step instead of 20 ps moved 5 of the 54 constraint entries by one bisection step (13.7 ps) and left the rest and the pulse widths as they were. The whole cell took 548 core-seconds against 819 in the run before, though the two runs shared the machine with other work in different measure.
+Every window and every pass check of a flip-flop waits 1 ns longer than a combinational arc would, because CLK to Q alone is about 0.7 ns at ss. A bisection run passes when Q ends within 10 % of the swing from the level it should hold: the new value after a setup or recovery, the old one after a hold or removal. Both ends of the range are simulated first. The top must pass and the bottom must fail, or the job stops and prints no value, so a constraint outside the range is never written. Then 8 steps halve the range, and the passing end is written. All nine grid points of one constraint share each ngspice process, so a constraint costs 9 processes. A pass needs only the final level, so bisection runs let ngspice choose its own time step up to 50 ps, while the delay tables take 20 steps over a guessed output edge. On ``gorse_tmrdfrq_1`` at tt, in trials made while the cell was added (before 6a389c6, whose runs were not kept), a 50 ps step instead of 20 ps moved 5 of the 54 constraint entries by one bisection step (13.7 ps) and left the rest and the pulse widths as they were. The whole cell took 548 core-seconds against 819 in the trial before, though the two runs shared the machine with other work in different measure.
 
-The clear arc has four side states of D and CLK. In both flip-flops they change the clear delay by under 2 % and its slew by up to 7 %, but the largest energy is up to 1.8 times the smallest, so one run at the middle grid point times all four, and the tables are then run in two of them, the one with the slowest clear edge and the one with the largest energy (one, where they agree). Each entry keeps the worse of the two. On both flip-flops at tt the tables came out within 0.04 % of a run over all four side states, at half the cost. The delay and energy of all four at the middle point are kept in the job's results as ``side_delays_ns``.
+The clear arc has four side states of D and CLK. In trials on both flip-flops before 6a389c6, whose runs were not kept, they changed the clear delay by under 2 % and its slew by up to 7 %, but the largest energy was up to 1.8 times the smallest, so one run at the middle grid point times all four, and the tables are then run in two of them, the one with the slowest clear edge and the one with the largest energy (one, where they agree). Each entry keeps the worse of the two. In the same trials at tt, the tables of both flip-flops came out within 0.04 % of a run over all four side states, at half the cost. The delay and energy of all four at the middle point are kept in the job's results as ``side_delays_ns``.
 
 Inputs that are legal only when equal, such as the three resets of ``gorse_tmrdfrq_1``, are declared by the generator as a tied group (``TIED = (("RESET_B0", "RESET_B1", "RESET_B2"),)``). The first pin of a group leads, and the others move with its edges in every run. States, walks and leakage take only legal states. The clear may be written over the whole group, and the characteriser finds the one free pin whose level alone decides it in every legal state. Every pin of the group then gets the leader's clear arc, recovery, removal and pulse width, each measured with the whole group moving, and its own capacitance from its own source.
 
-The Liberty writes an ``ff`` group with its clear, ``setup_rising`` and ``hold_rising`` on D, ``recovery_rising`` and ``removal_rising`` on RESET_B, the pulse widths as ``min_pulse_width_high`` and ``min_pulse_width_low`` on their pins, a ``rising_edge`` arc and a ``clear`` arc (falling tables only) on Q, and the clock pin's energy when Q does not move. The Verilog model's ``specify`` block gets edge-sensitive paths and ``$setup``, ``$hold``, ``$recovery``, ``$removal`` and ``$width`` checks, each constraint taken as the larger of its rise and fall entries at the middle of its table.
+The Liberty writes an ``ff`` group with its clear, ``setup_rising`` and ``hold_rising`` on D, ``recovery_rising`` and ``removal_rising`` on RESET_B, the pulse widths as ``min_pulse_width_high`` and ``min_pulse_width_low`` on their pins, a ``rising_edge`` arc and a ``clear`` arc (falling tables only) on Q, and the clock pin's energy when Q does not move. The Verilog model's ``specify`` block gets edge-sensitive paths and ``$setup``, ``$hold``, ``$recovery``, ``$removal`` and ``$width`` checks, each constraint taken as the larger of its rise and fall entries at the middle of its table. Every check toggles the model's ``notifier``, which drives Q to X in a simulator that honours timing checks. Icarus Verilog does not, so our gate-level runs check function and delays only.
 
 Tables
 ------
@@ -113,12 +113,12 @@ Tables are 5 by 5.
    * - output load (pF)
      - 0.002, 0.007, 0.02, 0.05, 0.12
 
-The inverter's input is about 5.6 fF, so the middle load of 0.02 pF is close to four inverter inputs, and its output slew at that load falls between the 0.1 and 0.3 ns transitions. The largest load is about 21 inverter inputs, which is as much as a single-finger cell should drive. Output slews over the whole table stay inside the transition index at both corners.
+The inverter's input is about 5.6 fF (see Results), so the middle load of 0.02 pF is close to four inverter inputs, and its output slew at that load falls between the 0.1 and 0.3 ns transitions. The largest load is about 21 inverter inputs, which is as much as a single-finger cell should drive. In the committed Liberty files of 6a389c6, output slews over the whole table stay inside the transition index at both corners.
 
 Results
 -------
 
-The figures below were printed by ``python3 -m gorse.characterise.datasheet`` on ``lib/gorse_tt.lib``, ``lib/gorse_ss.lib`` and the kit's ``sg13g2_stdcell_typ_1p20V_25C.lib``. The FO4 load is four times the cell's own largest input capacitance, and the input slew is the cell's own output slew at that load. The delay is the mean of rise and fall, taken from the slowest arc.
+The figures below were printed by ``python3 -m gorse.characterise.datasheet`` on ``lib/gorse_tt.lib`` and ``lib/gorse_ss.lib`` as committed at 6a389c6 and on the kit's ``sg13g2_stdcell_typ_1p20V_25C.lib``. The FO4 load is four times the cell's own largest input capacitance, and the input slew is the cell's own output slew at that load. The delay is the mean of rise and fall, taken from the slowest arc.
 
 .. list-table::
    :header-rows: 1
@@ -242,7 +242,7 @@ The flip-flops get decks of their own on their extracted netlists at tt. For ``g
 Budget
 ------
 
-Our budget now allows 1,700 core-seconds for the characterisation of the whole first release (``gorse/stages.py``). The line was 900 until ``gorse_tmrdfrq_1`` was measured. With the cuts above, which halve the clear arc's runs, drop one clock edge and let bisection runs take 50 ps steps, the TMR flip-flop still takes about 1,100 core-seconds at both corners, so the line took 800 from those of the sign-off run and the register bank, which ran far below theirs. The table gives what ``python3 -m gorse.characterise`` printed in a run of ``.ci/run`` on a clean clone, pinned to 2 cores, on the change that added ``gorse_tmrdfrq_1``.
+Our budget now allows 1,700 core-seconds for the characterisation of the whole first release (``gorse/stages.py``). The line was 900 until ``gorse_tmrdfrq_1`` was measured. With the cuts above, which halve the clear arc's runs, drop one clock edge and let bisection runs take 50 ps steps, the TMR flip-flop still took about 1,100 core-seconds at both corners in ``bash .ci/run`` at cdabcd9, so the line took 800 from those of the sign-off run and the register bank, which ran far below theirs. The table gives what ``python3 -m gorse.characterise`` printed in that run, on a clean clone pinned to 2 cores.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before the first cells were drawn, three reviewers who had no part in the design read it with the requirements and worked concrete cases through it. One took ordinary operation, one limits, errors and mode changes, and one the budgets. A second and a third reading followed, the third after the first bank was routed. We keep each finding here with the case that showed it, what we changed, and the test or run that covers it. Where that test does not exist yet, the last column names the part of the library that will bring it, and ``signoff/pending`` holds a row for that part.
+Before the first cells were drawn, three reviewers who had no part in the design read it with the requirements and worked concrete cases through it. One took ordinary operation, one limits, errors and mode changes, and one the budgets. A second, a third and a fourth reading followed, the third after the first bank was routed and the fourth after the bank of TMR bits. We keep each finding here with the case that showed it, what we changed, and the test or run that covers it. Where that test does not exist yet, the last column names the part of the library that will bring it, and ``signoff/pending`` holds a row for that part.
 
 A case is serious when, as written, it ends in wrong register contents, in a check that passes a faulty part, or in a build or CI run that cannot pass. It is moderate when it makes a figure or a rule misleading but loses no data by itself.
 
@@ -174,7 +174,116 @@ After the first bank was routed, one more reviewer read the requirements, the de
    * - R17
      - serious
      - A reset pulse slightly wider than the 6-stage reset filter's delay clears the cores, but D returns to 0 only after reset-to-Q, the voter, the multiplexer and the D filter (about 1.2 ns more at tt). A clock edge in that gap writes the old value back into all three copies, which then agree.
-     - The reset filters reject longer than the hold loop at every corner, or reset forces the bit's D to 0 while it is held. The bank's constraints state the least reset width.
+     - The reset filters reject longer than the hold loop at every corner, or reset forces the bit's D to 0 while it is held. The bank's constraints state the least reset width. The fourth review withdrew the first remedy (R20).
      - A run of one bank bit with a reset pulse swept across the reset filter's threshold at tt and ss, with Q cleared in every case, which comes with the filters and the bank of TMR bits. Pending as ``release:case:reset_hold_loop``.
 
 The same reading worked several cases that held. The bank closes at 20 MHz at ss with 6.9 ns filters (about 38 of the 50 ns period), a delay line near L = 2 µm leaves at least three times the widest 1 pC pulse, a strike on a delay line is masked by its C-element, the farthest tie point is 2.956 µm from a contact, and a strike on one reset net clears one core only.
+
+Fourth review
+-------------
+
+After the TMR cell and its bank landed, the design changed in six places: one description per cell, the hardening deck inside the package, X-pessimistic models, characterisation at half the cost, a real clock tree timed with a propagated clock, and new locked rows for the flip-flop's critical charge and for the filters' rejection and curves. One more reviewer who had no part in the design read the requirements, the design and the locked limits, and worked the changed parts through by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 29 29
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R18
+     - serious
+     - Each reset tree drives 17 RESET_B pins, far above what one ``gorse_inv_1`` may drive, so design repair would split the nets with buffers that it names itself. The deck gives a branch only to an instance named after one, so such buffers would be judged against nothing, and two trees' buffers could share one NWell behind the filters. One 1 pC strike there clears two cores of every bit.
+     - The reset and strobe trees are built structurally from ``gorse_buf_2`` within their limits, and their nets and instances are ``dont_touch``. The deck gives a branch to every instance on a branch's nets and fails on one that has none.
+     - The ``hardening`` bench on the routed bank and a planted patch that puts an unnamed buffer of tree 1 beside tree 0, which come with the clock and reset trees. Pending as ``release:case:branch_connectivity`` and ``release:fault:unbranched_buffer``.
+   * - R19
+     - serious, not taken
+     - A hand estimate put the least critical charge of ``gorse_dfrq_1`` at ss near 25 to 30 fC, so the locked row of 50 fC could never pass.
+     - None. The feedback devices are full width and the struck nodes carry more capacitance than the estimate took, so the row stays.
+     - The ``seu`` bench and its hand check of one critical charge against the node's extracted capacitance and restoring current, which come with the single-event study. Pending as ``gorse:spec:dfrq_qcrit``.
+   * - R20
+     - serious
+     - A reset filter can never reject longer than an odd bit's hold loop, because that loop holds a filter of the same kind. A reset pulse of about 3.5 ns at ss clears every core, and an edge shortly after writes the old word back into the odd bits. Forcing D low at the multiplexer fails the same way, because the force passes the D filter.
+     - The first remedy of R17 is withdrawn. The release of each core's reset is delayed past the longest hold loop at ss, by combining the filtered reset with a delayed copy of itself, or D is forced low after the D filter.
+     - The R17 run of one bank bit at tt and ss, with the reset width swept from the reset filter's reject width to beyond the hold loop and the clock edge across the gap, which comes with the filters and the multiplexer. Pending as ``release:case:reset_hold_loop``.
+   * - R21
+     - serious
+     - The sign-off configuration lists the cells three times, and TOML cannot read the package's one list. A filter added to the library but not to the hardening command would never be opened by the deck.
+     - The deck takes its cell list from the package and fails on a missing GDS. The sign-off lists are generated from the package or held equal to it by a unit test, and the TMR cell's ``legal`` line is generated from its tied pins.
+     - ``test_signoff_library_agrees`` and the two ``test_edited_*`` tests in ``tests/test_platform.py`` already fail on a cell missing from either side of the library list or the hardening bench. The deck's own list and the generated ``legal`` line come with the single description of each cell. Pending as ``release:case:cell_lists``.
+   * - R22
+     - moderate
+     - Each cell's width range in the glitch study ended at twice its own ss delay, so the latch's widths and the filters' widths barely overlap. At every counted width one fitted curve is extrapolated, and ``curve_below`` could pass a filter whose threshold lies below the latch's.
+     - One width grid for the three cells, from 20 ps to twice the slowest filter's ss delay. The count uses only widths where both cells have measured points, and the study fails with fewer than four of them.
+     - The glitch study's test with a latch and a filter whose measured widths do not overlap, which must fail. Pending as ``release:case:glitch_common_widths``.
+   * - R23
+     - moderate
+     - Icarus Verilog ignores ``$setup`` and ``$hold``, and the whole ``specify`` block unless run with ``-gspecify``, so the bank's gate-level run cannot show a violation and no notifier ever gives X.
+     - Every gate-level run uses ``-gspecify`` and checks function and delays only. OpenSTA owns timing. The ignored timing checks are a shortcoming of the simulator, written down as such.
+     - ``make block-sim`` and the model benches of ``tests/test_models.py``, all compiled with ``-gspecify``. ``test_run_without_specify_fails`` shows that the benches notice a run without it. The propagated-clock timing of the bank comes with the clock tree (``release:case:propagated_clock``).
+
+Findings of the repairs after the third review
+----------------------------------------------
+
+A seeded draw of 25 one-line mutations over our own checking and measuring code at 6b8a4e0 (seed 61307), each run against the tests of its file, left seven real survivors, and a probe with bad inputs found one traceback and five silent successes. The models and logs below were found by building the library as a new user would. Each row names the test that now fails on the fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - finding
+     - repair
+     - covered by
+   * - ``pin == clock`` turned to ``pin != clock`` in the flip-flop's Liberty writer moved the clock energy from CLK to D and RESET_B.
+     - A test holds the energy to CLK alone.
+     - ``tests/test_liberty.py::test_clock_alone_carries_the_clock_energy``
+   * - A trailing comma after the last row of every table, which liberty-parser accepts and OpenSTA refuses.
+     - Every written Liberty is read back by OpenSTA, the one written from our test results and both built ones.
+     - ``test_written_liberty_of_every_cell_reads_in_opensta`` and ``test_built_liberty_reads_in_opensta`` in ``tests/test_liberty.py``, with ``test_table_with_a_trailing_comma_is_refused_by_opensta`` showing the refusal
+   * - The C-element walk's sources read the level before each step instead of after it, and no test built that deck.
+     - A test builds the walk deck of ``gorse_cel2_1`` and checks each source's corners.
+     - ``tests/test_state_cells.py::test_walk_deck_moves_each_input_in_the_order_of_the_walk``
+   * - ``low <= high`` turned to ``low < high`` made an active-high majority clear "not unate".
+     - Active-high and active-low clears, single and majority, are tested for their path and release edges.
+     - ``tests/test_specify.py::test_clear_edge_follows_the_sense_of_the_clear``
+   * - The leakage job's core-seconds could be subtracted, since the only test asked for a total above 0.
+     - A test with two stubbed decks of 1.25 and 2.5 core-seconds asks for 3.75.
+     - ``tests/test_state_cells.py::test_leakage_adds_the_core_seconds_of_each_deck``
+   * - The side transition of the flip-flop runs could move from 0.1 to 0.2 ns unnoticed.
+     - A test holds every untimed edge to the ramp of a 0.1 ns transition (0.1 / 0.6 ns).
+     - ``tests/test_sequential.py::test_pins_that_are_not_timed_move_with_the_ramp_of_a_0_1_ns_transition``
+   * - ``count < 1`` turned to ``count <= 1`` in the track check, since no case had one track.
+     - Cases with one Metal1 track (passes) and with none (fails).
+     - ``one_track.def`` and ``no_track.def`` in ``tests/test_block_tracks.py``
+   * - No test had two copies that touch, so the spacing returned for touching parts was never checked.
+     - Copies that abut, overlap or meet at a corner, in both orders, must give 0, and copies 1 nm apart must not.
+     - ``test_touching_copies_are_0_apart`` and ``test_copies_1_nm_apart_do_not_touch`` in ``tests/test_hardening.py``
+   * - ``block/picture.py`` gave a traceback on an empty or truncated GDS.
+     - One line naming the file, and exit 1.
+     - ``tests/test_picture.py::test_bad_gds_fails``
+   * - The hardening deck passed a netlist whose subcircuit has no ``.ends``, and blamed the layout for one cut inside a device line.
+     - The netlist is refused as truncated, naming the cut line where there is one.
+     - ``tests/test_hardening.py::test_truncated_netlist_fails`` and ``test_device_line_that_cannot_be_counted_fails``
+   * - ``python -m gorse.characterise.liberty --cells`` with no names wrote every cell.
+     - The option needs at least one name, as in ``gorse.characterise``.
+     - ``tests/test_liberty.py::test_no_cell_names_are_refused``
+   * - ``python -m gorse.characterise --cells gorse_tap_1 gorse_fill_1`` printed an empty table and exited 0.
+     - It refuses a list with no cell that has outputs.
+     - ``tests/test_characterise.py::test_bad_arguments_fail_with_one_line``
+   * - ``python -m gorse.pending`` passed a configuration holding no ``[[fault]]`` or ``[[bench]]``.
+     - It refuses a configuration that lacks either, since the release rows of that kind could not be checked.
+     - ``test_configuration_that_cannot_check_release_rows_fails`` and ``test_command_refuses_a_configuration_without_entries`` in ``tests/test_pending.py``
+   * - ``python -m gorse.stages`` on a folder without stage files printed every stage as not run and exited 0.
+     - It refuses such a folder.
+     - ``test_folder_without_stage_times_fails`` and ``test_command_refuses_a_folder_without_stage_times`` in ``tests/test_stages.py``
+   * - The flip-flop models were optimistic on X. A reset going from 1 to X loaded D, a clock going from 0 to X captured D, and a reset held low from time 0 could leave Q at X until the first edge.
+     - Each model is a primitive table with a level-sensitive clear and a notifier, which gives X wherever the outcome is unknown. Every generated timing check toggles the notifier.
+     - ``tests/test_models.py``, whose benches pass on the new models and fail on the old ones (``test_optimistic_always_block_model_fails``)
+   * - Magic's log held one error line per cell for the RadHard marker, for which the kit's input style has no layer, so a real error would have gone unseen.
+     - Magic reads copies of the GDS without the marker, and the LEF step fails on any error line of the log.
+     - ``test_error_line_in_the_magic_log_fails`` and ``test_lef_step_fails_on_an_error_line_of_the_log`` in ``tests/test_abstracts.py``
+   * - With a propagated clock the bank fails hold at both corners, because one ``gorse_inv_1`` drives all 17 clock pins (see the register bank document, Checks).
+     - The clock and reset trees built from ``gorse_buf_2``.
+     - The bank's propagated-clock timing, which comes with the clock tree. Pending as ``release:case:propagated_clock``.

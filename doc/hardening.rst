@@ -30,7 +30,7 @@ Our hardening rules sit beside the kit's rules inside the kit's RadHard marker. 
 Running the deck
 ----------------
 
-The deck takes one or more GDS files and prints the figures for each, after a line that names the file and what was found in it::
+The deck takes one or more GDS files and prints the figures for each, after a line that names the file and what was found in it. At 26214a6 it prints::
 
     $ build/venv/bin/python rules/hardening.py --report build/hardening.lyrdb build/gds/gorse_inv_1.gds
     build/gds/gorse_inv_1.gds: top cell gorse_inv_1, 2 transistors in 1 part, 10 contacted tie contacts
@@ -41,7 +41,7 @@ The deck takes one or more GDS files and prints the figures for each, after a li
 
 Every line of the form ``name = number`` is a figure, so that sign-off can judge each value printed under a name. ``copy_spacing_um`` is printed only for a layout that has two copies or branches to compare, and a plain line without ``=`` stands in its place otherwise. The other three figures are printed for every layout.
 
-A routed block is checked together with its DEF, which gives the instance names that the GDS lacks::
+A routed block is checked together with its DEF, which gives the instance names that the GDS lacks. On the bank that ``bash .ci/run`` routed at e208dcf it prints::
 
     $ build/venv/bin/python rules/hardening.py --def build/block/results/gorse/regbank16/base/6_final.def \
         build/block/results/gorse/regbank16/base/6_final.gds
@@ -57,7 +57,7 @@ A routed block is checked together with its DEF, which gives the instance names 
 
 ``--netlist FILE`` compares the number of transistors in each layout with the subcircuit of the same name in a SPICE netlist, including the subcircuits it places, and fails on a difference. A layout without a subcircuit of its name is noted and not compared. This lets a sign-off command bench read the extracted netlist that it is handed, and it shows that the deck sees the same transistors as LVS.
 
-The following figures were printed by ``build/venv/bin/python rules/hardening.py --def build/block/results/gorse/regbank16/base/6_final.def build/gds/*.gds build/block/results/gorse/regbank16/base/6_final.gds`` in a build of the eleven cells and the routed bank. ``gorse_tmrdfrq_1`` is the only cell with copies, so it is the only one that prints ``copy_spacing_um``.
+The following figures were printed by sign-off's ``hardening`` bench in ``bash .ci/run`` at 26214a6, which runs the deck with ``--def`` on the eleven cells and the routed bank. ``gorse_tmrdfrq_1`` is the only cell with copies, so it is the only one that prints ``copy_spacing_um``.
 
 .. list-table::
    :header-rows: 1
@@ -135,9 +135,9 @@ The following figures were printed by ``build/venv/bin/python rules/hardening.py
 
 In ``gorse_tmrdfrq_1`` the least spacing is that of cores 1 and 2, 9 sites apart, and ``tests/test_hardening.py`` holds it to a hand calculation from the generator's coordinates (0.49 + 4.32 + 0.57 = 5.38). Each core and the voter have an NWell of their own.
 
-The bank passes both rules. Its least spacing is that of cores 1 and 2 inside each bit, and no NWell holds PMOS of two branches or of a bit's core and another copy. Its branches sit in row 0, separated by ``gorse_wellbreak_9``, with a fill row between them and the bits (see the register bank document). An earlier placement that left branches to the placer put ``strobe2_hi`` of branch 2 beside ``voter1``, 1.02 µm apart, with two shared wells.
+The bank passes both rules. Its least spacing is that of cores 1 and 2 inside each bit, and no NWell holds PMOS of two branches or of a bit's core and another copy. Its branches sit in row 0, separated by ``gorse_wellbreak_9``, with a fill row between them and the bits (see the register bank document). In ``bash .ci/run`` at cdabcd9, where the placer still placed the branches, the ``hardening`` bench found ``strobe2_hi`` of branch 2 beside ``voter1``, 1.02 µm apart, and two shared wells.
 
-In a single cell the farthest point is the outer corner of the ntap side bar on the middle bar, at (-0.15, 3.46). The nearest contact is the first one in the VDD tie, whose near corner is at (0.16, 6.40), which gives the 2.956 of ``doc/template.rst``. In the bank, neighbours and taps cover those corners, and the farthest points lie on the lower edge of the ntap middle bars, halfway between two VDD tie contacts.
+In a single cell the farthest point is the outer corner of the ntap side bar on the middle bar, at (-0.15, 3.46). The nearest contact is the first one in the VDD tie, whose near corner is at (0.16, 6.40), which gives the 2.956 of the row template document (Tap policy). In the bank, neighbours and taps cover those corners, and the farthest points lie on the lower edge of the ntap middle bars, halfway between two VDD tie contacts.
 
 Devices, ties and rings
 -----------------------
@@ -177,7 +177,7 @@ The rails are the merged Metal1 shapes under a text ``VDD`` or ``VSS`` on Metal1
 Tie distance
 ------------
 
-HR2 is measured over P+ and N+ Activ, which is every Activ outside GatPoly, ties included, and the distance is Euclidean to the nearest edge of a contacted tie contact. The deck searches for the least radius at which the contacts, each grown by that radius, cover all of that Activ. A contact is grown by a polygon inscribed in the circle, so the grown shape falls a little short of the circle and the figure can only come out high. The search works on a copy of the layout on a 0.1 nm grid and closes in with a 16-sided polygon first and a 256-sided one after. On drawn test cases the printed figure lies up to 0.0002 µm above the drawn distance.
+HR2 is measured over P+ and N+ Activ, which is every Activ outside GatPoly, ties included, and the distance is Euclidean to the nearest edge of a contacted tie contact. The deck searches for the least radius at which the contacts, each grown by that radius, cover all of that Activ. A contact is grown by a polygon inscribed in the circle, so the grown shape falls a little short of the circle and the figure can only come out high. The search works on a copy of the layout on a 0.1 nm grid and closes in with a 16-sided polygon first and a 256-sided one after. On the tie-distance cases of ``tests/test_hardening.py``, the deck at 26214a6 prints up to 0.0002 µm above the drawn distance.
 
 Each step only has to look at what the previous step left uncovered, because a larger radius covers all that a smaller one did. This is what keeps the routed bank to seconds.
 
@@ -228,7 +228,8 @@ The deck exits non-zero, with one line on stderr that names the file and the fau
 * a cell places two different children twice or more, so its copies are ambiguous (a routed block checked without ``--def`` ends here, after its HR1 and HR2 figures)
 * a DEF is missing or holds a line that ``gorse.lefdef.read_def`` cannot read, two DEFs have the same ``DESIGN``, or a DEF's ``DESIGN`` is the top cell of no GDS given
 * a top-level instance matches no component or more than one, an instance without prBoundary holds GatPoly, or a placed ``gorse_`` component matches no instance
-* ``--netlist`` is given and a transistor count differs, or the netlist holds no subcircuit
+* ``--netlist`` is given and a transistor count differs, the netlist holds no subcircuit, or it is truncated (a subcircuit without ``.ends``, or a last device line cut short)
+* a netlist line names a model that is neither a MOS model nor one of its subcircuits, gives a device the wrong number of nodes, or closes a subcircuit that was never opened
 * the report database cannot be written
 
 The other files of the run are still checked and printed, so one bad file does not hide the rest.

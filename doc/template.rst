@@ -1,7 +1,7 @@
 Row template
 ============
 
-Every gorse row cell is 7.56 µm high and a whole number of sites wide. The site ``gorse_site`` is 0.48 by 7.56 with SYMMETRY Y, and rows are flipped in the usual way, so neighbouring rows share a rail. All numbers below are in micrometres. The values live once in ``gorse/template.py``, the kit rule values that they rest on in ``gorse/kit_rules.py``, and rule sections refer to the SG13G2 Layout Rules. Our own hardening rules HR1 to HR4 apply inside the kit's RadHard marker, and their statements and limits live in ``gorse/hardening_rules.py``. The stack-up checks and the hardening deck ``rules/hardening.py`` (doc/hardening.rst) read HR2 from there.
+Every gorse row cell is 7.56 µm high and a whole number of sites wide. The site ``gorse_site`` is 0.48 by 7.56 with SYMMETRY Y, and rows are flipped in the usual way, so neighbouring rows share a rail. All numbers below are in micrometres. The values live once in ``gorse/template.py``, the kit rule values that they rest on in ``gorse/kit_rules.py``, and rule sections refer to the SG13G2 Layout Rules. Our own hardening rules HR1 to HR4 apply inside the kit's RadHard marker, and their statements and limits live in ``gorse/hardening_rules.py``. The stack-up checks and the hardening deck ``rules/hardening.py`` (see the hardening deck document) read HR2 from there.
 
 Design
 ------
@@ -114,7 +114,7 @@ Checks of the template
 Metal1 tracks
 -------------
 
-Horizontal Metal1 tracks are 0.42 apart from y = 0. We call a track whole when a minimum-width wire on it keeps M1.b from every band where a cell may draw Metal1 (the device bands and the gate contacts), partial when it is free only where the cell draws nothing there, and blocked when it lies on or within spacing of the rails or the VDD strap. The strap and the rail together are 1.38 wide, so M1.e (0.22) applies next to them. The table is the output of ``python3 -m gorse.stackup``.
+Horizontal Metal1 tracks are 0.42 apart from y = 0. We call a track whole when a minimum-width wire on it keeps M1.b from every band where a cell may draw Metal1 (the device bands and the gate contacts), partial when it is free only where the cell draws nothing there, and blocked when it lies on or within spacing of the rails or the VDD strap. The strap and the rail together are 1.38 wide, so M1.e (0.22) applies next to them. The table is the output of ``python3 -m gorse.stackup`` at 1c4d436, which prints the same at 6b8a4e0.
 
 .. list-table::
    :header-rows: 1

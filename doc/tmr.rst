@@ -87,9 +87,9 @@ The cell is 132 sites wide. From left to right it holds a well break, core 0, th
 
 A gap of 5 sites is the least that keeps two NWells apart, 0.77 past each span's ntap side bars and NW.b (0.62) between them. The well breaks at both ends are as wide, because a neighbour's NWell reaches 0.77 into the cell. Each core's sensitive diffusions begin 0.57 inside its left edge (clk_n) and end 0.49 inside its right edge (slave_n), so the 9-site gap puts cores 1 and 2 0.49 + 4.32 + 0.57 = 5.38 apart, over the 5.0 of HR3. A gap of 8 sites would give 4.90. Cores 0 and 1 are 12.10 apart across the voter and its two gaps. Every NWell holds the PMOS of one core or of the voter alone (HR4).
 
-All wiring between the parts is on Metal2. D and CLK cannot stay on Metal1, since no Metal1 track crosses a logic cell, so they run as horizontal spines above the cores' own Metal2 (CLK at y = 5.10, D at y = 5.60) and rise over the voter's Metal2 (to 5.80 and 6.30). Each core's clock and data gate columns are carried up to their spine on Metal1. Q of cores 0 and 2 leaves from the core's own Q landing on the lane at y = 4.60, below the spines, which for core 2 runs over the whole of core 1, and drops to the voter in the gap beside it. Q of core 1 leaves on the lane at y = 2.84, between the core's own clock runs, and runs straight into the voter. The voter takes core 0 on B, core 1 on C and core 2 on A. No Metal2 of the cell comes within 0.355 of a rail, because the block's power grid stacks its vias from Metal4 down to the rails with Metal2 pads 0.29 high. A first layout ran two outputs under the cores at y = 0.335, and sign-off's ``routed`` check found four M2.b errors against those pads.
+All wiring between the parts is on Metal2. D and CLK cannot stay on Metal1, since no Metal1 track crosses a logic cell, so they run as horizontal spines above the cores' own Metal2 (CLK at y = 5.10, D at y = 5.60) and rise over the voter's Metal2 (to 5.80 and 6.30). Each core's clock and data gate columns are carried up to their spine on Metal1. Q of cores 0 and 2 leaves from the core's own Q landing on the lane at y = 4.60, below the spines, which for core 2 runs over the whole of core 1, and drops to the voter in the gap beside it. Q of core 1 leaves on the lane at y = 2.84, between the core's own clock runs, and runs straight into the voter. The voter takes core 0 on B, core 1 on C and core 2 on A. No Metal2 of the cell comes within 0.355 of a rail, because the block's power grid stacks its vias from Metal4 down to the rails with Metal2 pads 0.29 high. A first layout, drawn before 6a389c6 and not kept, ran two outputs under the cores at y = 0.335, and sign-off's ``routed`` check found four M2.b errors against those pads.
 
-The spines are the LEF pins of D and CLK. Magic would write every Metal2 shape of a spine into the pin. With two pins of about 45 µm, OpenROAD's pin access had not finished after 10 minutes, still in its search over patterns of access points. ``lef/write.tcl`` therefore writes the pins of this cell as their labelled shapes only, a piece of each spine over core 0 that crosses three Metal2 tracks, and the rest of the spine as obstruction. The router lands a Via2 on a pin where it crosses a Metal2 track. ``tests/test_cells.py`` and ``python3 -m gorse.block.tracks`` accept such a pin when a Via2 with the kit's least Metal2 enclosure (V2.a 0.19, V2.c 0.005 across, V2.c1 0.05 along) fits on it at a Metal2 track, and reject it otherwise.
+The spines are the LEF pins of D and CLK. Magic would write every Metal2 shape of a spine into the pin. In a trial before 6a389c6, not kept, with two pins of about 45 µm, OpenROAD's pin access had not finished after 10 minutes, still in its search over patterns of access points. ``lef/write.tcl`` therefore writes the pins of this cell as their labelled shapes only, a piece of each spine over core 0 that crosses three Metal2 tracks, and the rest of the spine as obstruction. The router lands a Via2 on a pin where it crosses a Metal2 track. ``tests/test_cells.py`` and ``python3 -m gorse.block.tracks`` accept such a pin when a Via2 with the kit's least Metal2 enclosure (V2.a 0.19, V2.c 0.005 across, V2.c1 0.05 along) fits on it at a Metal2 track, and reject it otherwise.
 
 While the cores were subcells, Magic's LEF gave pin Q Metal2 of other nets, which sign-off's ``lef`` check refused, so ``lef/write.tcl`` flattens ``*_core`` and ``*_voter`` parts as it flattens our PCells.
 
