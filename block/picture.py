@@ -1,7 +1,6 @@
 """Picture of a routed block with its redundant branches marked, from the routed GDS and DEF."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ import klayout.lay as lay  # noqa: E402
 
 from gorse.block.branches import branch  # noqa: E402
 from gorse.cells import well_breaks  # noqa: E402
+from gorse.gds import GdsError, read_gds, reason  # noqa: E402
 from gorse.layers import LAYERS  # noqa: E402
 from gorse.lefdef import PLACED, Refusal, read_def, read_lef  # noqa: E402
 
@@ -20,36 +20,6 @@ MARKERS = {0: (1000, 0), 1: (1001, 0), 2: (1002, 0), "wellbreak": (1003, 0)}
 COLOURS = {0: 0xd62728, 1: 0x2ca02c, 2: 0x1f77b4, "wellbreak": 0x7f7f7f}
 SHOWN = {"Activ": 0x3fa03f, "GatPoly": 0xc03030, "Metal1": 0x4060ff, "Metal2": 0xd040d0, "NWell": 0xb0b0b0}
 PIXELS = (2400, 1600)
-GDS_HEADER = b"\x00\x06\x00\x02"
-
-
-def reason(error):
-    """First line of a KLayout error, without the file name and call that the caller gives anyway."""
-    first = (str(error).splitlines() or [""])[0]
-    return re.sub(r"(,? in file: .*| in \w+\.\w+)$", "", first)
-
-
-def read_gds(path):
-    """The layout of a GDS and its one top cell."""
-    try:
-        with open(path, "rb") as stream:
-            header = stream.read(len(GDS_HEADER))
-    except OSError as error:
-        raise Refusal(f"{path}: cannot read ({error.strerror})") from None
-    if not header:
-        raise Refusal(f"{path}: empty file, not a GDS")
-    if header != GDS_HEADER:
-        raise Refusal(f"{path}: not a GDS file (no GDS header record)")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise Refusal(f"{path}: unreadable GDS ({reason(error)})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = "".join(f" {name}" for name in sorted(cell.name for cell in tops)[:4])
-        raise Refusal(f"{path}: {len(tops)} top cells{names}, the picture shows one")
-    return layout, tops[0]
 
 
 def regions(def_path, lef_path):
@@ -73,7 +43,10 @@ def regions(def_path, lef_path):
 
 
 def draw(gds, def_path, lef_path, out):
-    layout, top = read_gds(gds)
+    try:
+        layout, top = read_gds(gds)
+    except GdsError as error:
+        raise Refusal(f"{gds}: {error}") from None
     for key, boxes in regions(def_path, lef_path).items():
         target = top.shapes(layout.layer(*MARKERS[key]))
         for box in boxes:

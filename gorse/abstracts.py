@@ -7,10 +7,9 @@ import sys
 from fractions import Fraction
 from pathlib import Path
 
-import klayout.db as db
-
 from gorse import template
 from gorse.cells import CELLS, generator
+from gorse.gds import GdsError, read_gds
 from gorse.layers import LAYERS
 from gorse.lefdef import Refusal, microns, read_lef, read_lines
 
@@ -59,11 +58,10 @@ def kit_files(magicrc):
 
 def without_marker(source, target):
     """A copy of a cell's GDS with every layer but the RadHard marker, for Magic to read."""
-    layout = db.Layout()
     try:
-        layout.read(str(source))
-    except RuntimeError as error:
-        raise Refusal(f"{source}: cannot read the GDS ({str(error).splitlines()[0]})") from None
+        layout, _ = read_gds(source)
+    except GdsError as error:
+        raise Refusal(f"{source}: {error}") from None
     marker = layout.find_layer(*LAYERS[MARKER])
     if marker is None:
         raise Refusal(f"{source}: no {MARKER} marker on {LAYERS[MARKER][0]}/{LAYERS[MARKER][1]}")

@@ -17,12 +17,12 @@ import klayout.db as db  # noqa: E402
 import klayout.rdb as rdb  # noqa: E402
 
 from gorse.block.branches import branch  # noqa: E402
+from gorse.gds import GdsError, read_gds  # noqa: E402
 from gorse.hardening_rules import HARDENING_RULES, hardening_rule  # noqa: E402
 from gorse.layers import layer  # noqa: E402
 from gorse.lefdef import PLACED, Refusal, read_def  # noqa: E402
 from gorse.pcells import DRAW  # noqa: E402
 
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 # Ties, rails and rings
 RAIL_OF = {"ptap1": "VSS", "ntap1": "VDD"}
@@ -56,23 +56,6 @@ def labels(layout, top):
     for name in LABEL_LAYERS:
         found += db.Texts(top.begin_shapes_rec(layer(layout, name)))
     return found
-
-
-def read_gds(path):
-    if not path.is_file():
-        raise Fault("no such file")
-    with open(path, "rb") as stream:
-        if stream.read(4) != GDS_HEADER:
-            raise Fault("not a GDS file (no GDS header record)")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise Fault(f"unreadable GDS: {str(error).splitlines()[0]}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise Fault(f"{len(tops)} top cells ({' '.join(cell.name for cell in tops[:4])}), the deck checks one")
-    return layout, tops[0]
 
 
 # Parts, copies and branches
@@ -600,7 +583,10 @@ class Result:
 
 
 def check(path, netlist, designs, tops):
-    layout, top = read_gds(path)
+    try:
+        layout, top = read_gds(path)
+    except GdsError as error:
+        raise Fault(str(error)) from None
     tops.add(top.name)
     result = Result(path, top.name)
     scale = db.ICplxTrans(layout.dbu / RESOLUTION)

@@ -215,5 +215,5 @@ def test_magic_copy_of_a_gds_without_the_marker_fails(tmp_path):
 
 def test_magic_copy_of_a_garbled_gds_fails(tmp_path):
     (tmp_path / "garbled.gds").write_bytes(b"\x00\x06\x00\x02\x02\x58not a library")
-    with pytest.raises(Refusal, match="garbled.gds: cannot read the GDS"):
+    with pytest.raises(Refusal, match="garbled.gds: unreadable GDS"):
         abstracts.without_marker(tmp_path / "garbled.gds", tmp_path / "copy.gds")

@@ -103,7 +103,7 @@ def junk(path):
     (lambda folder: truncated(folder / "truncated.gds"), "unreadable GDS (Unexpected end-of-file"),
     (lambda folder: junk(folder / "junk.gds"), "not a GDS file"),
     (lambda folder: no_top(folder / "no_top.gds"), "0 top cells"),
-    (lambda folder: two_tops(folder / "two_tops.gds"), "2 top cells first second"),
+    (lambda folder: two_tops(folder / "two_tops.gds"), "2 top cells (first second)"),
     (lambda folder: folder / "absent.gds", "no such file"),
 ], ids=["empty", "truncated", "junk", "no_top", "two_tops", "absent"])
 def test_bad_gds_fails(tmp_path, make, says):

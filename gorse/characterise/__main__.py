@@ -1,6 +1,5 @@
 """Characterise cells at one corner into build/characterise/CORNER/CELL.json."""
 
-import argparse
 import json
 import os
 import re
@@ -9,7 +8,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from gorse.cells import CELLS as DRAWN
-from gorse.characterise import grid, measure, netlist, sequential, simulate
+from gorse.characterise import Parser, grid, measure, netlist, sequential, simulate
 from gorse.characterise.cells import CELLS, arcs, state_key
 from gorse.characterise.grid import significant
 from gorse.characterise.corners import read_corners
@@ -110,13 +109,6 @@ def simulate_all(work, netlists, out, workers):
     return results, errors
 
 
-class Parser(argparse.ArgumentParser):
-    """Usage errors in one line, without the usage text."""
-
-    def error(self, message):
-        raise SystemExit(f"gorse.characterise: {message}")
-
-
 def refuse(errors):
     for error in errors:
         print(f"gorse.characterise: {error}", file=sys.stderr)
@@ -125,7 +117,7 @@ def refuse(errors):
 
 def main(argv=None):
     corners = read_corners()
-    parser = Parser(prog="python3 -m gorse.characterise")
+    parser = Parser("gorse.characterise")
     parser.add_argument("--corner", required=True, choices=sorted(corners))
     parser.add_argument("--cells", nargs="+", help="default: every drawn cell")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())

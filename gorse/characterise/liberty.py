@@ -1,13 +1,12 @@
 """Liberty for one corner, from the characteriser's results in build/characterise/CORNER/."""
 
-import argparse
 import json
 import math
 import os
 import sys
 from pathlib import Path
 
-from gorse.characterise import grid
+from gorse.characterise import Parser, grid
 from gorse.characterise.cells import CELLS, arcs, evaluate, leakage_states, state_key, states, when
 from gorse.characterise.corners import LIMITS, read_corners
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -478,15 +477,8 @@ def library_text(corner_name, folder, cells=None, limits=LIMITS):
     return "\n".join(lines) + "\n"
 
 
-class Parser(argparse.ArgumentParser):
-    """Usage errors in one line, without the usage text."""
-
-    def error(self, message):
-        raise SystemExit(f"gorse.characterise.liberty: {message}")
-
-
 def main(argv=None):
-    parser = Parser(prog="python -m gorse.characterise.liberty")
+    parser = Parser("gorse.characterise.liberty")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--results", default="build/characterise")
     parser.add_argument("--out", default="build/lib")
