@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORNERS = tt ss
 
-# Routed block, run by ORFS in build/block on the platform written to build/platform
+# Routed block
 BLOCK = regbank16
 BLOCK_WORK = build/block
 BLOCK_PLATFORM = build/platform/gorse
@@ -12,10 +12,10 @@ ORFS = $(MAKE) -j1 --no-print-directory -C $(BLOCK_WORK) -f $(FLOW_HOME)/Makefil
 	DESIGN_CONFIG=$(CURDIR)/block/$(BLOCK)/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK)
 block_step = RESULTS_DIR=$(CURDIR)/$(BLOCK_RESULTS) openroad -exit -no_init -no_splash -threads 1 $(BLOCK_PLATFORM)/$(1).tcl
 
-# Each timed stage writes its name, user, system and wall seconds into build/stages/
+# Stage times for gorse.stages
 time_stage = mkdir -p build/stages && /usr/bin/time -o build/stages/$(1).txt -f "$(1) %U %S %e"
 
-# A recipe that fails leaves no target behind, so that the next run does not take it as built
+# No half-written targets
 .DELETE_ON_ERROR:
 
 .PHONY: all venv gds lef characterise update review test unit-tests library characterisation signoff pending stages clean \
@@ -23,7 +23,7 @@ time_stage = mkdir -p build/stages && /usr/bin/time -o build/stages/$(1).txt -f 
 
 all: lef characterise block-flow
 
-# Python packages, in a virtual environment that also sees the system's klayout
+# Python environment
 VENV = build/venv/.installed
 
 venv: $(VENV)
@@ -34,7 +34,7 @@ $(VENV): pyproject.toml
 		"klayout>=0.30" "pytest>=8" "liberty-parser>=0.0.29"
 	touch $@
 
-# Cell lists and the site, from the generators
+# Cell lists and site
 ifeq ($(filter clean venv,$(MAKECMDGOALS)),)
 include build/cells.mk
 ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech),)
@@ -42,17 +42,19 @@ $(error PDK_ROOT must name the folder that holds the ihp-sg13g2 kit, found "$(PD
 endif
 endif
 
-build/cells.mk: $(VENV) $(wildcard gorse/cells/*.py) gorse/template.py gorse/makevars.py
+build/cells.mk: $(VENV) $(wildcard gorse/cells/*.py) gorse/template.py gorse/lists.py
 	mkdir -p build
-	$(PYTHON) -m gorse.makevars > $@.partial
+	$(PYTHON) -m gorse.lists make > $@.partial
 	mv $@.partial $@
 
-# GDS is rebuilt only when a generator changes, so that a stage running beside another never sees it rewritten
+# GDS depends on the drawing code alone, to keep it in place when the characteriser or a check changes
 GDS = build/gds/.built
+DRAWING = $(wildcard gorse/cells/*.py gorse/pcells/*.py) gorse/template.py gorse/kit_rules.py gorse/layers.py \
+	gorse/build.py
 
 gds: $(GDS)
 
-$(GDS): build/cells.mk $(shell find gorse -name '*.py')
+$(GDS): build/cells.mk $(DRAWING)
 	$(PYTHON) -m gorse.build --out build/gds $(CELLS)
 	touch $@
 
@@ -66,7 +68,7 @@ build/lef/gorse.lef: $(GDS) lef/write.tcl $(wildcard cells/*/*.spice)
 		|| { tail -20 build/lef/magic.log; exit 1; }
 	$(PYTHON) -m gorse.abstracts build/lef/gorse.lef --magic-log build/lef/magic.log
 
-# Characterisation runs on the netlists that sign-off extracts, then Liberty and Verilog delays follow
+# Characterisation, Liberty and Verilog delays
 characterise: gds
 	signoff extract signoff/gorse.toml $(LOGIC)
 	for corner in $(CORNERS); do \
@@ -75,14 +77,14 @@ characterise: gds
 	done
 	$(PYTHON) -m gorse.characterise.specify --lib build/lib/gorse_tt.lib $(CELLS)
 
-# Committed views change only through make update, so that sign-off's rebuilt check can catch a stale one
+# Committed views and sign-off lists change only here, so that sign-off's rebuilt check catches a stale one
 update: lef characterise
+	$(PYTHON) -m gorse.lists signoff > signoff/gorse.cells.toml
 	cp build/lef/gorse.lef lef/gorse.lef
 	mkdir -p lib && cp $(foreach corner,$(CORNERS),build/lib/gorse_$(corner).lib) lib/
 	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 
-# The bank's flow reads the committed Liberty, so that it can run beside characterisation on the second core.
-# Its slack is then taken from the Liberty just built.
+# Full run, bank beside characterisation
 test: library
 	$(MAKE) --no-print-directory -j2 characterisation block
 	$(MAKE) -j1 --no-print-directory block-slack unit-tests signoff pending stages
@@ -116,7 +118,7 @@ stages:
 clean:
 	rm -rf build
 
-# The platform holds expanded paths to the kit, ORFS and build/
+# ORFS platform with expanded paths
 block-platform:
 	test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME must name the flow folder of OpenROAD-flow-scripts, found \"$(FLOW_HOME)\""; exit 1; }
 	mkdir -p $(BLOCK_PLATFORM)
@@ -129,8 +131,8 @@ block-platform:
 	done
 	grep -Hn '@[A-Z0-9_]*@' $(BLOCK_PLATFORM)/*; test $$? -eq 1 || { echo "$(BLOCK_PLATFORM): placeholders left unfilled"; exit 1; }
 
-# Every run starts from the netlist, so that the stage's time is a whole flow.
-# ORFS runs its steps one by one, because two of them are replaced by our own.
+# Start every run from the netlist, so that the stage time covers a whole flow. ORFS steps are called one
+# by one because our own scripts replace its resize and CTS steps.
 block-flow: block-platform build/lef/gorse.lef $(GDS)
 	rm -rf $(foreach folder,logs objects reports results,$(BLOCK_WORK)/$(folder)/gorse/$(BLOCK))
 	mkdir -p $(BLOCK_WORK)
@@ -144,7 +146,7 @@ block-flow: block-platform build/lef/gorse.lef $(GDS)
 	} > $(BLOCK_WORK)/$(BLOCK).log 2>&1 || { tail -40 $(BLOCK_WORK)/$(BLOCK).log; exit 1; }
 	for view in odb def gds v spef; do test -s $(BLOCK_RESULTS)/6_final.$$view || exit 1; done
 
-# Gate-level run of the bank's netlist in the cells' Verilog models
+# Gate-level simulation of the bank
 block-sim:
 	mkdir -p $(BLOCK_WORK)/sim
 	iverilog -g2012 -gspecify -o $(BLOCK_WORK)/sim/$(BLOCK) block/$(BLOCK)/$(BLOCK)_tb.v block/$(BLOCK)/$(BLOCK).v \
@@ -153,9 +155,9 @@ block-sim:
 	cat $(BLOCK_WORK)/sim/$(BLOCK).log
 	grep -q '^PASS' $(BLOCK_WORK)/sim/$(BLOCK).log
 
-# Picture of the routed bank with its branches marked
+# Picture of the routed bank
 block-picture:
-	$(PYTHON) block/picture.py $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.def build/lef/gorse.lef \
+	$(PYTHON) -m gorse.block.picture $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.def build/lef/gorse.lef \
 		$(BLOCK_WORK)/$(BLOCK).png
 
 block-tracks:
@@ -166,7 +168,7 @@ block-timing:
 		BLOCK=$(BLOCK) CORNER=$$corner RESULTS=$(BLOCK_RESULTS) sta -no_init -no_splash -exit block/sta.tcl || exit 1; \
 	done
 
-# Review benches, not part of make test
+# Review benches
 review:
 	signoff extract signoff/gorse.toml gorse_inv_1
 	mkdir -p build/review

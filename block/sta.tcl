@@ -1,4 +1,4 @@
-# Worst setup and hold slack of a routed block at one corner
+# Block slack at one corner
 set block $env(BLOCK)
 set corner $env(CORNER)
 set results $env(RESULTS)
@@ -13,7 +13,7 @@ set setup [worst_slack -max]
 set hold [worst_slack -min]
 puts [format "%s %s setup %.3f ns hold %.3f ns" $block $corner $setup $hold]
 
-# Worst setup and hold slack of the paths into the registers' data pins
+# Paths into register data pins
 set endpoints [all_registers -data_pins]
 foreach {delay name} {max setup min hold} {
     set paths [find_timing_paths -path_delay $delay -to $endpoints -group_path_count 1]

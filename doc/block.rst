@@ -55,7 +55,7 @@ The three strobe copies and the three reset trees are branches 0, 1 and 2, named
 
 The well break is nine sites of ties and rails with no NWell of its own. Across it, the nearest sensitive diffusions of two branches are the drains of their end inverters, 0.635 + 4.32 + 1.425 = 6.38 µm apart, and the NWells that reach into it from both sides stand 2.78 µm apart. The fill row keeps every branch cell at least 23.26 - 13.46 = 9.80 µm from the nearest core (the top of the PMOS band in row 0 against the bottom of the NMOS band in row 2).
 
-``make block`` also writes ``build/block/regbank16.png``, a picture of the routed bank drawn by ``block/picture.py`` from the routed GDS and DEF, with the three branches outlined in red, green and blue and the well breaks in grey.
+``make block`` also writes ``build/block/regbank16.png``, a picture of the routed bank drawn by ``python -m gorse.block.picture`` from the routed GDS and DEF, with the three branches outlined in red, green and blue and the well breaks in grey.
 
 Platform
 --------
@@ -150,6 +150,6 @@ The figures were printed by ``make block`` and ``make block-slack`` (the ``block
    * - gate-level run
      - 101 clocks, every bit as expected
 
-The least copy spacing in the bank is that of cores 1 and 2 inside each bit, so every pair of branches and every branch against a core of another index is at least 5.38 µm away, and the distances under Placement show by hand how far.
+The least copy spacing in the bank is that of cores 1 and 2 inside each bit, so every pair of branches and every branch against a core of another index is farther apart than the ``copy_spacing_um`` of the table, and the distances under Placement show by hand how far.
 
 The flow runs with one thread, router seed 7 and at most 32 detailed routing iterations, and ``bash .ci/run`` at 26214a6, 0838a18 and 6b8a4e0 routed the same DEF. Our budget gives this stage 150 core-seconds, counted twice because it runs on one thread, and CI prints what it took. ``make test`` runs the flow beside characterisation, so it reads the committed Liberty. The slack above is taken afterwards from the Liberty just built.

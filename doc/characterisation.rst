@@ -59,7 +59,7 @@ Where an arc has more than one side state (for ``gorse_maj3_1`` the arc A to X w
 State-holding cells
 -------------------
 
-The C-element ``gorse_cel2_1`` holds Q while A and B disagree, so an input edge moves the output only from the right stored state. Its generator declares the internal node beside its function (``STATE = {"IQ": "(A&B)|(IQ&(A|B))"}`` with ``OUTPUTS = {"Q": "IQ"}``), and the characteriser works out the rest from that. For each input it finds every settled state from which an edge of that input moves the output, and then a walk from power-up (every input low) through all of them, one input edge at a time. For the arc A to Q the walk is B rising, A rising (measured, Q rises with B = 1), B falling, and A falling (measured, Q falls with B = 0). Each grid point runs the whole walk as one transient, with piecewise-linear sources that `alter` moves from point to point. Every edge of the walk, measured or not, has the same ramp and the same hold time as a pulse of a combinational arc, and only the measured edges fill the tables.
+The C-element ``gorse_cel2_1`` holds Q while A and B disagree, so an input edge moves the output only from the right stored state. Its description declares the internal node beside its function (``state={"IQ": "(A&B)|(IQ&(A|B))"}`` with ``outputs={"Q": "IQ"}``), and the characteriser works out the rest from that. For each input it finds every settled state from which an edge of that input moves the output, and then a walk from power-up (every input low) through all of them, one input edge at a time. For the arc A to Q the walk is B rising, A rising (measured, Q rises with B = 1), B falling, and A falling (measured, Q falls with B = 0). Each grid point runs the whole walk as one transient, with piecewise-linear sources that `alter` moves from point to point. Every edge of the walk, measured or not, has the same ramp and the same hold time as a pulse of a combinational arc, and only the measured edges fill the tables.
 
 A walk that would put two output edges of one direction into one table is refused, as are an internal node that never settles, inputs at power-up that leave the node unknown, and a stored state that no input sequence reaches.
 
@@ -70,7 +70,7 @@ The Liberty describes the cell with a ``statetable`` group on the internal node 
 Flip-flops
 ----------
 
-A flip-flop's generator declares an ``ff`` group (``FLIP_FLOP = {"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"}``), and ``gorse/characterise/sequential.py`` measures it. Every run starts with the clear active, so Q is known, and each event of a run is a straight edge at a stated 50 % crossing. Pins that are not timed move with the ramp of a 0.1 ns transition, at least 1 ns from each other.
+A flip-flop's description declares an ``ff`` group (``flip_flop={"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"}``), and ``gorse/characterise/sequential.py`` measures it. Every run starts with the clear active, so Q is known, and each event of a run is a straight edge at a stated 50 % crossing. Pins that are not timed move with the ramp of a 0.1 ns transition, at least 1 ns from each other.
 
 .. list-table::
    :header-rows: 1
@@ -86,15 +86,15 @@ A flip-flop's generator declares an ``ff`` group (``FLIP_FLOP = {"next_state": "
    * - recovery and removal of RESET_B
      - the same bisection with RESET_B rising against CLK
    * - CLK high, CLK low and RESET_B low pulse widths
-     - the same bisection over the pulse width, with sharper 0.03 ns side edges
+     - the same bisection over the pulse width, with sharper 0.03 ns edges on the pins that are not timed
    * - leakage
-     - an operating point in each settled state, steered by nodesets on Q and on the latch nodes that the generator names
+     - an operating point in each settled state, steered by nodesets on Q and on the latch nodes that the cell's description names
 
 Every window and every pass check of a flip-flop waits 1 ns longer than a combinational arc would, because CLK to Q alone is about 0.7 ns at ss. A bisection run passes when Q ends within 10 % of the swing from the level it should hold: the new value after a setup or recovery, the old one after a hold or removal. Both ends of the range are simulated first. The top must pass and the bottom must fail, or the job stops and prints no value, so a constraint outside the range is never written. Then 8 steps halve the range, and the passing end is written. All nine grid points of one constraint share each ngspice process, so a constraint costs 9 processes. A pass needs only the final level, so bisection runs let ngspice choose its own time step up to 50 ps, while the delay tables take 20 steps over a guessed output edge. On ``gorse_tmrdfrq_1`` at tt, in trials made while the cell was added (before 6a389c6, whose runs were not kept), a 50 ps step instead of 20 ps moved 5 of the 54 constraint entries by one bisection step (13.7 ps) and left the rest and the pulse widths as they were. The whole cell took 548 core-seconds against 819 in the trial before, though the two runs shared the machine with other work in different measure.
 
 The clear arc has four side states of D and CLK. In trials on both flip-flops before 6a389c6, whose runs were not kept, they changed the clear delay by under 2 % and its slew by up to 7 %, but the largest energy was up to 1.8 times the smallest, so one run at the middle grid point times all four, and the tables are then run in two of them, the one with the slowest clear edge and the one with the largest energy (one, where they agree). Each entry keeps the worse of the two. In the same trials at tt, the tables of both flip-flops came out within 0.04 % of a run over all four side states, at half the cost. The delay and energy of all four at the middle point are kept in the job's results as ``side_delays_ns``.
 
-Inputs that are legal only when equal, such as the three resets of ``gorse_tmrdfrq_1``, are declared by the generator as a tied group (``TIED = (("RESET_B0", "RESET_B1", "RESET_B2"),)``). The first pin of a group leads, and the others move with its edges in every run. States, walks and leakage take only legal states. The clear may be written over the whole group, and the characteriser finds the one free pin whose level alone decides it in every legal state. Every pin of the group then gets the leader's clear arc, recovery, removal and pulse width, each measured with the whole group moving, and its own capacitance from its own source.
+Inputs that are legal only when equal, such as the three resets of ``gorse_tmrdfrq_1``, are declared in the cell's description as a tied group (``tied=(("RESET_B0", "RESET_B1", "RESET_B2"),)``). The first pin of a group leads, and the others move with its edges in every run. States, walks and leakage take only legal states. The clear may be written over the whole group, and the characteriser finds the one free pin whose level alone decides it in every legal state. Every pin of the group then gets the leader's clear arc, recovery, removal and pulse width, each measured with the whole group moving, and its own capacitance from its own source.
 
 The Liberty writes an ``ff`` group with its clear, ``setup_rising`` and ``hold_rising`` on D, ``recovery_rising`` and ``removal_rising`` on RESET_B, the pulse widths as ``min_pulse_width_high`` and ``min_pulse_width_low`` on their pins, a ``rising_edge`` arc and a ``clear`` arc (falling tables only) on Q, and the clock pin's energy when Q does not move. The Verilog model's ``specify`` block gets edge-sensitive paths and ``$setup``, ``$hold``, ``$recovery``, ``$removal`` and ``$width`` checks, each constraint taken as the larger of its rise and fall entries at the middle of its table. Every check toggles the model's ``notifier``, which drives Q to X in a simulator that honours timing checks. Icarus Verilog does not, so our gate-level runs check function and delays only.
 
@@ -226,7 +226,7 @@ For the flip-flop, ``--flip-flops`` prints the figures below on the same files. 
      - 27
      - 567
 
-The flip-flop is 2.07 times the area of the kit's, within our goal of 110 µm², because every device is full width for critical charge and the transmission-gate columns each carry both clock phases. It is 2.6 times slower from CLK to Q and draws about 16 times the clock energy, which is the 7.6 times of the larger swing and about twice the gate capacitance. The kit's flip-flop also has a Q_N output that ours lacks.
+The flip-flop is 2.07 times the area of the kit's, within our goal of 110 µm², because every NMOS fills its band and every PMOS is 1.65 of the widest 1.70, for critical charge and the transmission-gate columns each carry both clock phases. It is 2.6 times slower from CLK to Q and draws about 16 times the clock energy, which is the 7.6 times of the larger swing and about twice the gate capacitance. The kit's flip-flop also has a Q_N output that ours lacks.
 
 The TMR flip-flop's D input is about 28 fF, the three cores and the spine, so its load of four D inputs is 0.11 pF against 0.024 pF for ``gorse_dfrq_1``, and its CLK to Q includes the voter driving that load. Its clock energy is about three times the core's, and its leakage a little over three times.
 

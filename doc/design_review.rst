@@ -71,7 +71,7 @@ First review
      - moderate
      - The stack-up text and table disagreed (3.68 against 3.60), and 0.44 rails brought M1.e next to them and killed their neighbour tracks.
      - One table that sums to 7.56, with 0.30 rails.
-     - The M1.b and M1.e.width rows and ``test_free_metal1_tracks`` in ``tests/test_template.py``.
+     - The M1.b and M1.e.width rows and ``test_template_leaves_four_whole_metal1_tracks`` in ``tests/test_template.py``.
    * - R12
      - moderate
      - The kit's technology LEF gives Metal2 offset 0.0 and the installed ORFS platform other pitches, so most pins would land off-track.
@@ -96,7 +96,7 @@ Five more cases came from reading the design and the specification. All concern 
      - serious
      - Two buffers of different reset trees, abutted in one NWell, share one strike. Two copies of every bit clear and the hold path writes the vote into the third. The deck knows copies only as subcells of one cell, so it does not see this.
      - The bank labels each reset filter, reset buffer and strobe copy by branch and places each branch in a region of its own. The deck applies HR3 and HR4 between branches and against other branches' cores.
-     - The ``hardening`` bench on the routed bank, which names the branches from the routed DEF and gives ``copy_spacing_um = 5.3800`` and ``shared_wells = 0``. ``block/regbank16/place.tcl`` places each branch in a run of its own in row 0, between well breaks, and the fill row 1 between the branches and the bits. The planted ``copy_spacing`` and ``shared_wells`` faults fail those rows.
+     - The ``hardening`` bench on the routed bank, which names the branches from the routed DEF and gives the copy spacing and shared wells that the register bank document reports. ``block/regbank16/place.tcl`` places each branch in a run of its own in row 0, between well breaks, and the fill row 1 between the branches and the bits. The planted ``copy_spacing`` and ``shared_wells`` faults fail those rows.
    * - filter strike width
      - serious
      - A 1 pC strike on a one-finger gate output makes a pulse far wider than the filters reject, so a strike on the strobe voter lets every bit capture the bus.
@@ -165,7 +165,7 @@ After the first bank was routed, one more reviewer read the requirements, the de
      - serious
      - FILL and TAP carry the NWell across their width, so each row is one NWell from tap to tap. Two branches in one row, or a branch beside a TMR core of another index, share a well, and cells in adjacent rows sit 1.16 µm apart across VSS and 3.32 µm across VDD, both under HR3.
      - A well-break spacer cell with no NWell across its middle (at least 9 sites, so that HR3 holds across it) is placed as a fixed cell before filling, a fill-only row separates branch rows of different index, and the TMR cell breaks its own well at both ends.
-     - ``gorse_wellbreak_9`` and the fixed placement of ``block/regbank16/place.tcl``, checked by the ``hardening`` bench on the routed bank (``shared_wells = 0``, least spacing 5.38 µm inside the bits) and the planted ``shared_wells`` fault. ``gorse_tmrdfrq_1`` breaks its well at both ends (``tests/test_hardening.py`` on the built cell).
+     - ``gorse_wellbreak_9`` and the fixed placement of ``block/regbank16/place.tcl``, checked by the ``hardening`` bench on the routed bank (figures in the register bank document) and the planted ``shared_wells`` fault. ``gorse_tmrdfrq_1`` breaks its well at both ends (``tests/test_hardening.py`` on the built cell).
    * - R16
      - serious
      - The three cores of the TMR cell sit in one row, so D and CLK must cross a core or the voter, and no Metal1 track crosses a logic cell. The pins must join on Metal2, and both the LEF pin test and the bank's track check reject a Metal2-only pin today.
@@ -177,7 +177,7 @@ After the first bank was routed, one more reviewer read the requirements, the de
      - The reset filters reject longer than the hold loop at every corner, or reset forces the bit's D to 0 while it is held. The bank's constraints state the least reset width. The fourth review withdrew the first remedy (R20).
      - A run of one bank bit with a reset pulse swept across the reset filter's threshold at tt and ss, with Q cleared in every case, which comes with the filters and the bank of TMR bits. Pending as ``release:case:reset_hold_loop``.
 
-The same reading worked several cases that held. The bank closes at 20 MHz at ss with 6.9 ns filters (about 38 of the 50 ns period), a delay line near L = 2 µm leaves at least three times the widest 1 pC pulse, a strike on a delay line is masked by its C-element, the farthest tie point is 2.956 µm from a contact, and a strike on one reset net clears one core only.
+The same reading worked several cases that held. The bank closes at 20 MHz at ss with 6.9 ns filters (about 38 of the 50 ns period), a delay line near L = 2 µm leaves at least three times the widest 1 pC pulse, a strike on a delay line is masked by its C-element, the farthest tie point lies inside HR2 (row template document, Tap policy), and a strike on one reset net clears one core only.
 
 Fourth review
 -------------
@@ -212,7 +212,7 @@ After the TMR cell and its bank landed, the design changed in six places: one de
      - serious
      - The sign-off configuration lists the cells three times, and TOML cannot read the package's one list. A filter added to the library but not to the hardening command would never be opened by the deck.
      - The deck takes its cell list from the package and fails on a missing GDS. The sign-off lists are generated from the package or held equal to it by a unit test, and the TMR cell's ``legal`` line is generated from its tied pins.
-     - ``test_signoff_library_agrees`` and the two ``test_edited_*`` tests in ``tests/test_platform.py`` already fail on a cell missing from either side of the library list or the hardening bench. The deck's own list and the generated ``legal`` line come with the single description of each cell. Pending as ``release:case:cell_lists``.
+     - Done in the restructuring that gave each cell one description. The sign-off lists, the ``legal`` line and the hardening bench are generated into ``signoff/gorse.cells.toml``, and ``tests/test_lists.py`` fails on a cell missing from either side, on lists out of library order and on a ``legal`` line that differs from the tied pins. The deck checks every cell of the package in a folder, and ``tests/test_hardening.py::test_folder_without_a_cell_fails_naming_it`` removes the first, the TMR and the last cell's GDS in turn.
    * - R22
      - moderate
      - Each cell's width range in the glitch study ended at twice its own ss delay, so the latch's widths and the filters' widths barely overlap. At every counted width one fitted curve is extrapolated, and ``curve_below`` could pass a filter whose threshold lies below the latch's.
@@ -260,7 +260,7 @@ A seeded draw of 25 one-line mutations over our own checking and measuring code 
    * - No test had two copies that touch, so the spacing returned for touching parts was never checked.
      - Copies that abut, overlap or meet at a corner, in both orders, must give 0, and copies 1 nm apart must not.
      - ``test_touching_copies_are_0_apart`` and ``test_copies_1_nm_apart_do_not_touch`` in ``tests/test_hardening.py``
-   * - ``block/picture.py`` gave a traceback on an empty or truncated GDS.
+   * - ``block/picture.py`` (now ``gorse/block/picture.py``) gave a traceback on an empty or truncated GDS.
      - One line naming the file, and exit 1.
      - ``tests/test_picture.py::test_bad_gds_fails``
    * - The hardening deck passed a netlist whose subcircuit has no ``.ends``, and blamed the layout for one cut inside a device line.

@@ -1,7 +1,7 @@
 Hardening deck
 ==============
 
-Our hardening rules sit beside the kit's rules inside the kit's RadHard marker. They keep every transistor in a tie ring of its own and close to a contacted tie, and they keep the redundant copies of a TMR cell apart. The deck ``rules/hardening.py`` is a KLayout Python script that checks all four rules on the top cell of each GDS it is given. The statements and limits live in ``gorse/hardening_rules.py``, and the deck reads its limits from there.
+Our hardening rules sit beside the kit's rules inside the kit's RadHard marker. They keep every transistor in a tie ring of its own and close to a contacted tie, and they keep the redundant copies of a TMR cell apart. The deck is the Python package ``gorse.hardening``, run as ``python -m gorse.hardening``, and checks all four rules with KLayout's Python module on the top cell of each GDS it is given. The statements and limits live in ``gorse/hardening/rules.py``, and the deck reads its limits from there.
 
 .. list-table::
    :header-rows: 1
@@ -30,9 +30,15 @@ Our hardening rules sit beside the kit's rules inside the kit's RadHard marker. 
 Running the deck
 ----------------
 
-The deck takes one or more GDS files and prints the figures for each, after a line that names the file and what was found in it. At 26214a6 it prints::
+The deck takes the library cells from a folder and any further GDS files as arguments. ``--cells FOLDER`` checks ``FOLDER/NAME.gds`` for every cell in ``gorse.cells.NAMES``, in that order, and the files given as arguments are checked after the cells. The deck prints the figures of each file after a line that names the file and what was found in it. Sign-off's ``hardening`` bench runs::
 
-    $ build/venv/bin/python rules/hardening.py --report build/hardening.lyrdb build/gds/gorse_inv_1.gds
+    $ build/venv/bin/python -m gorse.hardening --netlist "$SIGNOFF_NETLIST" --report "$SIGNOFF_DIR/hardening.lyrdb" \
+        --cells build/gds --def build/block/results/gorse/regbank16/base/6_final.def \
+        build/block/results/gorse/regbank16/base/6_final.gds
+
+Before it became a package, the deck was a script that took every file as an argument, and the examples below were printed by that script at the commits they name. On the cells and the routed bank in ``build/`` when the deck was moved, the package printed the same lines as the script and wrote the same report database, apart from the report's generator field. For one cell, at 26214a6::
+
+    $ build/venv/bin/python -m gorse.hardening --report build/hardening.lyrdb build/gds/gorse_inv_1.gds
     build/gds/gorse_inv_1.gds: top cell gorse_inv_1, 2 transistors in 1 part, 10 contacted tie contacts
     unguarded_devices = 0
     tie_distance_um = 2.9565
@@ -43,7 +49,7 @@ Every line of the form ``name = number`` is a figure, so that sign-off can judge
 
 A routed block is checked together with its DEF, which gives the instance names that the GDS lacks. On the bank that ``bash .ci/run`` routed at e208dcf it prints::
 
-    $ build/venv/bin/python rules/hardening.py --def build/block/results/gorse/regbank16/base/6_final.def \
+    $ build/venv/bin/python -m gorse.hardening --def build/block/results/gorse/regbank16/base/6_final.def \
         build/block/results/gorse/regbank16/base/6_final.gds
     build/block/results/gorse/regbank16/base/6_final.gds: top cell regbank16, 1648 transistors in 87 parts, 3814 contacted tie contacts, 48 redundant copies and 16 voters in 16 cells, 21 instances named in 6_final.def on branches 0, 1, 2
     unguarded_devices = 0
@@ -133,7 +139,7 @@ The following figures were printed by sign-off's ``hardening`` bench in ``bash .
      - 5.3800
      - 0
 
-In ``gorse_tmrdfrq_1`` the least spacing is that of cores 1 and 2, 9 sites apart, and ``tests/test_hardening.py`` holds it to a hand calculation from the generator's coordinates (0.49 + 4.32 + 0.57 = 5.38). Each core and the voter have an NWell of their own.
+In ``gorse_tmrdfrq_1`` the least spacing is that of cores 1 and 2, which the TMR flip-flop document works out by hand (Layout), and ``tests/test_hardening.py`` holds the figure to the same calculation from the generator's coordinates.
 
 The bank passes both rules. Its least spacing is that of cores 1 and 2 inside each bit, and no NWell holds PMOS of two branches or of a bit's core and another copy. Its branches sit in row 0, separated by ``gorse_wellbreak_9``, with a fill row between them and the bits (see the register bank document). In ``bash .ci/run`` at cdabcd9, where the placer still placed the branches, the ``hardening`` bench found ``strobe2_hi`` of branch 2 beside ``voter1``, 1.02 µm apart, and two shared wells.
 
@@ -222,6 +228,7 @@ Faults
 The deck exits non-zero, with one line on stderr that names the file and the fault, in these cases:
 
 * no GDS file is given, a file is missing, or it is not a readable GDS with one top cell
+* ``--cells`` names a folder that does not exist, or one that lacks the GDS of a library cell
 * the top cell holds no Activ
 * no Metal1 shape carries a ``VDD`` label, or none carries a ``VSS`` label
 * the layout has Activ but no contacted tie, so HR2 has no figure (a fill cell with ties only passes)
@@ -239,13 +246,178 @@ What the deck leaves out
 
 The deck checks the whole top cell rather than only the RadHard marker, which every gorse cell draws over its whole outline. It checks nothing that the kit's DRC or LVS checks, such as spacings, enclosures, the latch-up distance LU.a, or which net a tie is on. For HR3 a rail is found on Metal1 only, so a source that reaches its rail through Via1 and Metal2 is taken as sensitive, which can only make ``copy_spacing_um`` smaller.
 
+Code
+----
+
+Reading, judging and reporting are kept apart, so that each rule is one function of the shapes it needs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - module of ``gorse.hardening``
+     - contents
+   * - ``layout``
+     - reads a GDS onto the 0.1 nm grid and finds its transistors, ties, rings, rail contacts and sensitive diffusions
+   * - ``hierarchy``
+     - finds the parts with their copy, voter and branch roles, and decides which pairs are judged
+   * - ``designs``
+     - reads the DEFs and matches their components to the top-level instances
+   * - ``netlist``
+     - counts the transistors of each subcircuit of the netlist
+   * - ``checks``
+     - ``guard_rings`` (HR1), ``tie_distance`` (HR2), ``copy_spacing`` (HR3) and ``shared_wells`` (HR4)
+   * - ``deck``
+     - runs the reading and the four rules on one layout
+   * - ``report``
+     - the printed lines and the report database
+   * - ``rules``
+     - the statements and limits of HR1 to HR4
+
 Tests
 -----
 
-``tests/test_hardening.py`` draws its layouts at test time with ``tests/cases/hardening/draw.py`` into pytest's temporary folder, so that no GDS is committed. It has a transistor 0.01 inside and 0.01 outside its ring, a ring with a gap, rings of the wrong kind and rings without their pSD or NWell, two parts in one ring, in neighbouring rings and in nested rings, and two PCell statics in one ring. For HR2 it has tie distances 0.01 either side of the limit, two unequal distances drawn in both orders, and the corner of ``gorse_inv_1`` and ``gorse_fill_1`` against the hand calculation above.
+``tests/test_hardening.py`` draws its layouts at test time with ``tests/cases/hardening/draw.py`` into pytest's temporary folder, so that no GDS is committed, and runs the deck as ``python -m gorse.hardening`` on them. The netlists and DEFs that it reads are in ``tests/cases/hardening``. Distances are in micrometres.
 
-For HR3 it has two copies 0.01 either side of the limit, three copies with unequal gaps in both orders, copies whose nearest bounding boxes are not their nearest diffusions, and a source/drain tied to VSS or VDD, on a floating pad or uncontacted. For HR4 it has two copies in one NWell and in wells of their own, a voter in a copy's well and in its own, and a plain cell of two different subcells in one well. The rules of which pairs are judged are tested directly, in both orders. A small block, ``draw.bank``, comes with the DEF texts ``tests/cases/hardening/bank_*.def``: two abutted branches of different index and of the same index, a branch beside a core of another index and of its own index, and DEFs with one component 1 DBU off, a wrong orientation, a component without an instance, a garbled line and another ``DESIGN``, as well as a missing DEF. The branch names are tested on names with and without an index, two-digit indices, and every instance of ``block/regbank16/regbank16.v``.
+.. list-table::
+   :header-rows: 1
 
-It also runs every library cell from ``build/gds`` and fails when one is missing, runs the routed bank with its DEF and requires it to pass all four rules, and checks that missing, garbled and truncated files, a missing rail label and transistors without a tie all fail.
+   * - case
+     - what it draws
+     - what must happen
+   * - ``test_nmos_is_guarded_only_inside_its_ring``
+     - an NMOS 0.01 inside and 0.01 outside its ptap1 ring
+     - 0 unguarded inside, 1 outside
+   * - ``test_ring_with_a_gap_does_not_guard``
+     - an NMOS in a ptap1 ring with a gap
+     - 1 unguarded
+   * - ``test_ring_of_the_wrong_kind_does_not_guard``
+     - an NMOS in an ntap1 ring, a PMOS in a ptap1 ring
+     - 1 unguarded
+   * - ``test_ring_without_its_select_or_well_does_not_guard``
+     - a ptap1 ring without pSD, an ntap1 ring without NWell
+     - 1 unguarded
+   * - ``test_pmos_in_ntap_ring_is_guarded``
+     - a PMOS in an ntap1 ring
+     - 0 unguarded
+   * - ``test_copies_need_rings_of_their_own``
+     - two parts in one ring, in neighbouring rings and in nested rings, and two PCell statics of the top cell in one ring
+     - 2 unguarded in the shared ring, 0 otherwise
+   * - ``test_report_lists_unguarded_devices``
+     - two parts in one ring
+     - two HR1 items in the report
+   * - ``test_tie_distance_is_reported_only_past_the_limit``
+     - Activ 2.99 and 3.01 from a tie contact
+     - the drawn distance within 0.005, and an HR2 item only for 3.01
+   * - ``test_larger_of_two_tie_distances_is_taken_in_either_order``
+     - arms of 2.50 and 2.80 on either side of a contact, in both orders
+     - 2.80
+   * - ``test_tie_distance_of_a_cell_matches_hand_calculation``
+     - ``gorse_inv_1`` and ``gorse_fill_1`` from their generators
+     - the hand calculation above within 0.005
+   * - ``test_copy_spacing_is_reported_only_under_the_limit``
+     - two copies 4.99 and 5.01 apart
+     - the drawn spacing within 0.001, and an HR3 item only for 4.99
+   * - ``test_least_of_three_copy_spacings_is_taken_in_either_order``
+     - three copies with gaps of 5.5 and 6.5, in both orders
+     - 5.5
+   * - ``test_nearest_copies_need_not_have_the_nearest_boxes``
+     - copies whose nearest bounding boxes are not their nearest diffusions
+     - 2.3 or 5.1, the true least distance
+   * - ``test_report_names_the_nearest_copies``
+     - three copies with gaps of 6.5 and 4.5
+     - an HR3 item that names cores 1 and 2, 4.5000 um apart
+   * - ``test_diffusion_on_a_rail_is_not_sensitive``
+     - an NMOS or PMOS source/drain contacted to its rail, on a floating pad, or uncontacted
+     - only the one on its rail is left out
+   * - ``test_touching_copies_are_0_apart``
+     - copies that abut, overlap or meet at a corner, in both orders
+     - 0, with one HR3 item that marks the shared diffusion
+   * - ``test_copies_1_nm_apart_do_not_touch``
+     - copies 1 nm apart, in both orders
+     - 0.001
+   * - ``test_wells_shared_by_copies_or_a_voter_are_counted``
+     - two copies in one NWell and in wells of their own, a voter in a copy's well and in its own
+     - 1 shared well naming both holders, or 0
+   * - ``test_plain_cell_has_no_copies``
+     - two different subcells in one NWell
+     - no ``copy_spacing_um`` and 0 shared wells
+   * - ``test_two_repeated_subcells_cannot_be_told_apart``
+     - a cell that places two different subcells twice each
+     - fails as ambiguous, after its HR1 and HR2 figures
+   * - ``test_pairs_are_judged_alike_in_both_orders``
+     - no layout, 14 pairs of roles
+     - the same answer in both orders
+   * - ``test_branch_is_read_from_the_instance_name``
+     - names with and without an index, and two-digit indices
+     - the branch index, or none
+   * - ``test_every_instance_of_the_bank_source_has_its_branch``
+     - every instance of ``block/regbank16/regbank16.v``
+     - ``strobeK``, ``resetK`` and ``voterK`` on branch K, the rest on none
+   * - ``test_branches_are_taken_from_the_def``
+     - ``draw.bank`` with two abutted branches of different and of the same index, and a branch beside a core of another and of its own index
+     - 2.4, 4.8, 3.0 and 4.8 apart, with 1, 0, 1 and 0 shared wells
+   * - ``test_def_that_does_not_fit_fails``
+     - DEFs with a component 1 DBU off, a wrong orientation, a component without an instance, a garbled line and another ``DESIGN``
+     - fails, naming the DEF
+   * - ``test_missing_def_fails``, ``test_two_defs_of_one_design_fail``
+     - a missing DEF, and two DEFs of one ``DESIGN``
+     - fails, naming the DEF
+   * - ``test_routed_bank_passes_with_its_def``
+     - the routed bank from ``make block``
+     - passes all four rules, with branches 0, 1 and 2
+   * - ``test_cells_are_checked_in_library_order_before_further_files``
+     - a folder with a passing layout under every cell name, and one more file
+     - the cells in library order, then the file
+   * - ``test_folder_without_a_cell_fails_naming_it``
+     - the same folder without the first cell, the TMR cell or the last cell
+     - fails with one line that names the missing GDS, and the other cells are still printed
+   * - ``test_missing_cell_folder_fails``
+     - no folder
+     - fails with one line, and prints nothing
+   * - ``test_every_built_cell_passes``
+     - ``--cells build/gds``
+     - every cell passes all four rules, and the test fails when a cell's GDS is missing
+   * - ``test_tmr_cores_keep_hr3_apart``
+     - the built ``gorse_tmrdfrq_1``
+     - the hand calculation from the generator within 0.001, at least 5.0
+   * - ``test_tmr_cores_and_voter_share_no_well``
+     - the built ``gorse_tmrdfrq_1``
+     - 0 shared wells
+   * - ``test_transistor_count_must_match_the_netlist``
+     - one NMOS against netlists of one and of two transistors
+     - passes on one, fails on two
+   * - ``test_transistor_count_sums_subcircuits``, ``test_continued_lines_are_joined``
+     - netlists with a subcircuit placed in another, and with ``+`` lines
+     - the count matches
+   * - ``test_netlist_without_subcircuit_fails``
+     - a netlist without ``.subckt``
+     - fails, naming the netlist
+   * - ``test_truncated_netlist_fails``
+     - netlists without ``.ends``, cut in a device line, in a model name and before the next ``.subckt``
+     - fails, naming the netlist and any line cut short, and prints nothing
+   * - ``test_device_line_that_cannot_be_counted_fails``
+     - an unknown model, a MOS with three nodes, a subcircuit given too few nodes and a stray ``.ends``
+     - fails, naming the line
+   * - ``test_missing_file_fails``, ``test_garbled_gds_fails``, ``test_truncated_gds_fails``
+     - a missing, a garbled and a truncated GDS
+     - fails, naming the file
+   * - ``test_one_bad_file_among_good_ones_fails``
+     - a good file and a missing one
+     - fails, and still prints the good one
+   * - ``test_empty_file_list_fails``
+     - no file
+     - fails with one line
+   * - ``test_missing_rail_label_fails``
+     - ties without a ``VDD`` or without a ``VSS`` label
+     - fails
+   * - ``test_transistors_without_ties_fail``, ``test_ties_whose_contacts_reach_no_rail_fail``
+     - transistors without a tie, and a ring whose contacts reach no rail
+     - fails
+   * - ``test_ties_alone_pass``
+     - a ring with no transistor
+     - passes
+   * - ``test_unwritable_report_fails``
+     - a report in a missing folder
+     - fails, naming the report
 
-Sign-off runs the deck as the ``hardening`` bench of ``signoff/gorse.toml`` on every library cell and on the routed bank, and judges the rows ``unguarded_devices``, ``tie_distance``, ``copy_spacing`` and ``shared_wells`` on every value printed. Sign-off also plants ``tests/faults/ring_kind.patch`` in a copy of the project, which makes the deck look for a ptap1 ring around every transistor, and the tests above must fail on it. Two more faults change ``gorse_tmrdfrq_1`` itself. ``copy_spacing.patch`` moves core 2 one site towards core 1 (4.90 µm), and ``shared_wells.patch`` draws NWell across the gap between them. Sign-off rebuilds the cell's GDS in the copy. The two tests of the built cell in ``tests/test_hardening.py`` fail on them as well. Each fault is a ``[[fault]]`` entry whose ``fails`` is the spec row, so sign-off runs the ``hardening`` bench on the copy and the row must fail.
+Sign-off runs the deck as the ``hardening`` bench of ``signoff/gorse.toml`` on every library cell and on the routed bank, and judges the rows ``unguarded_devices``, ``tie_distance``, ``copy_spacing`` and ``shared_wells`` on every value printed. Sign-off also plants ``tests/faults/ring_kind.patch`` in a copy of the project, which makes the deck look for a ptap1 ring around every transistor, and ``test_pmos_in_ntap_ring_is_guarded`` must fail on it. Two more faults change ``gorse_tmrdfrq_1`` itself (see the TMR flip-flop document, Sign-off and checks). ``copy_spacing.patch`` moves core 2 one site towards core 1, and ``shared_wells.patch`` draws NWell across the gap between them. Sign-off rebuilds the cell's GDS in the copy. The two tests of the built TMR cell fail on them as well. Each fault is a ``[[fault]]`` entry whose ``fails`` is the spec row, so sign-off runs the ``hardening`` bench on the copy and the row must fail.

@@ -1,7 +1,7 @@
 Row template
 ============
 
-Every gorse row cell is 7.56 µm high and a whole number of sites wide. The site ``gorse_site`` is 0.48 by 7.56 with SYMMETRY Y, and rows are flipped in the usual way, so neighbouring rows share a rail. All numbers below are in micrometres. The values live once in ``gorse/template.py``, the kit rule values that they rest on in ``gorse/kit_rules.py``, and rule sections refer to the SG13G2 Layout Rules. Our own hardening rules HR1 to HR4 apply inside the kit's RadHard marker, and their statements and limits live in ``gorse/hardening_rules.py``. The stack-up checks and the hardening deck ``rules/hardening.py`` (see the hardening deck document) read HR2 from there.
+Every gorse row cell is 7.56 µm high and a whole number of sites wide. The site ``gorse_site`` is 0.48 by 7.56 with SYMMETRY Y, and rows are flipped in the usual way, so neighbouring rows share a rail. All numbers below are in micrometres. The values live once in ``gorse/template.py``, the kit rule values that they rest on in ``gorse/kit_rules.py``, and rule sections refer to the SG13G2 Layout Rules. Our own hardening rules HR1 to HR4 apply inside the kit's RadHard marker, and their statements and limits live in ``gorse/hardening/rules.py``. The stack-up checks and the hardening deck ``python -m gorse.hardening`` (see the hardening deck document) read HR2 from there.
 
 Design
 ------
@@ -100,7 +100,7 @@ In a one-site cell the side bars of its two neighbours would stand 0.18 apart, w
 Tap policy
 ----------
 
-Every row cell ties its own wells through its rings (HR1), and no P+ or N+ Activ lies farther than 3.0 from a contact, ring Activ included. The 3.0 is the limit of our rule HR2 in ``gorse/hardening_rules.py``, far inside the kit's latch-up distance of 20 (LU.a, section 7.2). Ring contacts sit on the site centres, 0.48 apart, so the first contact of a run is 0.01 inside the ring hole. The farthest ring point is the outer corner of the ntap middle bar, 2.94 below and 0.31 beside the nearest VDD tie contact, which gives 2.956. The hardening deck measures the same distance on every built cell.
+Every row cell ties its own wells through its rings (HR1), and no P+ or N+ Activ lies farther than 3.0 from a contact, ring Activ included. The 3.0 is the limit of our rule HR2 in ``gorse/hardening/rules.py``, far inside the kit's latch-up distance of 20 (LU.a, section 7.2). Ring contacts sit on the site centres, 0.48 apart, so the first contact of a run is 0.01 inside the ring hole. The farthest ring point is the outer corner of the ntap middle bar, 2.94 below and 0.31 beside the nearest VDD tie contact, which gives 2.956. The hardening deck measures the same distance on every built cell.
 
 ``gorse_tap_1`` is a cell of ties only, and it also contacts both middle bars, with a strap to each rail on the site centre. The register bank places it at both ends of every row, and sign-off places it beside each cell it checks. The FILL cells carry the rings, the NWell and ThickGateOx across their width, so a row stays continuous.
 
@@ -109,7 +109,7 @@ A cell may also split its NWell into spans, each with its own ntap1 ring, as ``g
 Checks of the template
 ----------------------
 
-``gorse/stackup.py`` derives every enclosure and spacing above from ``gorse/template.py``, ``gorse/kit_rules.py`` and, for the tie distance, ``gorse/hardening_rules.py``, and ``python3 -m gorse.stackup`` prints them. ``tests/test_template.py`` compares each measure on the template with a value worked out by hand from the numbers above (for example 0.42 - 0.08 - 0.15 = 0.19 from the VSS rail to the first Metal1 track), so a formula that gives a wrong value on the template fails. It also passes the template, passes a case moved exactly to each limit, and fails a case moved 0.01 past it, one number at a time.
+``gorse/stackup.py`` derives every enclosure and spacing above from ``gorse/template.py``, ``gorse/kit_rules.py`` and, for the tie distance, ``gorse/hardening/rules.py``, and ``python3 -m gorse.stackup`` prints them. ``tests/test_template.py`` compares each measure on the template with a value worked out by hand from the numbers above (for example 0.42 - 0.08 - 0.15 = 0.19 from the VSS rail to the first Metal1 track), so a formula that gives a wrong value on the template fails. It also passes the template, passes a case moved exactly to each limit, and fails a case moved 0.01 past it, one number at a time.
 
 Metal1 tracks
 -------------
@@ -171,10 +171,10 @@ Cells
      - solid ties, contacted only under the rails
    * - ``gorse_fill_2``, ``_4``, ``_8``
      - 2, 4, 8
-     - both rings and nothing else
+     - both rings, with the NWell and ThickGateOx across the width, and no devices
    * - ``gorse_wellbreak_9``
      - 9
-     - a ptap1 ring and the rails, with no NWell, so that it breaks a row's well between redundant branches
+     - a ptap1 ring, the rails and ThickGateOx, with no NWell, so that it breaks a row's well between redundant branches
 
 The inverter uses the full height of both device bands with one finger each. That costs no area, because the width of the cell is set by its gates, contacts and keep-outs and not by W, and it gives the output node more charge to upset. Its P to N width ratio of 1.9 is meant to offset the lower hole mobility, and characterisation will show how well rise and fall balance. We chose five sites so that both gates sit on the Metal2 track at x = 1.20, which crosses pin A, and the output strap on the track at x = 1.68, which crosses pin Y. A four-site inverter has not been tried.
 

@@ -96,7 +96,7 @@ While the cores were subcells, Magic's LEF gave pin Q Metal2 of other nets, whic
 Area
 ----
 
-The cell covers 63.36 by 7.56, which is 479.0 µm². The three cores take 326.6 µm², the voter 47.2 µm² and the well breaks and gaps 105.2 µm². Our goal was at most 277 µm², what three kit flip-flops, a kit majority gate and a level shifter cost for one bit, so the cell is 1.73 times that goal. The cores alone already exceed it, since each ``gorse_dfrq_1`` is 2.07 times the kit's ``sg13g2_dfrbp_1``.
+The cell covers 63.36 by 7.56, which is 479.0 µm². The three cores take 326.6 µm², the voter 47.2 µm² and the well breaks and gaps 105.2 µm². Our goal was at most 277 µm², what three kit flip-flops, a kit majority gate and a level shifter cost for one bit, so the cell is 1.73 times that goal. The cores alone already exceed it, since each ``gorse_dfrq_1`` is about twice the kit's ``sg13g2_dfrbp_1`` (characterisation document, Results).
 
 Sign-off and checks
 -------------------

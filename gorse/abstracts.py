@@ -8,7 +8,7 @@ from fractions import Fraction
 from pathlib import Path
 
 from gorse import template
-from gorse.cells import CELLS, generator
+from gorse.cells import DESCRIPTIONS, NAMES
 from gorse.gds import GdsError, read_gds
 from gorse.layers import LAYERS
 from gorse.lefdef import Refusal, microns, read_lef, read_lines
@@ -18,12 +18,12 @@ ROUTING_LAYERS = ("Metal1", "Metal2")
 SUPPLIES = ("VDD", "VSS")
 SCRIPT_FOLDER = "[file dirname [file normalize [info script]]]"
 
-# The kit's Magic input style has no layer for the RadHard marker, which the LEF does not carry anyway
+# Marker and Magic errors
 MARKER = "RadHard"
 MAGIC_ERROR = re.compile(r"\berror\b", re.I)
 
 
-# Kit
+# Kit files
 
 def kit_root():
     return os.environ.get("PDK_ROOT") or "not set"
@@ -78,7 +78,7 @@ def magic_errors(log):
     return [f"{log}:{number}: {line.strip()}" for number, line in lines if MAGIC_ERROR.search(line)]
 
 
-# Library
+# Schematic pins and outline
 
 def pin_info(cell):
     """Pins of the *.PININFO line of the cell's schematic, in order, each with its direction (I, O or B)."""
@@ -98,11 +98,11 @@ def pin_info(cell):
 
 def outline(cell):
     """Width and height of the cell's row outline."""
-    sites = generator(cell).SITES
+    sites = DESCRIPTIONS[cell].sites
     return sites * Fraction(str(template.SITE_WIDTH)), Fraction(str(template.ROW_HEIGHT))
 
 
-# Macros
+# Macro checks
 
 def judge_macro(macro, cell, lef):
     failures = []
@@ -124,7 +124,7 @@ def judge_macro(macro, cell, lef):
     return failures
 
 
-def check(lef, cells=CELLS):
+def check(lef, cells=NAMES):
     """Failures of the LEF against the cells, one line each."""
     macros = read_lef(lef)
     failures = []
@@ -158,9 +158,9 @@ def main(argv=None):
             tech = kit_files(arguments.kit)[1]
             print(f"kit: {arguments.kit} loads {tech}")
         if arguments.magic_copies:
-            for cell in CELLS:
+            for cell in NAMES:
                 without_marker(ROOT / "build" / "gds" / f"{cell}.gds", arguments.magic_copies / f"{cell}.gds")
-            print(f"{arguments.magic_copies}: {len(CELLS)} cells without the {MARKER} marker")
+            print(f"{arguments.magic_copies}: {len(NAMES)} cells without the {MARKER} marker")
         failures = magic_errors(arguments.magic_log) if arguments.magic_log else []
         failures += check(arguments.lef) if arguments.lef else []
     except Refusal as refusal:
@@ -168,7 +168,7 @@ def main(argv=None):
         return 1
 
     if arguments.lef:
-        print(f"{arguments.lef}: {len(CELLS)} cells judged")
+        print(f"{arguments.lef}: {len(NAMES)} cells judged")
     for failure in failures:
         print(f"FAIL {failure}")
     count = len(failures)

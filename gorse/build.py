@@ -1,23 +1,22 @@
 """Write build/gds/CELL.gds for each cell named, or for all."""
 
 import argparse
-import importlib
 from pathlib import Path
 
-from gorse.cells import CELLS
+from gorse.cells import NAMES, module
 
 
 def main():
     parser = argparse.ArgumentParser(prog="python -m gorse.build")
-    parser.add_argument("cells", nargs="*", default=CELLS)
+    parser.add_argument("cells", nargs="*", default=NAMES)
     parser.add_argument("--out", default="build/gds")
     arguments = parser.parse_args()
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     for name in arguments.cells:
-        if name not in CELLS:
+        if name not in NAMES:
             raise SystemExit(f"gorse.build: {name} is not a gorse cell")
-        importlib.import_module(f"gorse.cells.{name}").draw().write(out / f"{name}.gds")
+        module(name).draw().write(out / f"{name}.gds")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-# SG13G2 layer numbers, as named in the kit's layer properties file.
+"""SG13G2 layer numbers, named as in the kit's layer properties file."""
 
 LAYERS = {
     "Activ": (1, 0),

@@ -58,7 +58,7 @@ def read_lines(path):
     return list(enumerate(text.splitlines(), 1))
 
 
-# LEF
+# LEF reader
 
 @dataclass
 class Pin:
@@ -162,7 +162,7 @@ def read_lef(path):
     return macros
 
 
-# DEF
+# DEF reader
 
 @dataclass
 class Tracks:

@@ -6,7 +6,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from gorse.cells import CELLS
+from gorse.cells import NAMES
+from gorse.lists import read_configuration
 
 ROW = re.compile(r"(?P<key>\S+)\s+(?P<reason>\S.*)")
 RELEASE_KINDS = ("cell", "study", "fault", "case")
@@ -37,16 +38,15 @@ def read_rows(path):
 
 
 def read_built(path):
-    """Names of the faults and benches that the sign-off file lists."""
+    """Names of the faults and benches that the sign-off file and its included files list."""
     try:
-        with open(path, "rb") as handle:
-            configuration = tomllib.load(handle)
+        configuration = read_configuration(path)
     except OSError as error:
         raise PendingError(f"{path}: cannot read ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise PendingError(f"{path}: not TOML ({error})") from None
 
-    # Without entries of a kind, the release rows of that kind would pass unchecked
+    # Both kinds must be listed
     for kind, rows in (("fault", "release:fault"), ("bench", "release:study")):
         entries = configuration.get(kind, [])
         if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
@@ -102,7 +102,7 @@ def main(argv=None):
         print(f"gorse.pending: {error}", file=sys.stderr)
         return 1
 
-    found = stale(rows, set(CELLS), faults, benches)
+    found = stale(rows, set(NAMES), faults, benches)
     for line in found:
         print(f"gorse.pending: {arguments.pending} {line}", file=sys.stderr)
     return 1 if found else 0

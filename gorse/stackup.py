@@ -1,11 +1,11 @@
-"""Enclosures and spacings of the row template, derived from gorse.template, gorse.kit_rules and gorse.hardening_rules."""
+"""Enclosures and spacings of the row template, derived from gorse.template, gorse.kit_rules and gorse.hardening.rules."""
 
 import math
 from dataclasses import dataclass
 from typing import Callable
 
 from gorse import template
-from gorse.hardening_rules import HARDENING_RULES
+from gorse.hardening.rules import HARDENING_RULES
 from gorse.kit_rules import RULES, rule
 
 TOLERANCE = 1e-6
@@ -61,7 +61,7 @@ def tie_contact_low(values):
 
 
 def tie_contact_margin(values):
-    # Ring contacts sit at site centres, so the first one is this far inside the ring hole.
+    """How far inside the ring hole the first ring contact lies, with contacts on the site centres."""
     return (values["SITE_WIDTH"] - values["TIE_WIDTH"] - rule("Cnt.a")) / 2
 
 
@@ -78,7 +78,7 @@ def ptap_corner_distance(v):
 
 
 def device_distance(across):
-    # Between two tie contacts a device edge is at most half the gap from the nearer one.
+    """Distance from a device edge to the nearer of two tie contacts, which is at most half their gap away."""
     return lambda v: math.hypot(across(v), (v["TIE_CONTACT_PITCH"] - rule("Cnt.a")) / 2)
 
 

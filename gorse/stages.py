@@ -4,13 +4,7 @@ import argparse
 import math
 from pathlib import Path
 
-# Stage files are named after the stage and hold one line: NAME USER SYSTEM WALL (seconds).
-# A one-thread stage counts twice against the total, because it leaves the second core idle
-# unless something runs beside it.
-#
-# The TMR flip-flop alone takes about 1,100 core-seconds of characterisation at both corners, after the clear
-# arc went from four side states to two and the bisection step from 20 to 50 ps. Characterisation's line
-# therefore takes 800 from the sign-off run and the bank, whose measured runs stayed far below theirs.
+# Core-seconds and weight per line
 BUDGET = [
     ("set-up and unit tests", ("setup", "unit-tests"), 200, 1),
     ("GDS, extraction, LEF", ("library",), 100, 1),

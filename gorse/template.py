@@ -47,7 +47,7 @@ P_SELECT = Band(3.80, 6.30)
 VDD_TIE = Band(6.33, 6.63)
 THICK_OXIDE = Band(-0.42, ROW_HEIGHT)
 
-# Sides, measured inwards from each cell edge; negative is outside the cell
+# Sides, inwards from the edge
 SIDE_BAR = Band(-0.15, 0.15)
 THICK_OXIDE_SIDE = -0.42
 NWELL_SIDE = -0.77

@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from gorse import abstracts
-from gorse.cells import CELLS
+from gorse.cells import NAMES
 from gorse.layers import LAYERS
 from gorse.lefdef import Refusal
 
@@ -21,7 +21,7 @@ INVERTER = ["gorse_inv_1"]
 
 def test_committed_lef_passes(capsys):
     assert abstracts.main([str(LEF)]) == 0
-    assert capsys.readouterr().out.splitlines() == [f"{LEF}: {len(CELLS)} cells judged", "PASS"]
+    assert capsys.readouterr().out.splitlines() == [f"{LEF}: {len(NAMES)} cells judged", "PASS"]
 
 
 def test_inverter_alone_passes():
@@ -42,7 +42,7 @@ def test_pins_come_from_the_schematic():
     assert pins == {"A": "I", "B": "I", "C": "I", "X": "O", "VDD": "B", "VSS": "B"}
 
 
-# Macros that differ from the library
+# Macros unlike the library
 
 def test_missing_macro_fails():
     assert abstracts.check(CASES / "inv.lef", ["gorse_inv_1", "gorse_tap_1"]) == [
@@ -77,7 +77,7 @@ def test_failures_are_counted_by_the_command(capsys):
     lines = capsys.readouterr().out.splitlines()
     assert f"FAIL {CASES}/missing_pin.lef:12: gorse_inv_1 has no pin Y" in lines
     assert f"FAIL {CASES}/missing_pin.lef: no MACRO gorse_fill_8" in lines
-    assert lines[-1] == f"FAIL with {len(CELLS)} failures"
+    assert lines[-1] == f"FAIL with {len(NAMES)} failures"
 
 
 # Files that cannot be read
@@ -108,7 +108,7 @@ def test_command_line_refusal_is_one_line():
     assert result.stderr == ""
 
 
-# Kit
+# Kit files
 
 def test_kit_files_follow_the_tech_load_line():
     magicrc = CASES / "kit_good" / "ihp-sg13g2.magicrc"

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from gorse.cells import CELLS
+from gorse.cells import NAMES
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "block/regbank16/regbank16_tb.v"
@@ -23,7 +23,7 @@ def simulate(folder, models):
 
 
 def models(folder, change=None):
-    paths = [ROOT / "cells" / cell / f"{cell}.v" for cell in CELLS]
+    paths = [ROOT / "cells" / cell / f"{cell}.v" for cell in NAMES]
     if change is not None:
         cell, old, new = change
         text = (ROOT / "cells" / cell / f"{cell}.v").read_text()

@@ -48,14 +48,14 @@ def test_good_block_judges_every_signal_pin(capsys):
             "and 0 by a Via2 landing on Metal2") in out
 
 
-def test_command_line_exit_status():
+def test_command_line_exits_1_on_a_failure():
     command = [sys.executable, "-m", "gorse.block.tracks", str(CASES / "limit_off_maj3.def"), str(LEF)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert result.stdout.splitlines()[-1] == "FAIL with 1 failure"
 
 
-# Pins at the edge of their landing
+# Pins at their landing's edge
 
 def test_landings_come_from_the_rules():
     assert tracks.VIA1_LANDING == ("Metal1", "Via1", Fraction("0.21"), Fraction("0.29"))
@@ -84,13 +84,13 @@ def test_inverter_past_the_limit_fails_on_pin_a(capsys):
     assert "pin Y" not in out
 
 
-def test_landing_turned_across_the_track():
+def test_via1_landing_may_turn_across_the_track():
     flat = [microns(0.095, 1.0, 0.385, 1.21)]
     assert access({"Metal1": flat}) == (tracks.VIA1_LANDING, (Fraction("0.24"), Fraction("1.105")))
     assert access({"Metal1": [microns(0.1, 1.0, 0.38, 1.28)]}) is None
 
 
-def test_landing_across_abutting_rectangles():
+def test_landing_may_span_abutting_rectangles():
     halves = [microns(0.1, 1.0, 0.24, 1.5), microns(0.24, 1.2, 0.4, 1.6)]
     assert access({"Metal1": halves}) == (tracks.VIA1_LANDING, (Fraction("0.24"), Fraction("1.345")))
     assert access({"Metal1": halves[:1]}) is None
@@ -114,7 +114,7 @@ def test_spine_on_a_track_passes_in_every_orientation(capsys):
     assert out.splitlines()[-1] == "PASS"
 
 
-def test_metal2_landing_limits(capsys):
+def test_metal2_pins_fail_only_outside_the_landing(capsys):
     # Each pin sits round the track at x 1.2 of its cell, 0.01 inside or outside the 0.29 by 0.20 landing.
     code = tracks.main([str(TRACK_CASES / "limits.def"), str(PINS)])
     out = capsys.readouterr().out
@@ -161,12 +161,12 @@ def test_pin_on_both_layers_passes_on_either(capsys):
     ([microns(1.09, 1.57, 1.31, 4.11)], [microns(1.1, 3.5, 1.3, 4.1)], tracks.VIA1_LANDING),
     ([microns(1.1, 1.57, 1.3, 4.11)], [microns(0.34, 3.5, 0.62, 4.1)], None),
 ])
-def test_pin_access_by_layer(metal1, metal2, landing):
+def test_pin_access_tries_metal1_before_metal2(metal1, metal2, landing):
     found = access({"Metal1": metal1, "Metal2": metal2})
     assert (found and found[0]) == landing
 
 
-def test_metal2_landing_turned_along_the_track():
+def test_via2_landing_may_turn_along_the_track():
     upright = {"Metal2": [microns(1.1, 3.635, 1.3, 3.925)]}
     assert access(upright) == (tracks.VIA2_LANDING, (Fraction("1.2"), Fraction("3.78")))
     assert access({"Metal2": [microns(1.11, 3.635, 1.31, 3.925)]}) is None
@@ -182,7 +182,7 @@ def test_garbled_metal2_rect_fails(case, message, capsys):
     assert capsys.readouterr().out == f"FAIL {TRACK_CASES}/{message}\n"
 
 
-# Orientation
+# Mirrored placements
 
 def test_mirrored_placements_give_mirrored_shapes():
     macros = read_lef(LEF)

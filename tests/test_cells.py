@@ -1,4 +1,3 @@
-import importlib
 import re
 from fractions import Fraction
 from pathlib import Path
@@ -10,7 +9,8 @@ from gorse import template
 from gorse.abstracts import pin_info
 from gorse.block.tracks import pin_access
 from gorse.lefdef import read_lef
-from gorse.cells import CELLS
+from gorse.cells import DESCRIPTIONS, NAMES, module
+from gorse.cells.frame import METAL2_RAIL_CLEARANCE
 from gorse.layers import layer
 from gorse.pcells.draw import nm
 
@@ -25,15 +25,15 @@ def source(name, suffix):
     return (ROOT / "cells" / name / f"{name}.{suffix}").read_text()
 
 
-@pytest.fixture(scope="module", params=CELLS)
+@pytest.fixture(scope="module", params=NAMES)
 def built(request, tmp_path_factory):
     name = request.param
-    generator = importlib.import_module(f"gorse.cells.{name}")
+    generator = module(name)
     path = tmp_path_factory.mktemp(name) / f"{name}.gds"
     generator.draw().write(path)
     layout = db.Layout()
     layout.read(str(path))
-    outline = db.Box(0, 0, nm(generator.SITES * template.SITE_WIDTH), nm(template.ROW_HEIGHT))
+    outline = db.Box(0, 0, nm(DESCRIPTIONS[name].width), nm(template.ROW_HEIGHT))
     return name, layout, outline
 
 
@@ -41,21 +41,42 @@ def region(layout, name):
     return db.Region(layout.top_cell().begin_shapes_rec(layer(layout, name)))
 
 
-# Layout
+# Layout checks
 
-def test_one_top_cell(built):
+def test_gds_holds_one_top_cell_named_after_the_cell(built):
     name, layout, _ = built
     assert [cell.name for cell in layout.top_cells()] == [name]
 
 
-def test_outline(built):
+def test_outline_is_the_row_box(built):
     _, layout, outline = built
     boundary = region(layout, "prBoundary")
     assert boundary.count() == 1 and boundary.is_box() and boundary.bbox() == outline
     assert (db.Region(outline) - region(layout, "RadHard")).is_empty()
 
 
-def test_pins_and_labels(built):
+def near_rails(metal2, outline):
+    clear = nm(METAL2_RAIL_CLEARANCE)
+    keep_out = db.Region([db.Box(outline.left, -clear, outline.right, clear),
+                          db.Box(outline.left, outline.top - clear, outline.right, outline.top + clear)])
+    return metal2 & keep_out
+
+
+def test_metal2_keeps_clear_of_the_rails(built):
+    _, layout, outline = built
+    assert near_rails(region(layout, "Metal2"), outline).is_empty()
+
+
+@pytest.mark.parametrize("bottom, near", [(0.355, False), (0.354, True), (7.56 - 0.355 - 0.2, False),
+                                          (7.56 - 0.354 - 0.2, True)])
+def test_metal2_a_nanometre_inside_the_rail_clearance_is_found(bottom, near):
+    assert METAL2_RAIL_CLEARANCE == 0.355
+    outline = db.Box(0, 0, nm(2.4), nm(template.ROW_HEIGHT))
+    wire = db.Region(db.Box(nm(0.5), nm(bottom), nm(1.5), nm(bottom + 0.2)))
+    assert (not near_rails(wire, outline).is_empty()) == near
+
+
+def test_labels_sit_on_pins_and_name_every_port(built):
     name, layout, _ = built
     found = []
     for metal in ("Metal1", "Metal2"):
@@ -66,14 +87,14 @@ def test_pins_and_labels(built):
         found += [label.string for label in labels]
     assert sorted(found) == sorted(pin_info(name))
 
-    # Parts drawn from other cells carry no labels of their own
+    # No labels in the parts
     texts = [layer(layout, f"{metal}.{kind}") for metal in ("Metal1", "Metal2") for kind in ("text", "pin")]
     for cell in layout.each_cell():
         if cell.cell_index() != layout.top_cell().cell_index():
             assert all(cell.shapes(index).is_empty() for index in texts), f"{cell.name} holds pins or labels"
 
 
-def test_gate_poly_inside_outline(built):
+def test_gate_poly_stays_inside_the_outline(built):
     _, layout, outline = built
     assert (region(layout, "GatPoly") - db.Region(outline)).is_empty()
 
@@ -89,7 +110,7 @@ def test_pcell_variants_are_static(built):
 
 # Netlist and model
 
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name", NAMES)
 def test_spice_ports_match_verilog(name):
     spice, verilog = source(name, "spice"), source(name, "v")
     subckt = re.search(rf"^\.subckt\s+{name}\b(.*)$", spice, re.M | re.I)
@@ -98,7 +119,7 @@ def test_spice_ports_match_verilog(name):
     ports = subckt.group(1).split()
     assert sorted(ports) == sorted(pin_info(name)) and POWER <= set(ports)
 
-    # The models leave out the supplies
+    # Models without supplies
     signals = [port for port in ports if port not in POWER]
     assert signals == [port.strip() for port in module.group(1).split(",") if port.strip()]
     declared = {port.strip(): direction
@@ -120,7 +141,6 @@ def unreached(macros):
 
 
 def test_lef_signal_pins_reach_a_metal2_track():
-    # Magic's lef write -toplayer keeps only a pin's top layer, so a pin joined on Metal2 is judged on its Metal2.
     macros = read_lef(ROOT / "lef" / "gorse.lef")
     assert {"gorse_inv_1", "gorse_maj3_1"} <= set(macros)
     assert unreached(macros) == []
@@ -133,7 +153,7 @@ def test_lef_pin_test_takes_metal2_on_a_track_only():
         ("neither_reached", "D"), ("metal3_only", "D")]
 
 
-# NWell spans of a cell with several wells
+# Cells with several wells
 
 SPAN_SITES = 40
 

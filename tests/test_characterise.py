@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from gorse.characterise.corners import read_corners
-from gorse.characterise import grid, measure, netlist, simulate
+from gorse.characterise import grid, measure, netlist, runner, simulate
 from gorse.characterise.__main__ import main
 from gorse.characterise.measure import MeasureError
 
@@ -56,7 +56,7 @@ def test_rise_just_short_of_a_threshold_fails(share):
 
 
 @pytest.mark.parametrize("share", [measure.SLEW_LOW, measure.DELAY_LEVEL, measure.SLEW_HIGH])
-def test_fall_just_past_and_just_short_of_a_threshold(share):
+def test_fall_measures_just_past_a_threshold_and_fails_just_short(share):
     level = share * VDD
     time, value = edge(level - MILLIVOLT, falling=True)
     assert measure.crossing(time, value, level, "fall") < 1e-9
@@ -84,7 +84,7 @@ def test_delay_needs_the_output_to_pass_half_supply():
 
 # Interpolation by hand
 
-def test_crossings_on_a_hand_made_ramp():
+def test_crossings_match_a_hand_made_ramp():
     time = [0.0, 1.0, 2.0, 3.0]
     value = [0.0, 0.5, 2.5, 3.3]
     assert measure.crossing(time, value, 1.65, "rise") == pytest.approx(1.575)
@@ -122,7 +122,20 @@ def test_worst_of_one_state_is_itself():
     assert measure.worst([[[1.0, -2.0]]]) == [[1.0, -2.0]]
 
 
-# Failures name cell, arc and corner, and leave no table behind
+# Leakage off the energy
+
+def test_leakage_comes_off_each_energy_over_its_window():
+    # 500 nW over 2 ns is 1 fJ
+    found = measure.less_leakage([[0.010, 0.020]], [[2.0, 4.0]], 500.0)
+    assert found == [[pytest.approx(0.009), pytest.approx(0.018)]]
+
+
+def test_leakage_over_windows_of_another_shape_fails():
+    with pytest.raises(MeasureError, match="shape"):
+        measure.less_leakage([[0.010, 0.020]], [[2.0]], 500.0)
+
+
+# Failed runs
 
 def failed_run(tmp_path, capsys, netlists=None, cells=("gorse_inv_1",)):
     folder = tmp_path / "netlists"
@@ -144,26 +157,26 @@ def case(name):
     return (CASES / "characterise" / f"{name}.spice").read_text()
 
 
-def test_missing_netlist(tmp_path, capsys):
+def test_missing_netlist_fails(tmp_path, capsys):
     error = failed_run(tmp_path, capsys)
     assert error.count("\n") == 1
     assert "no netlist at" in error and "gorse_inv_1.spice" in error
 
 
-def test_garbled_netlist(tmp_path, capsys, kit):
+def test_garbled_netlist_fails(tmp_path, capsys, kit):
     error = failed_run(tmp_path, capsys, {"gorse_inv_1": case("garbled")})
     assert "gorse_inv_1, arc A->Y, corner tt: ngspice exited with code 1" in error and ".ends" in error
 
 
-def test_unknown_model(tmp_path, kit):
+def test_unknown_model_fails(tmp_path, kit):
     # The netlist check refuses this netlist, so ngspice is reached through the job itself
     (tmp_path / "gorse_inv_1.spice").write_text(case("wrong_model"))
-    with pytest.raises(simulate.CharacteriseError, match="unknown subckt") as caught:
+    with pytest.raises(runner.CharacteriseError, match="unknown subckt") as caught:
         simulate.run(inverter_job(), tmp_path, tmp_path / "out")
     assert str(caught.value).startswith("gorse_inv_1, arc A->Y, corner tt: ngspice exited with code 1")
 
 
-def test_output_that_never_switches(tmp_path, capsys, kit):
+def test_output_that_never_switches_fails(tmp_path, capsys, kit):
     error = failed_run(tmp_path, capsys, {"gorse_inv_1": case("stuck_output")})
     assert "gorse_inv_1, arc A->Y, corner tt" in error and "no fall through" in error
 
@@ -176,7 +189,7 @@ def test_one_failed_cell_keeps_every_table_back(tmp_path, capsys, inverter):
     assert "gorse_maj3_1" in error and ".ends" in error
 
 
-# Netlists that extraction did not write
+# Netlists extraction did not write
 
 @pytest.fixture
 def extracted():
@@ -264,7 +277,7 @@ def test_extra_device_is_refused(tmp_path, extracted):
         netlist.check("gorse_inv_1", path)
 
 
-# Schematics that place subcircuits of their own
+# Schematics with subcircuits
 
 HIERARCHY = CASES / "characterise" / "hierarchy"
 
@@ -293,7 +306,7 @@ def test_missing_schematic_fails(tmp_path, extracted):
         netlist.check("gorse_inv_1", NETLIST, schematics=tmp_path)
 
 
-def test_spice_numbers():
+def test_spice_numbers_are_read_with_their_scale_suffixes():
     assert netlist.quantity("0.578p") == pytest.approx(0.578e-12)
     assert netlist.quantity("2.4163e-16") == pytest.approx(2.4163e-16)
     assert netlist.quantity("1Meg") == pytest.approx(1e6)
@@ -301,7 +314,7 @@ def test_spice_numbers():
     assert netlist.quantity("0.4um") is None and netlist.quantity("") is None
 
 
-# Arguments
+# Command-line arguments
 
 @pytest.mark.parametrize("arguments, problem", [
     (["--cells", "nokit_inv_1"], "nokit_inv_1 is not a cell of the library"),
@@ -328,11 +341,11 @@ def inverter_job():
     return simulate.jobs("gorse_inv_1", corner)[0]
 
 
-def test_error_line_with_exit_code_zero(tmp_path, kit):
+def test_error_line_fails_despite_exit_code_zero(tmp_path, kit):
     (tmp_path / ".spiceinit").write_text("osdi 'missing.osdi'\n")
     (tmp_path / "deck.sp").write_text("* missing model library\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n")
-    with pytest.raises(simulate.CharacteriseError, match="gorse_inv_1, arc A->Y, corner tt: ngspice reported"):
-        simulate.ngspice(inverter_job(), tmp_path)
+    with pytest.raises(runner.CharacteriseError, match="gorse_inv_1, arc A->Y, corner tt: ngspice reported"):
+        runner.ngspice(inverter_job(), tmp_path)
 
 
 @pytest.mark.parametrize("text, problem", [
@@ -342,15 +355,15 @@ def test_error_line_with_exit_code_zero(tmp_path, kit):
     ("time v(a)\n0 0\n1e-9\n", "line 3 does not parse"),
     ("time v(b)\n0 0\n", r"no column v\(a\)"),
 ])
-def test_results_file_is_checked(tmp_path, text, problem):
+def test_garbled_results_file_fails(tmp_path, text, problem):
     path = tmp_path / "point_0_0.txt"
     path.write_text(text)
-    with pytest.raises(simulate.CharacteriseError, match=problem) as caught:
-        simulate.read_columns(inverter_job(), path, ["time", "v(a)"])
+    with pytest.raises(runner.CharacteriseError, match=problem) as caught:
+        runner.read_columns(inverter_job(), path, ["time", "v(a)"])
     assert str(caught.value).startswith("gorse_inv_1, arc A->Y, corner tt:")
 
 
-# The applied ramp against the Liberty index
+# Applied ramp against the index
 
 def test_applied_ramp_has_the_indexed_slew(tmp_path, inverter):
     job = inverter_job()
@@ -358,7 +371,7 @@ def test_applied_ramp_has_the_indexed_slew(tmp_path, inverter):
     folder = tmp_path / "tt" / "gorse_inv_1" / job.name
     for row, transition in enumerate(grid.TRANSITIONS_NS):
         for column in range(len(grid.LOADS_PF)):
-            waves = simulate.read_columns(job, folder / f"point_{row}_{column}.txt", ["time", "v(A)"])
+            waves = runner.read_columns(job, folder / f"point_{row}_{column}.txt", ["time", "v(A)"])
             time, ramp = waves["time"], waves["v(A)"]
             rise = measure.slew(time, ramp, job.corner.vdd, "rise")
             settled = measure.crossing(time, ramp, measure.SLEW_HIGH * job.corner.vdd, "rise")
@@ -368,9 +381,9 @@ def test_applied_ramp_has_the_indexed_slew(tmp_path, inverter):
                     f"point_{row}_{column}: input {edge_name} slew {slew * 1e9:.4g} ns, index {transition} ns"
 
 
-# The inverter end to end
+# Inverter end to end
 
-def test_inverter_at_tt(tmp_path, inverter):
+def test_inverter_is_characterised_at_tt(tmp_path, inverter):
     out = tmp_path / "out"
     assert main(["--corner", "tt", "--cells", "gorse_inv_1", "gorse_fill_1", "--jobs", "2",
                  "--out", str(out), "--netlists", str(NETLIST.parent)]) == 0

@@ -7,7 +7,9 @@ AXIS_1, AXIS_2 = [0.1, 0.3], [0.01, 0.03]
 VALUES = [[1.0, 2.0], [3.0, 5.0]]
 
 
-def test_interpolation_by_hand():
+# Table interpolation
+
+def test_interpolation_matches_a_hand_calculation():
     # Half way on both axes: the mean of the four corners
     assert interpolate(AXIS_1, AXIS_2, VALUES, 0.2, 0.02) == pytest.approx(2.75)
     assert interpolate(AXIS_1, AXIS_2, VALUES, 0.1, 0.03) == pytest.approx(2.0)
@@ -21,6 +23,8 @@ def test_one_point_axis_fails():
     with pytest.raises(DatasheetError):
         interpolate([0.1], AXIS_2, [[1.0, 2.0]], 0.1, 0.02)
 
+
+# Gate figures
 
 def library(cap_a, cap_b, units="(1, pf)"):
     delay = 'values ("0.02, 0.04", "0.03, 0.05");'
@@ -69,7 +73,7 @@ def test_cell_without_arcs_fails():
         cell_figures(parse_liberty(text.replace("timing", "internal_power")), "gate")
 
 
-# Flip-flops
+# Flip-flop figures
 
 def flop_library(setup_rise, setup_fall, clock_powers=((0.02, 0.01),)):
     delay = 'values ("0.3, 0.5", "0.4, 0.6");'
@@ -101,7 +105,7 @@ library (test) {{
 }}""")
 
 
-def test_flip_flop_figures_by_hand():
+def test_flip_flop_figures_match_a_hand_calculation():
     figures = flip_flop_figures(flop_library(0.08, 0.06), "flop")
     # Load 4 x 5 fF = 0.02 pF, half way on the load axis; slew 0.1 ns, the first transition
     assert figures["load_pf"] == pytest.approx(0.02)
@@ -120,6 +124,6 @@ def test_clock_energy_is_the_mean_over_conditions():
     assert figures["clock_energy_pj"] == pytest.approx(0.05)
 
 
-def test_gate_is_not_a_flip_flop():
+def test_flip_flop_figures_of_a_gate_fail():
     with pytest.raises(DatasheetError, match="not a flip-flop"):
         flip_flop_figures(library(0.004, 0.006), "gate")

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import re
 import subprocess
@@ -11,13 +10,14 @@ import pytest
 
 from gorse import template as t
 from gorse.block.branches import branch
-from gorse.cells import CELLS, generator
-from gorse.hardening_rules import hardening_rule
+from gorse.cells import DESCRIPTIONS, NAMES, module
+from gorse.hardening import hierarchy
+from gorse.hardening.rules import hardening_rule
 from gorse.kit_rules import rule
 from gorse.pcells.stack import diffusion_widths, parse_contacted
+from tests.cases.hardening import draw
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "rules/hardening.py"
 CASES = ROOT / "tests/cases/hardening"
 BUILT = ROOT / "build/gds"
 BANK = ROOT / "build/block/results/gorse/regbank16/base"
@@ -27,19 +27,9 @@ FIGURES = ("unguarded_devices", "tie_distance_um", "copy_spacing_um", "shared_we
 NO_SPACING = "copy spacing not measured"
 
 
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-draw = load("hardening_cases", CASES / "draw.py")
-deck = load("hardening_deck", DECK)
-
-
 def run(*arguments):
-    return subprocess.run([sys.executable, str(DECK), *map(str, arguments)], capture_output=True, text=True, cwd=ROOT)
+    return subprocess.run([sys.executable, "-m", "gorse.hardening", *map(str, arguments)], capture_output=True,
+                          text=True, cwd=ROOT)
 
 
 def figures(done):
@@ -84,7 +74,7 @@ def report(path):
 # HR1
 
 @pytest.mark.parametrize("offset, unguarded", [(0.01, 0), (-0.01, 1)])
-def test_nmos_just_inside_and_just_outside_its_ring(tmp_path, offset, unguarded):
+def test_nmos_is_guarded_only_inside_its_ring(tmp_path, offset, unguarded):
     assert one(draw.nmos_in_ring(tmp_path / "case.gds", offset))["unguarded_devices"] == unguarded
 
 
@@ -126,7 +116,7 @@ def test_report_lists_unguarded_devices(tmp_path):
 # HR2
 
 @pytest.mark.parametrize("arm", [round(LIMIT - 0.01, 3), round(LIMIT + 0.01, 3)])
-def test_tie_distance_either_side_of_the_limit(tmp_path, arm):
+def test_tie_distance_is_reported_only_past_the_limit(tmp_path, arm):
     case = draw.tie_arms(tmp_path / "case.gds", 0.0, arm)
     distance = one(case, "--report", tmp_path / "case.lyrdb")["tie_distance_um"]
     assert distance == pytest.approx(arm, abs=0.005)
@@ -135,13 +125,13 @@ def test_tie_distance_either_side_of_the_limit(tmp_path, arm):
 
 
 @pytest.mark.parametrize("left, right", [(2.50, 2.80), (2.80, 2.50)])
-def test_larger_of_two_distances_in_either_order(tmp_path, left, right):
+def test_larger_of_two_tie_distances_is_taken_in_either_order(tmp_path, left, right):
     distance = one(draw.tie_arms(tmp_path / "case.gds", left, right))["tie_distance_um"]
     assert distance == pytest.approx(2.80, abs=0.005)
 
 
 @pytest.mark.parametrize("cell", ["gorse_inv_1", "gorse_fill_1"])
-def test_tie_distance_of_a_cell_against_hand_calculation(tmp_path, cell):
+def test_tie_distance_of_a_cell_matches_hand_calculation(tmp_path, cell):
     # The farthest point is the outer corner of the ntap ring's side bar on the middle bar N_TIE_BAR, or of
     # the solid ntap block in gorse_fill_1
     corner_x = t.SIDE_BAR.low
@@ -150,7 +140,7 @@ def test_tie_distance_of_a_cell_against_hand_calculation(tmp_path, cell):
     # Its nearest contact is the first one in the VDD tie, centred across the tie and, along it, as a row
     # on the contact pitch centred in the ring hole
     hole_left = t.TIE_WIDTH / 2
-    hole_width = round(generator(cell).SITES * t.SITE_WIDTH - t.TIE_WIDTH, 3)
+    hole_width = round(DESCRIPTIONS[cell].width - t.TIE_WIDTH, 3)
     contacts = math.floor(round((hole_width - rule("Cnt.a")) / t.TIE_CONTACT_PITCH, 6)) + 1
     row_span = (contacts - 1) * t.TIE_CONTACT_PITCH + rule("Cnt.a")
     contact_left = hole_left + (hole_width - row_span) / 2
@@ -163,7 +153,7 @@ def test_tie_distance_of_a_cell_against_hand_calculation(tmp_path, cell):
     assert hand == pytest.approx(math.hypot(0.31, 2.94), abs=1e-9)
 
     path = tmp_path / f"{cell}.gds"
-    generator(cell).draw().write(path)
+    module(cell).draw().write(path)
     assert one(path)["tie_distance_um"] == pytest.approx(hand, abs=0.005)
 
 
@@ -177,7 +167,7 @@ def report_texts(path, category):
 
 
 @pytest.mark.parametrize("gap", [round(SPACING - 0.01, 3), round(SPACING + 0.01, 3)])
-def test_copy_spacing_either_side_of_the_limit(tmp_path, gap):
+def test_copy_spacing_is_reported_only_under_the_limit(tmp_path, gap):
     case = draw.copies(tmp_path / "case.gds", (gap,))
     spacing = one(case, "--report", tmp_path / "case.lyrdb")["copy_spacing_um"]
     assert spacing == pytest.approx(gap, abs=0.001)
@@ -186,7 +176,7 @@ def test_copy_spacing_either_side_of_the_limit(tmp_path, gap):
 
 
 @pytest.mark.parametrize("gaps", [(5.5, 6.5), (6.5, 5.5)])
-def test_least_of_three_copy_spacings_in_either_order(tmp_path, gaps):
+def test_least_of_three_copy_spacings_is_taken_in_either_order(tmp_path, gaps):
     assert one(draw.copies(tmp_path / "case.gds", gaps))["copy_spacing_um"] == pytest.approx(5.5, abs=0.001)
 
 
@@ -273,7 +263,7 @@ CORE, VOTER = "case_core", "case_voter"
     (((CORE, 0.0), (CORE, 12.4), (VOTER, 4.0)), False, 1),
     (((CORE, 0.0), (CORE, 12.4), (VOTER, 6.2)), False, 0),
 ])
-def test_wells_of_copies_and_voter(tmp_path, placements, bridge, shared):
+def test_wells_shared_by_copies_or_a_voter_are_counted(tmp_path, placements, bridge, shared):
     case = draw.well_row(tmp_path / "case.gds", placements, bridge)
     assert one(case, "--report", tmp_path / "case.lyrdb")["shared_wells"] == shared
     texts = [value for value in report_texts(tmp_path / "case.lyrdb", "HR4") if value.startswith("text")]
@@ -307,21 +297,21 @@ BIT, OTHER_BIT = "bit r0 at (0, 0)", "bit r0 at (20, 0)"
     (((BIT, 0),), ((BIT, 1),), False, True),
     (((BIT, 1),), ((BIT, 1),), False, False),
     (((BIT, 0),), ((OTHER_BIT, 1),), False, False),
-    (((deck.BLOCK, 0),), ((deck.BLOCK, 2),), False, True),
-    (((deck.BLOCK, 0),), ((deck.BLOCK, 0),), False, False),
-    (((deck.BLOCK, 0),), ((BIT, 1),), False, True),
-    (((deck.BLOCK, 1),), ((BIT, 1),), False, False),
-    (((deck.BLOCK, 0),), ((BIT, deck.VOTER),), True, False),
-    (((BIT, deck.VOTER),), ((BIT, 2),), False, False),
-    (((BIT, deck.VOTER),), ((BIT, 2),), True, True),
-    (((BIT, deck.VOTER),), ((OTHER_BIT, 2),), True, False),
-    (((deck.BLOCK, 0),), ((deck.BLOCK, 0), (BIT, 1)), False, False),
-    (((deck.BLOCK, 1),), ((deck.BLOCK, 0), (BIT, 1)), False, True),
+    (((hierarchy.BLOCK, 0),), ((hierarchy.BLOCK, 2),), False, True),
+    (((hierarchy.BLOCK, 0),), ((hierarchy.BLOCK, 0),), False, False),
+    (((hierarchy.BLOCK, 0),), ((BIT, 1),), False, True),
+    (((hierarchy.BLOCK, 1),), ((BIT, 1),), False, False),
+    (((hierarchy.BLOCK, 0),), ((BIT, hierarchy.VOTER),), True, False),
+    (((BIT, hierarchy.VOTER),), ((BIT, 2),), False, False),
+    (((BIT, hierarchy.VOTER),), ((BIT, 2),), True, True),
+    (((BIT, hierarchy.VOTER),), ((OTHER_BIT, 2),), True, False),
+    (((hierarchy.BLOCK, 0),), ((hierarchy.BLOCK, 0), (BIT, 1)), False, False),
+    (((hierarchy.BLOCK, 1),), ((hierarchy.BLOCK, 0), (BIT, 1)), False, True),
     ((), ((BIT, 1),), True, False),
 ])
-def test_judged_pairs_in_both_orders(first, second, voters, expected):
-    assert deck.judged(first, second, voters) == expected
-    assert deck.judged(second, first, voters) == expected
+def test_pairs_are_judged_alike_in_both_orders(first, second, voters, expected):
+    assert hierarchy.judged(first, second, voters) == expected
+    assert hierarchy.judged(second, first, voters) == expected
 
 
 # Branches of a routed block
@@ -332,7 +322,7 @@ def test_judged_pairs_in_both_orders(first, second, voters, expected):
     ("strobe_join", None), ("written_reg", None), ("strobe0", None), ("voter", None), ("voter01", None),
     ("FILLER_0_1", None), ("PHY_EDGE_ROW_0_Left_4", None), ("rebuffer3", None),
 ])
-def test_branch_names(name, index):
+def test_branch_is_read_from_the_instance_name(name, index):
     assert branch(name) == index
 
 
@@ -351,7 +341,7 @@ def test_every_instance_of_the_bank_source_has_its_branch():
     ("core_other", 3.0, 1),    # reset0_inv0 beside core 1
     ("core_same", 4.8, 0),     # reset1_inv0 beside core 1
 ])
-def test_branches_from_def(tmp_path, names, spacing, shared):
+def test_branches_are_taken_from_the_def(tmp_path, names, spacing, shared):
     case = draw.bank(tmp_path / "bank.gds")
     found = one(case, "--def", CASES / f"bank_{names}.def")
     assert found["copy_spacing_um"] == pytest.approx(spacing, abs=0.001)
@@ -383,7 +373,7 @@ def test_two_defs_of_one_design_fail(tmp_path):
           CASES / "bank_core_other.def")
 
 
-def test_routed_bank_with_its_def():
+def test_routed_bank_passes_with_its_def():
     paths = [BANK / "6_final.gds", BANK / "6_final.def"]
     missing = [path.name for path in paths if not path.is_file()]
     if missing:
@@ -395,15 +385,52 @@ def test_routed_bank_with_its_def():
     assert found["copy_spacing_um"] >= SPACING and found["shared_wells"] == 0
 
 
+# Library cells from a folder
+
+def cell_folder(folder, skipped=()):
+    """A folder that holds a small passing layout under the name of every library cell but those skipped."""
+    sample = draw.tie_only(folder.parent / "sample.gds").read_bytes()
+    folder.mkdir()
+    for name in NAMES:
+        if name not in skipped:
+            (folder / f"{name}.gds").write_bytes(sample)
+    return folder
+
+
+def test_cells_are_checked_in_library_order_before_further_files(tmp_path):
+    folder = cell_folder(tmp_path / "gds")
+    further = draw.nmos_in_ring(tmp_path / "further.gds", 0.01)
+    done = run("--cells", folder, further)
+    assert len(figures(done)) == len(NAMES) + 1
+    checked = re.findall(r"^(\S+): top cell", done.stdout, re.M)
+    assert checked == [str(folder / f"{name}.gds") for name in NAMES] + [str(further)]
+
+
+@pytest.mark.parametrize("missing", [NAMES[0], "gorse_tmrdfrq_1", NAMES[-1]])
+def test_folder_without_a_cell_fails_naming_it(tmp_path, missing):
+    folder = cell_folder(tmp_path / "gds", {missing})
+    done = run("--cells", folder)
+    assert "no such file" in fails(done, folder / f"{missing}.gds")
+    assert done.stdout.count("tie_distance_um = ") == len(NAMES) - 1
+
+
+def test_missing_cell_folder_fails(tmp_path):
+    done = run("--cells", tmp_path / "absent")
+    fails(done, tmp_path / "absent")
+    assert done.stdout == ""
+
+
 # Library cells, as built
 
 def test_every_built_cell_passes():
-    paths = [BUILT / f"{cell}.gds" for cell in CELLS]
+    paths = [BUILT / f"{cell}.gds" for cell in NAMES]
     missing = [path.name for path in paths if not path.is_file()]
     if missing:
         pytest.fail(f"{BUILT.relative_to(ROOT)} lacks {', '.join(missing)}, which come from 'make gds'")
-    results = figures(run(*paths))
+    done = run("--cells", BUILT)
+    results = figures(done)
     assert len(results) == len(paths)
+    assert re.findall(r"^(\S+): top cell", done.stdout, re.M) == list(map(str, paths))
     for path, found in zip(paths, results):
         assert found["unguarded_devices"] == 0, path.name
         assert found["tie_distance_um"] <= LIMIT, path.name
@@ -424,8 +451,8 @@ def built_tmr():
 
 
 def test_tmr_cores_keep_hr3_apart():
-    tmr, core = generator("gorse_tmrdfrq_1"), generator("gorse_dfrq_1")
-    core_width = core.SITES * t.SITE_WIDTH
+    tmr, core = module("gorse_tmrdfrq_1"), module("gorse_dfrq_1")
+    core_width = core.CELL.width
 
     # Each core's NMOS strips run from clk_n at the left end of the first to slave_n at the right end of the
     # last, and its PMOS strips sit farther in on both sides, so cores 1 and 2 are nearest across their gap
@@ -451,7 +478,7 @@ def test_tmr_cores_and_voter_share_no_well():
 # Netlist count
 
 @pytest.mark.parametrize("netlist, matches", [("one_transistor.spice", True), ("two_transistors.spice", False)])
-def test_transistor_count_against_netlist(tmp_path, netlist, matches):
+def test_transistor_count_must_match_the_netlist(tmp_path, netlist, matches):
     case = draw.nmos_in_ring(tmp_path / "case.gds", 0.01)
     done = run("--netlist", CASES / netlist, case)
     if matches:

@@ -16,7 +16,7 @@ def microns(*values):
 
 # Files that read
 
-def test_inverter_macro():
+def test_inverter_macro_reads_with_its_size_and_pins():
     macros = read_lef(LEF_CASES / "inv.lef")
     assert list(macros) == ["gorse_inv_1"]
     inverter = macros["gorse_inv_1"]

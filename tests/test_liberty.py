@@ -8,7 +8,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from gorse.characterise import liberty
-from gorse.characterise.cells import Cell
+from gorse.cells.description import Cell
 from gorse.characterise.liberty import LibertyError, library_text, main
 
 CASES = "tests/cases/characterise"
@@ -61,7 +61,7 @@ def test_capacitance_is_the_larger_edge():
     assert pin["capacitance"] == 0.0061 and pin["fall_capacitance"] == 0.0058
 
 
-def test_leakage_per_state_and_mean():
+def test_leakage_is_given_per_state_and_as_their_mean():
     cell = library().get_groups("cell", "gorse_inv_1")[0]
     states = {group["when"]: group["value"] for group in cell.get_groups("leakage_power")}
     assert states == {"!A": 0.41, "A": 0.27}
@@ -221,15 +221,15 @@ def test_c_element_without_a_held_state_fails(tmp_path, drop):
         library_text("tt", tmp_path, ["gorse_cel2_1"])
 
 
-# Flip-flop
+# Flip-flop cells
 
-FLIP_FLOP = Cell("gorse_dfrq_1", ("D", "CLK", "RESET_B"), {"Q": "IQ"}, 30, {},
-                 {"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"})
+FLIP_FLOP = Cell("gorse_dfrq_1", sites=30, inputs=("D", "CLK", "RESET_B"), outputs={"Q": "IQ"},
+                 flip_flop={"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"})
 
 
 @pytest.fixture
 def flip_flop(monkeypatch):
-    monkeypatch.setitem(liberty.CELLS, "gorse_dfrq_1", FLIP_FLOP)
+    monkeypatch.setitem(liberty.DESCRIPTIONS, "gorse_dfrq_1", FLIP_FLOP)
 
 
 def flip_flop_results():
@@ -293,7 +293,7 @@ def test_garbled_flip_flop_results_fail(flip_flop, tmp_path, change, message):
         library_text("tt", tmp_path, ["gorse_dfrq_1"])
 
 
-# TMR flip-flop, whose three resets are tied
+# TMR flip-flop, tied resets
 
 RESETS = ("RESET_B0", "RESET_B1", "RESET_B2")
 
@@ -338,7 +338,7 @@ def test_clock_alone_carries_the_clock_energy(flip_flop):
         assert not cell.get_groups("pin", name)[0].get_groups("internal_power")
 
 
-# OpenSTA read-back, which refuses what liberty-parser lets through (a trailing comma in a table, for one)
+# OpenSTA read-back
 
 def opensta_reads(path, tmp_path):
     if shutil.which("sta") is None:

@@ -6,7 +6,7 @@ import pytest
 from gorse import template
 from gorse.cells import frame
 from gorse.cells.frame import CellDrawing
-from gorse.hardening_rules import hardening_rule
+from gorse.hardening.rules import hardening_rule
 from gorse.layers import layer
 from gorse.pcells import library, parameters, validate
 from gorse.pcells.draw import nm
@@ -71,7 +71,7 @@ def farthest_from_contact(layout):
     return worst / 1000
 
 
-# Ring
+# Ring PCell
 
 @pytest.mark.parametrize("kind, width, height, side", RINGS)
 def test_ring_activ_is_one_closed_loop(kind, width, height, side):
@@ -81,7 +81,7 @@ def test_ring_activ_is_one_closed_loop(kind, width, height, side):
 
 
 @pytest.mark.parametrize("kind, width, height, side", RINGS)
-def test_ring_contact_pitch(kind, width, height, side):
+def test_ring_contacts_are_at_most_one_pitch_apart(kind, width, height, side):
     cuts = contacts(ring(kind, width, height, side))
     along = [cut.center().x if side in ("bottom", "top") else cut.center().y for cut in cuts]
     across = {cut.center().y if side in ("bottom", "top") else cut.center().x for cut in cuts}
@@ -103,7 +103,7 @@ def test_tie_distance_measure_catches_a_tall_ring(height, within):
     assert (distance <= hardening_rule("HR2")) == within
 
 
-# Stack
+# Stack PCell
 
 @pytest.mark.parametrize("kind, width, length", [("n", template.WIDEST_N, template.LENGTH_N),
                                                  ("p", template.WIDEST_P, template.LENGTH_P)])
@@ -124,7 +124,7 @@ def test_stack_accepts_length_at_the_limit(kind, limit):
     assert next(channels.each()).bbox().width() == nm(rule(limit))
 
 
-def test_stack_select():
+def test_select_covers_a_p_stack_and_no_n_stack():
     p_stack, n_stack = stack("p", 2, 1.70, 0.40), stack("n", 2, 0.90, 0.45)
     assert not region(p_stack, "pSD").is_empty()
     assert (region(p_stack, "Activ") - region(p_stack, "pSD")).is_empty()
@@ -132,14 +132,14 @@ def test_stack_select():
 
 
 @pytest.mark.parametrize("pattern, expected", [("101", [True, False, True]), ("111", [True, True, True])])
-def test_stack_contacted_pattern(pattern, expected):
+def test_stack_contacts_the_diffusions_of_its_pattern(pattern, expected):
     drawn = stack("n", 2, 0.90, 0.45, pattern)
     diffusions = sorted((region(drawn, "Activ") - region(drawn, "GatPoly")).each(), key=lambda d: d.bbox().left)
     cuts = region(drawn, "Cont")
     assert [not (cuts & db.Region(diffusion)).is_empty() for diffusion in diffusions] == expected
 
 
-# Refusals
+# Refused requests
 
 REFUSALS = [
     pytest.param(lambda: stack("n", 1, 0.90, 0.44), r"Gat\.a3", id="n-length"),
@@ -158,22 +158,20 @@ REFUSALS = [
 
 
 @pytest.mark.parametrize("request_drawing, message", REFUSALS)
-def test_refusal(request_drawing, message):
+def test_bad_request_is_refused(request_drawing, message):
     with pytest.raises(ValueError, match=message):
         request_drawing()
 
 
 def test_refusal_reaches_the_cell_drawing():
-    # KLayout catches errors inside produce_impl and leaves an empty variant,
-    # so the refusal must come out of place() itself.
     drawing = CellDrawing("scratch", 2)
     with pytest.raises(ValueError, match=r"Gat\.a3"):
         drawing.place("stack", 0.0, 0.0, type="n", l=0.44)
 
 
-# Numbers the cell generators share
+# Numbers the generators share
 
-def test_cell_numbers_by_hand():
+def test_shared_cell_numbers_match_hand_values():
     # A 0.90 finger holds contacts at 0.20 and 0.54 above its foot, a 1.70 finger five from 0.09 to 1.45,
     # a 1.60 finger four from 0.21 to 1.23. Each strap runs 0.05 (M1.c1) past the outer contacts.
     assert frame.HALF_STRAP == pytest.approx(0.16 / 2, abs=1e-9)

@@ -75,3 +75,10 @@ def test_command_exits_non_zero_on_a_finished_row(capsys):
 
 def test_project_pending_list_has_no_finished_part():
     assert main(["signoff/pending", "--configuration", "signoff/gorse.toml"]) == 0
+
+
+def test_bench_of_an_included_file_is_read():
+    faults, benches = read_built(f"{CASES}/includes.toml")
+    assert faults == {"filter_cut"} and benches == {"glitch"}
+    assert stale_rows("finished_study", f"{CASES}/includes.toml") == [
+        "line 1: release:study:glitch names a study whose bench is listed"]

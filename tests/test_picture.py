@@ -1,4 +1,3 @@
-import importlib.util
 import struct
 import subprocess
 import sys
@@ -7,27 +6,18 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from gorse.block import picture
+from tests.cases.hardening import draw
+
 ROOT = Path(__file__).resolve().parent.parent
-PICTURE = ROOT / "block/picture.py"
 CASES = ROOT / "tests/cases/picture"
 BANK_DEF = ROOT / "tests/cases/hardening/bank_branches.def"
 BANK_LEF = CASES / "bank.lef"
 
 
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-draw = load("hardening_cases", ROOT / "tests/cases/hardening/draw.py")
-picture = load("bank_picture", PICTURE)
-
-
 def run(gds, def_path=BANK_DEF, lef=BANK_LEF, out=None):
     out = out or gds.parent / "picture.png"
-    return subprocess.run([sys.executable, str(PICTURE), *map(str, (gds, def_path, lef, out))],
+    return subprocess.run([sys.executable, "-m", "gorse.block.picture", *map(str, (gds, def_path, lef, out))],
                           capture_output=True, text=True, cwd=ROOT)
 
 

@@ -1,47 +1,19 @@
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
 
 from gorse import cells, template
 from gorse.block import platform
-from gorse.cells import CELLS, fills, generator, physical_cells, tap, well_breaks
+from gorse.lists import read_configuration
+from gorse.cells import DESCRIPTIONS, NAMES, fills, physical_cells, tap, well_breaks
 
 ROOT = Path(__file__).resolve().parents[1]
 TOML = ROOT / "signoff" / "gorse.toml"
 TEMPLATES = ROOT / "block" / "platform"
-STAND_INS = {"PDK_ROOT": "/pdk", "FLOW_HOME": "/flow", "GORSE": "/gorse", "CELLS": " ".join(CELLS)}
-
-
-ROUTED_GDS = "build/block/results/gorse/regbank16/base/6_final.gds"
-
-
-def disagreements(path):
-    """Where the [library] cells and tap of a sign-off file, or its hardening bench, differ from gorse.cells."""
-    configuration = tomllib.loads(Path(path).read_text())
-    library = configuration["library"]
-    named = library["cells"]
-    found = [f"{path} names {name}, which gorse.cells lacks" for name in named if name not in CELLS]
-    found += [f"{path} lacks {name}" for name in CELLS if name not in named]
-    found += [f"{path} names {name} twice" for name in sorted(set(named)) if named.count(name) > 1]
-    if library["tap"] != tap():
-        found.append(f"{path} has tap {library['tap']}, the library {tap()}")
-
-    benches = [bench for bench in configuration.get("bench", []) if bench["name"] == "hardening"]
-    if len(benches) != 1:
-        return found + [f"{path} has {len(benches)} hardening benches"]
-    bench = benches[0]
-    if bench.get("cell") != CELLS:
-        found.append(f"{path}: the hardening bench reads the netlists of {bench.get('cell')}")
-    layouts = re.findall(r"build/gds/(\S+)\.gds", bench["command"])
-    if layouts != CELLS:
-        found.append(f"{path}: the hardening bench checks {' '.join(layouts)}")
-    if ROUTED_GDS not in bench["command"]:
-        found.append(f"{path}: the hardening bench does not check the routed bank")
-    return found
+STAND_INS = {"PDK_ROOT": "/pdk", "FLOW_HOME": "/flow", "GORSE": "/gorse", "CELLS": " ".join(NAMES)}
 
 
 @pytest.fixture(scope="module")
@@ -63,51 +35,15 @@ def exports(text):
     return dict(re.findall(r"^export (\w+) = (.*)$", text, re.M))
 
 
-# Sign-off file against the library
-
-def test_signoff_library_agrees():
-    assert disagreements(TOML) == []
-
-
-@pytest.mark.parametrize("old, new, found", [
-    ('"gorse_fill_4", ', "", "lacks gorse_fill_4"),
-    ('"gorse_wellbreak_9"]', '"gorse_wellbreak_9", "gorse_nand2_1"]', "names gorse_nand2_1, which gorse.cells lacks"),
-    ('"gorse_wellbreak_9"]', '"gorse_wellbreak_9", "gorse_fill_8"]', "names gorse_fill_8 twice"),
-    ('tap = "gorse_tap_1"', 'tap = "gorse_fill_1"', "has tap gorse_fill_1, the library gorse_tap_1"),
-])
-def test_edited_signoff_library_disagrees(tmp_path, old, new, found):
-    text = TOML.read_text()
-    assert 0 <= text.find(old) < text.find("[[bench]]")
-    edited = tmp_path / "gorse.toml"
-    edited.write_text(text.replace(old, new, 1))
-    assert disagreements(edited) == [f"{edited} {found}"]
-
-
-@pytest.mark.parametrize("old, new, found", [
-    ('build/gds/gorse_maj3_1.gds ', "", "the hardening bench checks gorse_inv_1 gorse_cel2_1 gorse_dfrq_1"),
-    (f" \\\n  {ROUTED_GDS}", "", "the hardening bench does not check the routed bank"),
-    ('"gorse_wellbreak_9"]\nno_corners', '"gorse_wellbreak_9", "gorse_fill_8"]\nno_corners',
-     "the hardening bench reads the netlists of"),
-    ('name = "hardening"', 'name = "hardening_old"', "has 0 hardening benches"),
-])
-def test_edited_hardening_bench_disagrees(tmp_path, old, new, found):
-    text = TOML.read_text()
-    assert text.count(old) == 1
-    edited = tmp_path / "gorse.toml"
-    edited.write_text(text.replace(old, new))
-    problems = disagreements(edited)
-    assert len(problems) == 1 and found in problems[0]
-
-
 # Physical cells
 
 def test_physical_cells_have_no_outputs():
-    assert physical_cells() == [name for name in CELLS if not getattr(generator(name), "OUTPUTS", None)]
+    assert physical_cells() == [name for name in NAMES if not DESCRIPTIONS[name].outputs]
     assert sorted(physical_cells()) == sorted(fills() + [tap()] + well_breaks())
 
 
-def test_fills_widest_first():
-    widths = [generator(name).SITES for name in fills()]
+def test_fills_are_listed_widest_first():
+    widths = [DESCRIPTIONS[name].sites for name in fills()]
     assert widths == sorted(widths, reverse=True) and len(set(widths)) == len(widths)
 
 
@@ -140,7 +76,7 @@ def test_written_platform_has_no_placeholder(written):
 def test_platform_cell_lists_agree_with_library(written):
     found = exports(written["config.mk"])
     assert found["DONT_USE_CELLS"].split() == physical_cells()
-    assert found["TAP_CELL_NAME"] == tap() == tomllib.loads(TOML.read_text())["library"]["tap"]
+    assert found["TAP_CELL_NAME"] == tap() == read_configuration(TOML)["library"]["tap"]
     assert found["FILL_CELLS"].split() == fills()
     assert found["PLACE_SITE"] == template.SITE_NAME
     assert f"place_endcaps -left_edge {tap()} -right_edge {tap()}" in written["tapcell.tcl"]
@@ -157,10 +93,10 @@ def test_platform_tracks_and_rails_follow_the_template(written):
     assert [float(width) for width in rails] == [template.RAIL_WIDTH]
 
 
-# Values
+# Values for sed
 
 @pytest.mark.parametrize("value, text", [(0.0, "0"), (0.3, "0.30"), (0.42, "0.42"), (0.005, "0.005"), (13.44, "13.44")])
-def test_length_text(value, text):
+def test_length_prints_as_the_platform_files_write_it(value, text):
     assert platform.length(value) == text
 
 

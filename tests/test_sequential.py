@@ -1,21 +1,22 @@
 import pytest
 from liberty.parser import parse_liberty
 
-from gorse.characterise import sequential
-from gorse.characterise.cells import Cell, check_tied, clear_pin, legal_states
+from gorse.characterise import runner, sequential
+from gorse.cells.description import Cell
+from gorse.characterise.cells import clear_pin, legal_states
 from gorse.characterise.corners import read_corners
+from gorse.characterise.runner import CharacteriseError
 from gorse.characterise.sequential import BISECTION_STEPS, RANGES_NS, Event, FlipFlopJob
-from gorse.characterise.simulate import CharacteriseError
 from gorse.characterise.specify import checks
 
-FLOP = Cell("gorse_dfrq_1", ("D", "CLK", "RESET_B"), {"Q": "IQ"}, 1, {},
-            {"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"})
+FLOP = Cell("gorse_dfrq_1", sites=1, inputs=("D", "CLK", "RESET_B"), outputs={"Q": "IQ"},
+            flip_flop={"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"})
 VDD = 3.3
 
 
 @pytest.fixture
 def flop(monkeypatch):
-    monkeypatch.setitem(sequential.CELLS, "gorse_dfrq_1", FLOP)
+    monkeypatch.setitem(sequential.DESCRIPTIONS, "gorse_dfrq_1", FLOP)
     return FlipFlopJob("gorse_dfrq_1", read_corners()["tt"], "setup", "rise")
 
 
@@ -35,16 +36,14 @@ def build(point, separation):
     return [Event("D", separation, 1, 0.1)], 10.0, 1
 
 
-# Bisection
+# Bisection over stubbed runs
 
 @pytest.mark.parametrize("boundary", [-0.6, 0.3, 2.2])
 def test_bisection_ends_one_step_above_the_boundary(flop, monkeypatch, tmp_path, boundary):
     stub_runs(monkeypatch, lambda separation: separation >= boundary)
     found, _, processes = sequential.bisect(flop, [], tmp_path, [(0, 0), (1, 1)], build, 0.007)
-    low, high = RANGES_NS["setup"]
-    step = (high - low) / 2 ** BISECTION_STEPS
     for value in found.values():
-        assert boundary <= value <= boundary + step
+        assert boundary <= value <= boundary + sequential.bisection_step_ns("setup")
     assert processes == 1 + BISECTION_STEPS
 
 
@@ -67,10 +66,15 @@ def test_boundary_just_inside_the_range_is_found(flop, monkeypatch, tmp_path):
     assert found[(0, 0)] == high
 
 
-# Runs and their output
+def test_bisection_step_is_the_range_over_two_to_the_steps():
+    assert sequential.bisection_step_ns("setup") == pytest.approx(3.5 / 256)
+    assert sequential.bisection_step_ns("width") == pytest.approx(2.44 / 256)
+
+
+# Run output
 
 def test_missing_output_of_a_run_fails(flop, monkeypatch, tmp_path):
-    monkeypatch.setattr(sequential, "ngspice", lambda job, folder, deck, log: 0.0)
+    monkeypatch.setattr(runner, "ngspice", lambda job, folder, deck, log: 0.0)
     events = [Event("RESET_B", 0.2, 1, 0.1)]
     with pytest.raises(CharacteriseError, match="ngspice wrote no run.txt"):
         sequential.simulate_runs(flop, ["D", "CLK", "RESET_B", "Q", "VDD", "VSS"], tmp_path, [("run", events, 2.0)],
@@ -81,7 +85,7 @@ def test_garbled_output_of_a_run_fails(flop, monkeypatch, tmp_path):
     def garbled(job, folder, deck, log):
         (folder / "run.txt").write_text("time v(D)\n0 0\n1e-9 x\n")
         return 0.0
-    monkeypatch.setattr(sequential, "ngspice", garbled)
+    monkeypatch.setattr(runner, "ngspice", garbled)
     events = [Event("RESET_B", 0.2, 1, 0.1)]
     with pytest.raises(CharacteriseError, match="has no column|does not parse"):
         sequential.simulate_runs(flop, ["D", "CLK", "RESET_B", "Q", "VDD", "VSS"], tmp_path, [("run", events, 2.0)],
@@ -109,7 +113,7 @@ def test_each_constraint_checks_the_level_it_should(kind, edge, expected):
 
 
 @pytest.mark.parametrize("kind, sign", [("setup", -1), ("hold", 1), ("recovery", -1), ("removal", 1)])
-def test_separation_is_taken_on_the_right_side_of_the_clock(kind, sign):
+def test_separation_falls_before_or_after_the_clock_by_kind(kind, sign):
     events, edge_at, _ = sequential.constraint_events(FLOP, kind, "rise", 0.4, 0.3, 0.3)
     pin = "RESET_B" if kind in ("recovery", "removal") else "D"
     timed = [event for event in events if event.pin == pin][-1]
@@ -127,7 +131,7 @@ def test_pins_that_are_not_timed_move_with_the_ramp_of_a_0_1_ns_transition():
     assert all(event.ramp == pytest.approx(0.1 / 0.6) for event in untimed)
 
 
-# Timing checks picked from the tables
+# Timing checks from the tables
 
 def library_with(rise, fall):
     text = f"""library (test) {{
@@ -166,8 +170,8 @@ def test_pulse_widths_become_width_checks():
 
 # Pins tied to the clear
 
-TMR = Cell("gorse_tmrdfrq_1", ("D", "CLK", "R0", "R1", "R2"), {"Q": "IQ"}, 1, {},
-           {"next_state": "D", "clocked_on": "CLK", "clear": "(!R0&!R1)|(!R0&!R2)|(!R1&!R2)"},
+TMR = Cell("gorse_tmrdfrq_1", sites=1, inputs=("D", "CLK", "R0", "R1", "R2"), outputs={"Q": "IQ"},
+           flip_flop={"next_state": "D", "clocked_on": "CLK", "clear": "(!R0&!R1)|(!R0&!R2)|(!R1&!R2)"},
            tied=(("R0", "R1", "R2"),))
 
 
@@ -178,8 +182,8 @@ def test_majority_clear_over_tied_pins_reads_as_its_first_pin():
 
 @pytest.mark.parametrize("clear", ["!R0&!D", "!R0|!R1", "R0^R1"])
 def test_clear_that_no_single_pin_decides_fails(clear):
-    loose = Cell("loose", ("D", "CLK", "R0", "R1"), {"Q": "IQ"}, 1, {},
-                 {"next_state": "D", "clocked_on": "CLK", "clear": clear})
+    loose = Cell("loose", sites=1, inputs=("D", "CLK", "R0", "R1"), outputs={"Q": "IQ"},
+                 flip_flop={"next_state": "D", "clocked_on": "CLK", "clear": clear})
     with pytest.raises(ValueError, match="is not one input pin or its complement"):
         clear_pin(loose)
 
@@ -205,7 +209,7 @@ def test_tied_pins_take_the_edges_of_their_first_pin():
 ])
 def test_bad_tied_groups_fail(groups, problem):
     with pytest.raises(ValueError, match=problem):
-        check_tied(Cell("bad", TMR.inputs, TMR.outputs, 1, {}, TMR.flip_flop, tied=groups))
+        Cell("bad", sites=1, inputs=TMR.inputs, outputs=TMR.outputs, flip_flop=TMR.flip_flop, tied=groups)
 
 
 @pytest.mark.parametrize("values, expected", [
@@ -213,10 +217,27 @@ def test_bad_tied_groups_fail(groups, problem):
     ({(1, 1): 0.31, (0, 0): 0.30}, (1, 1)),
     ({(0, 1): 0.30, (1, 0): 0.30}, (0, 1)),
 ])
-def test_largest_side_state_in_either_order(values, expected):
+def test_largest_side_state_is_found_in_either_order(values, expected):
     assert sequential.largest(values) == expected
 
 
 def test_largest_of_nothing_fails():
     with pytest.raises(ValueError, match="no side state"):
         sequential.largest({})
+
+
+@pytest.mark.parametrize("values, expected", [((0.30, 0.31), 0.31), ((0.31, 0.30), 0.31), ((-0.2, -0.1), -0.1)])
+def test_table_entry_keeps_the_worse_side_state_in_either_order(values, expected):
+    table = sequential.blank()
+    for value in values:
+        sequential.keep_worse(table, 1, 2, value)
+    assert table[1][2] == expected
+    assert table[0][0] is None
+
+
+# Clear arc schedule
+
+def test_clear_arc_events_fall_on_whole_and_half_leads():
+    events, _, _ = sequential.clear_events(FLOP, 0.1, 0.007, (1, 0))
+    untimed = [event.time for event in events if event.pin != "RESET_B" or event.time < 1.0]
+    assert untimed == pytest.approx([0.2, 1.2, 2.2, 3.2, 4.2, 4.7])

@@ -59,7 +59,7 @@ def test_missing_table_fails():
         delays(parse_liberty(text[:start] + text[end:]))
 
 
-# The command
+# Command line
 
 def run(tmp_path, cells, models=("gorse_inv_1", "gorse_maj3_1"), text=None):
     lib = tmp_path / "gorse_tt.lib"
@@ -139,7 +139,7 @@ def test_garbled_library_fails(tmp_path, change, problem):
     assert not out.exists()
 
 
-# A clear written over tied pins
+# Clear over tied pins
 
 def flop_library(cell, clear=None):
     text = library_text("tt", f"{CASES}/tt", [cell])

@@ -5,21 +5,22 @@ from pathlib import Path
 import pytest
 
 from gorse.characterise.corners import read_corners
-from gorse.characterise import cells, simulate
-from gorse.characterise.cells import Cell, Step, arcs, leakage_states, path, power_up, stored_after
+from gorse.characterise import runner, simulate
+from gorse.cells.description import Cell
+from gorse.characterise.cells import Step, arcs, leakage_states, path, power_up, stored_after
 from gorse.characterise.liberty import statetable
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "characterise"
 
-C_ELEMENT = Cell("gorse_cel2_1", ("A", "B"), {"Q": "IQ"}, 12, {"IQ": "(A&B)|(IQ&(A|B))"})
+C_ELEMENT = Cell("gorse_cel2_1", sites=12, inputs=("A", "B"), outputs={"Q": "IQ"}, state={"IQ": "(A&B)|(IQ&(A|B))"})
 
 
 def edges(walk):
     return [f"{step.pin}{'+' if step.rises else '-'}{'*' if step.measured else ''}" for step in walk]
 
 
-# Walks
+# Arc walks
 
 def test_c_element_walks_through_each_side_state():
     found = {arc.related: arc for arc in arcs(C_ELEMENT)}
@@ -42,13 +43,12 @@ def test_set_up_edges_hold_the_output():
 
 
 def test_inverting_state_cell_is_negative_unate():
-    # Q is the complement of the stored node
-    cell = Cell("inverted", ("A", "B"), {"QN": "!IQ"}, 1, {"IQ": "(A&B)|(IQ&(A|B))"})
+    cell = Cell("inverted", sites=1, inputs=("A", "B"), outputs={"QN": "!IQ"}, state={"IQ": "(A&B)|(IQ&(A|B))"})
     assert {arc.sense for arc in arcs(cell)} == {"negative_unate"}
 
 
 def test_combinational_cell_has_no_walk():
-    cell = Cell("nand", ("A", "B"), {"Y": "!(A&B)"}, 1)
+    cell = Cell("nand", sites=1, inputs=("A", "B"), outputs={"Y": "!(A&B)"})
     assert all(not arc.walk for arc in arcs(cell))
 
 
@@ -60,33 +60,33 @@ def test_c_element_has_six_settled_states():
 
 
 def test_node_that_toggles_never_settles():
-    cell = Cell("toggle", ("A",), {"Q": "IQ"}, 1, {"IQ": "!IQ"})
+    cell = Cell("toggle", sites=1, inputs=("A",), outputs={"Q": "IQ"}, state={"IQ": "!IQ"})
     with pytest.raises(ValueError, match="does not settle"):
         stored_after(cell, {"A": 0}, 0)
 
 
 def test_power_up_needs_the_inputs_to_set_the_node():
-    cell = Cell("holder", ("A",), {"Q": "IQ"}, 1, {"IQ": "IQ|A"})
+    cell = Cell("holder", sites=1, inputs=("A",), outputs={"Q": "IQ"}, state={"IQ": "IQ|A"})
     with pytest.raises(ValueError, match="leaves IQ unknown"):
         power_up(cell)
 
 
 def test_unreachable_state_fails():
     # IQ is set by A and never cleared, so IQ = 0 with A = 1 cannot be reached
-    cell = Cell("set_only", ("A", "B"), {"Q": "IQ"}, 1, {"IQ": "A|(IQ&B)"})
+    cell = Cell("set_only", sites=1, inputs=("A", "B"), outputs={"Q": "IQ"}, state={"IQ": "A|(IQ&B)"})
     with pytest.raises(ValueError, match="no input sequence reaches"):
         path(cell, power_up(cell), ({"A": 1, "B": 0}, 0))
 
 
 def test_two_internal_nodes_are_refused():
-    cell = Cell("two", ("A",), {"Q": "IQ"}, 1, {"IQ": "A", "IQ2": "A"})
+    cell = Cell("two", sites=1, inputs=("A",), outputs={"Q": "IQ"}, state={"IQ": "A", "IQ2": "A"})
     with pytest.raises(ValueError, match="2 internal nodes"):
         arcs(cell)
 
 
-# Liberty statetable
+# Liberty statetables
 
-def test_statetable_of_the_c_element():
+def test_c_element_statetable_holds_on_unequal_inputs():
     assert statetable(C_ELEMENT) == [
         '    statetable ("A B", "IQ") {',
         '      table : "L L : - : L, \\',
@@ -98,7 +98,7 @@ def test_statetable_of_the_c_element():
 
 
 def test_statetable_writes_both_rows_of_an_inverting_state():
-    cell = Cell("toggler", ("A",), {"Q": "IQ"}, 1, {"IQ": "A^IQ"})
+    cell = Cell("toggler", sites=1, inputs=("A",), outputs={"Q": "IQ"}, state={"IQ": "A^IQ"})
     assert statetable(cell)[2:4] == ["               H : L : H, \\", '               H : H : L";']
 
 
@@ -108,7 +108,7 @@ def test_walk_with_two_rises_of_one_output_is_refused(tmp_path):
     corner = read_corners()["tt"]
     rise = Step("A", True, {"A": 1, "B": 1}, 1, True, True)
     job = simulate.Job("gorse_cel2_1", corner, "A", "Q", walk=(rise, rise))
-    with pytest.raises(simulate.CharacteriseError, match="two output edges of one direction"):
+    with pytest.raises(runner.CharacteriseError, match="two output edges of one direction"):
         simulate.arc(job, tmp_path, tmp_path)
 
 
@@ -119,7 +119,7 @@ def source_points(deck, pin):
 
 
 def test_walk_deck_moves_each_input_in_the_order_of_the_walk(monkeypatch):
-    monkeypatch.setitem(simulate.CELLS, "gorse_cel2_1", C_ELEMENT)
+    monkeypatch.setitem(simulate.DESCRIPTIONS, "gorse_cel2_1", C_ELEMENT)
     corner = read_corners()["tt"]
     arc = next(arc for arc in arcs(C_ELEMENT) if arc.related == "A")
     job = simulate.Job("gorse_cel2_1", corner, "A", "Q", walk=arc.walk)
@@ -128,20 +128,21 @@ def test_walk_deck_moves_each_input_in_the_order_of_the_walk(monkeypatch):
     first, second, third, fourth = timing.starts
     ramp = timing.ramp
 
-    # B+, A+ (measured), B-, A- (measured), from both inputs low
+    # Walk B+, A+, B-, A-
     assert source_points(deck, "B") == pytest.approx([0, 0, first, 0, first + ramp, 3.3, third, 3.3, third + ramp, 0])
     assert source_points(deck, "A") == pytest.approx([0, 0, second, 0, second + ramp, 3.3, fourth, 3.3, fourth + ramp, 0])
 
 
 def test_leakage_adds_the_core_seconds_of_each_deck(tmp_path, monkeypatch):
-    monkeypatch.setitem(simulate.CELLS, "gorse_cel2_1", C_ELEMENT)
+    monkeypatch.setitem(simulate.DESCRIPTIONS, "gorse_cel2_1", C_ELEMENT)
     spent = iter([1.25, 2.5])
 
-    def prepare(job, netlists, folder):
+    def prepare(job, netlists, out):
+        folder = out / job.name
         folder.mkdir(parents=True)
-        return ["A", "B", "Q", "VDD", "VSS"]
+        return folder, ["A", "B", "Q", "VDD", "VSS"]
 
-    # Each deck's states read back at the level that its nodeset on Q holds
+    # Stub ngspice holding Q
     def ngspice(job, folder, deck, log):
         text = (folder / deck).read_text()
         level = text.split(".nodeset v(Q)=")[1].split()[0]
@@ -149,8 +150,8 @@ def test_leakage_adds_the_core_seconds_of_each_deck(tmp_path, monkeypatch):
             (folder / name.split()[0]).write_text(f"i(Vrail_VDD) v(Q)\n-1e-12 {level}\n")
         return next(spent)
 
-    monkeypatch.setattr(simulate, "prepare", prepare)
-    monkeypatch.setattr(simulate, "ngspice", ngspice)
+    monkeypatch.setattr(runner, "prepare", prepare)
+    monkeypatch.setattr(runner, "ngspice", ngspice)
     result = simulate.leakage(simulate.Job("gorse_cel2_1", read_corners()["tt"]), tmp_path, tmp_path / "out")
     assert result["processes"] == 2 and result["core_seconds"] == 3.75
 
@@ -165,9 +166,9 @@ def test_leakage_of_a_cell_that_cannot_hold_fails(kit, tmp_path, monkeypatch):
     netlists = tmp_path / "netlists"
     netlists.mkdir()
     shutil.copy(CASES / "cel2_no_keeper.spice", netlists / "gorse_cel2_1.spice")
-    monkeypatch.setitem(simulate.CELLS, "gorse_cel2_1", C_ELEMENT)
+    monkeypatch.setitem(simulate.DESCRIPTIONS, "gorse_cel2_1", C_ELEMENT)
     job = simulate.Job("gorse_cel2_1", read_corners()["tt"])
-    with pytest.raises(simulate.CharacteriseError, match="does not hold the state"):
+    with pytest.raises(runner.CharacteriseError, match="does not hold the state"):
         simulate.run(job, netlists, tmp_path / "out")
 
 
@@ -175,7 +176,7 @@ def test_leakage_of_the_c_element_schematic_holds_every_state(kit, tmp_path, mon
     netlists = tmp_path / "netlists"
     netlists.mkdir()
     shutil.copy(ROOT / "cells" / "gorse_cel2_1" / "gorse_cel2_1.spice", netlists / "gorse_cel2_1.spice")
-    monkeypatch.setitem(simulate.CELLS, "gorse_cel2_1", C_ELEMENT)
+    monkeypatch.setitem(simulate.DESCRIPTIONS, "gorse_cel2_1", C_ELEMENT)
     job = simulate.Job("gorse_cel2_1", read_corners()["tt"])
     result = simulate.run(job, netlists, tmp_path / "out")
     assert len(result["leakage_nw"]) == 6

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from gorse import stackup, template
-from gorse.hardening_rules import HARDENING_RULES
+from gorse.hardening.rules import HARDENING_RULES
 from gorse.kit_rules import RULES
 from gorse.stackup import CHECKS, case_past, template_values
 
@@ -180,7 +180,7 @@ def test_row_sums_to_device_width():
     assert template.ROW_HEIGHT == pytest.approx(4.96 + template.WIDEST_N + template.WIDEST_P)
 
 
-def test_free_metal1_tracks():
+def test_template_leaves_four_whole_metal1_tracks():
     rows = stackup.metal1_tracks()
     states = {y: state for y, state, _ in rows}
     assert len(rows) == 19
@@ -196,7 +196,7 @@ def test_wide_rail_blocks_its_neighbour_track():
     assert states[0.42] == "blocked"
 
 
-def test_ntap_corner_distance_by_hand():
+def test_ntap_corner_is_2_956_from_a_tie_contact():
     # Corner (-0.15, 3.46) to the first VDD tie contact, whose lower left corner is at (0.16, 6.40)
     assert stackup.ntap_corner_distance(template_values()) == pytest.approx((2.94**2 + 0.31**2) ** 0.5, abs=1e-6)
     assert stackup.ntap_corner_distance(template_values()) == pytest.approx(2.956, abs=5e-4)

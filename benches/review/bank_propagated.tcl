@@ -1,4 +1,4 @@
-# Routed bank at one corner with the clock propagated through its net, and the slew and capacitance violators
+# Bank timing, propagated clock
 set corner $env(CORNER)
 set results build/block/results/gorse/regbank16/base
 

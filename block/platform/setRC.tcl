@@ -1,2 +1,2 @@
-# Layer resistance and capacitance of the IHP platform
+# IHP platform RC values
 source @FLOW_HOME@/platforms/ihp-sg13g2/setRC.tcl

@@ -1,2 +1,2 @@
-# A tap at both ends of every row
+# Taps at both row ends
 place_endcaps -left_edge @TAP_CELL@ -right_edge @TAP_CELL@

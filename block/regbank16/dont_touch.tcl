@@ -1,7 +1,7 @@
-# Supplies first, since global_connect skips instances that are dont_touch
+# Supplies before dont_touch
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
 
-# Voters, the strobe join and reset trees
+# Voters, strobe join, reset trees
 set_dont_touch [get_cells {voter* strobe_join reset*_inv*}]

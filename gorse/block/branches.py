@@ -2,7 +2,7 @@
 
 import re
 
-# Strobe and reset trees are named strobeK_* and resetK_*, the strobe voters voterK
+# strobeK_*, resetK_* and voterK
 BRANCH_NAME = re.compile(r"(?:strobe|reset)(?P<tree>0|[1-9]\d*)_\w+|voter(?P<voter>0|[1-9]\d*)")
 
 

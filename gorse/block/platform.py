@@ -7,7 +7,7 @@ from fractions import Fraction
 from gorse import template
 from gorse.cells import fills, physical_cells, tap
 
-# Placeholders that make fills itself, from its own variables
+# Placeholders that make fills
 MADE_BY_MAKE = ("PDK_ROOT", "FLOW_HOME", "GORSE", "CELLS")
 
 

@@ -23,14 +23,14 @@ class Landing(NamedTuple):
     end: Fraction
 
 
-# Template
+# Template tracks
 METAL1_PITCH = exact(template.METAL1_PITCH)
 METAL1_OFFSET = exact(template.METAL1_OFFSET)
 METAL2_PITCH = exact(template.METAL2_PITCH)
 METAL2_OFFSET = exact(template.METAL2_OFFSET)
 JUDGED_TRACKS = [("Metal1", "Y", METAL1_PITCH, METAL1_OFFSET), ("Metal2", "X", METAL2_PITCH, METAL2_OFFSET)]
 
-# Via landings in the pin, tried in this order
+# Via landings, in trial order
 VIA1 = exact(rule("V1.a"))
 VIA2 = exact(rule("V2.a"))
 VIA1_LANDING = Landing("Metal1", "Via1", VIA1 + 2 * exact(rule("V1.c")), VIA1 + 2 * exact(rule("V1.c1")))

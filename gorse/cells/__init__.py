@@ -1,15 +1,37 @@
 import importlib
 
-CELLS = ["gorse_inv_1", "gorse_maj3_1", "gorse_cel2_1", "gorse_dfrq_1", "gorse_tmrdfrq_1", "gorse_tap_1", "gorse_fill_1", "gorse_fill_2", "gorse_fill_4", "gorse_fill_8", "gorse_wellbreak_9"]
+# The library, in library order
+NAMES = ("gorse_inv_1", "gorse_maj3_1", "gorse_cel2_1", "gorse_dfrq_1", "gorse_tmrdfrq_1", "gorse_tap_1",
+         "gorse_fill_1", "gorse_fill_2", "gorse_fill_4", "gorse_fill_8", "gorse_wellbreak_9")
 
 
-def generator(name):
+def module(name):
+    """The module that describes and draws a cell of the library."""
+    if name not in NAMES:
+        raise KeyError(f"{name} is not a gorse cell")
     return importlib.import_module(f"gorse.cells.{name}")
 
 
+def read_descriptions():
+    found = {}
+    for name in NAMES:
+        cell = module(name).CELL
+        if cell.name != name:
+            raise ValueError(f"gorse.cells.{name} describes {cell.name}")
+        found[name] = cell
+    return found
+
+
+DESCRIPTIONS = read_descriptions()
+
+
 def physical_cells():
-    """Cells without OUTPUTS, in library order."""
-    return [name for name in CELLS if not getattr(generator(name), "OUTPUTS", None)]
+    """Cells without outputs, in library order."""
+    return [name for name in NAMES if DESCRIPTIONS[name].physical]
+
+
+def logic_cells():
+    return [name for name in NAMES if not DESCRIPTIONS[name].physical]
 
 
 # Taps, fills and well breaks all carry ties, so a physical cell is told by its name, as lef/write.tcl does for
@@ -40,7 +62,7 @@ def tap():
 def fills():
     """Fill cells, widest first."""
     found = [name for name in physical_cells() if kind(name) == "fill"]
-    return sorted(found, key=lambda name: -generator(name).SITES)
+    return sorted(found, key=lambda name: -DESCRIPTIONS[name].sites)
 
 
 def well_breaks():

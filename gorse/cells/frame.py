@@ -25,14 +25,18 @@ GATE_COLUMN = Band(round(t.N_GATE_CONTACT.low - rule("M1.c1"), 3),
 N_DIFFUSION_STRAP = diffusion_strap("n", t.WIDEST_N)
 P_DIFFUSION_STRAP = diffusion_strap("p", t.WIDEST_P)
 
-# Via1 centre to the end of its Metal1 landing
+# Via1 centre to landing end
 VIA1_REACH = rule("V1.a") / 2 + rule("V1.c1")
 
-# The VDD strap and rail together are wider than M1.e.width, so signal Metal1 keeps M1.e below the strap.
+# Top of signal Metal1 (M1.e)
 SIGNAL_TOP = round(t.VDD_TIE.low - rule("M1.e"), 3)
 
-# Least gap between two NWell spans, each with its ntap side bars and the NWell past them
+# Least gap between NWell spans
 WELL_GAP = round(-2 * t.NWELL_SIDE + rule("NW.b"), 3)
+
+# Clearance from rail via pads
+RAIL_PAD = round(rule("V1.a") + 2 * rule("M2.c1"), 3)
+METAL2_RAIL_CLEARANCE = round(RAIL_PAD / 2 + rule("M2.b"), 3)
 
 
 class CellDrawing:
@@ -135,7 +139,7 @@ class CellDrawing:
             self.p_select(spans)
         self.rails()
 
-    # Wiring
+    # Wiring helpers
 
     def join(self, lower, upper, jog=None, width=rule("M1.a")):
         """Metal1 from the N gate contact at x = lower across the middle bars to the P gate contact at x = upper.
@@ -172,7 +176,7 @@ class CellDrawing:
         along, across = rule("V1.a") / 2 + rule("M2.c1"), rule("V1.a") / 2 + rule("M2.c")
         self.add("Metal2", left - along, y - across, right + along, y + across)
 
-    # Output
+    # GDS output
 
     def freeze(self):
         """Make every PCell variant of the top cell static, named after this cell."""

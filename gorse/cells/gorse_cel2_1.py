@@ -1,25 +1,17 @@
 from gorse import template as t
+from gorse.cells.description import Cell
 from gorse.cells.frame import GATE_COLUMN, HALF_STRAP, SIGNAL_TOP, CellDrawing, diffusion_strap
 from gorse.kit_rules import rule
 
-SITES = 13
-INPUTS = ("A", "B")
-OUTPUTS = {"Q": "IQ"}
-STATE = {"IQ": "(A&B)|(IQ&(A|B))"}
+CELL = Cell("gorse_cel2_1", sites=13, inputs=("A", "B"), outputs={"Q": "IQ"}, state={"IQ": "(A&B)|(IQ&(A|B))"})
 
-# Both strips run Q -XN- VDD/VSS -A- k -Q- XN -A- p1/n1 -B- VDD/VSS -B- k, so the gate columns are
-# XN A Q A B B in N and P alike.
-#
-# Only internal nets go on Metal2, so Q, A and B are wired on Metal1 alone. Q runs from the output drains
-# on the left across the middle to its keeper column, which leaves the XN and first A columns without a
-# straight join. The XN gate pads reach the XN drains on Metal2 instead, and the first A column joins the
-# second under the NMOS and over the PMOS. The run over the PMOS needs the drain straps to end at least
-# M1.b below SIGNAL_TOP, which is why every PMOS is 1.65 (four contact rows) rather than the 1.70 of
-# gorse_inv_1.
-
+# Both strips run Q -XN- VDD/VSS -A- k -Q- XN -A- p1/n1 -B- VDD/VSS -B- k. The Q bar crosses the middle to
+# its keeper column, so the XN and first A columns cannot join straight. The XN pads reach their drains on
+# Metal2 instead, and the A columns meet under the NMOS and over the PMOS. Every PMOS is 1.65 (four contact
+# rows) rather than 1.70, so that its straps end M1.b below the A run.
 PMOS_WIDTH = 1.65
 
-# Gate centres, left to right XN A Q A B B
+# Gate centres, left to right
 N_GATES = (1.11, 1.94, 2.77, 3.60, 4.30, 5.13)
 P_GATES = (1.235, 2.015, 2.795, 3.575, 4.225, 5.005)
 
@@ -36,12 +28,12 @@ N_PAD, P_PAD = 1.70, 3.98
 N_KEEPER_RUN, P_KEEPER_RUN = 1.03, 5.20
 BAR = 0.29
 
-# The lone XN gate pads reach over their gates to these heights, to meet M1.d
+# Lone XN pad ends (M1.d)
 XN_STUB_ENDS = (1.15, 4.45)
 
 
 def draw():
-    cell = CellDrawing("gorse_cel2_1", SITES)
+    cell = CellDrawing(CELL.name, CELL.sites)
     cell.frame()
     n_strap = diffusion_strap("n", t.WIDEST_N)
     p_strap = diffusion_strap("p", PMOS_WIDTH)
@@ -52,7 +44,7 @@ def draw():
     def column(x, bottom, top):
         cell.add("Metal1", x - HALF_STRAP, bottom, x + HALF_STRAP, top)
 
-    # Devices
+    # Transistor stacks
     cell.place("stack", 0.545, t.N_ACTIV.low, type="n", gates=6, w=t.WIDEST_N, l=t.LENGTH_N,
                contacted="1111011", gate_side="top")
     cell.place("stack", 0.695, t.P_ACTIV.low, type="p", gates=6, w=PMOS_WIDTH, l=t.LENGTH_P,
@@ -69,7 +61,7 @@ def draw():
     cell.join(N_GATES[a_right], P_GATES[a_right])
     b_columns = [cell.join(N_GATES[index], P_GATES[index]) for index in (b_left, b_right)]
 
-    # A columns meet under the NMOS and over the PMOS
+    # A runs under and over
     under = UNDER_NMOS - HALF_STRAP
     column(N_GATES[a_left], under, n_pad_top)
     column(N_GATES[a_right], under, GATE_COLUMN.low)
@@ -80,25 +72,25 @@ def draw():
     a_run = (P_GATES[a_left] - HALF_STRAP, over, P_GATES[a_right] + HALF_STRAP, SIGNAL_TOP)
     cell.add("Metal1", *a_run)
 
-    # Output drains to the keeper column, passing between the XN gate pads
+    # Q bar between XN pads
     bar = (MIDDLE - BAR / 2, MIDDLE + BAR / 2)
     column(N_OUTPUT, n_strap.low, bar[1])
     column(P_OUTPUT, bar[0], p_strap.high)
     q_bar = (N_OUTPUT - HALF_STRAP, bar[0], q_column[2], bar[1])
     cell.add("Metal1", *q_bar)
 
-    # XN drains joined across the middle, then to the output gate pads on Metal2
+    # XN drains to output gates
     column(XN_DRAIN, n_strap.low, p_strap.high)
     column(N_GATES[xn], XN_STUB_ENDS[0], n_pad_top)
     column(P_GATES[xn], p_pad_bottom, XN_STUB_ENDS[1])
     cell.metal2_run(N_PAD, N_GATES[xn], XN_DRAIN)
     cell.metal2_run(P_PAD, P_GATES[xn], XN_DRAIN)
 
-    # Split keeper nodes joined on Metal2
+    # Split keeper nodes on Metal2
     cell.metal2_run(N_KEEPER_RUN, *N_KEEPER)
     cell.metal2_run(P_KEEPER_RUN, *P_KEEPER)
 
-    # B columns side by side, joined across the middle
+    # B columns joined across
     b_bar = (b_columns[0][0], bar[0], b_columns[1][2], bar[1])
     cell.add("Metal1", *b_bar)
 

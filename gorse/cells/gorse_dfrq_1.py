@@ -1,36 +1,25 @@
 from gorse import template as t
+from gorse.cells.description import Cell
 from gorse.cells.frame import HALF_STRAP, VIA1_REACH, CellDrawing, diffusion_strap
 from gorse.kit_rules import rule
 from gorse.pcells.draw import GRID
 from gorse.pcells.stack import diffusion_widths, parse_contacted
 
-SITES = 30
-INPUTS = ("D", "CLK", "RESET_B")
-OUTPUTS = {"Q": "IQ"}
-FLIP_FLOP = {"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"}
-
-# Latch nodes at each settled state, for the leakage runs. The master follows D while CLK is low and holds
-# the stored value while CLK is high, and reset sets master as well as clearing the slave.
-NODESETS = {"master": "(CLK&!IQ)|(!CLK&!D)", "master_n": "(CLK&IQ)|(!CLK&D)", "slave": "IQ", "slave_n": "!IQ"}
-
-# Both strips follow one gate order,
-#   CLK clk_n | slave_n slave_n TG TG master D TG TG | master_n RESET_B | RESET_B slave
-# except that each transmission-gate column holds a clk_n gate in one band and a clk_p gate in the other. In
-# return both halves of a transmission gate sit over the same gaps, so d_n, master, master_n, slave and slave_fb
-# each cross the middle on one join, and every clock pad takes its own Via1 from a clock run.
-#
-# Each NAND pull-up drain comes down over the uncontacted series node between its NMOS gates to a run under the
-# NMOS. That needs the P gates of the NAND within 40 nm of its N gates, which is why both strips break between
-# the RESET_B columns although VSS and VDD lie on either side.
-#
-# Only internal nets go on Metal2. A Via1 pad of Metal2 is 0.29 tall against 0.20 for a run, so the runs are
-# 0.455 apart and neighbouring runs keep their vias apart in x.
+CELL = Cell(
+    "gorse_dfrq_1", sites=30, inputs=("D", "CLK", "RESET_B"), outputs={"Q": "IQ"},
+    flip_flop={"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"},
+    # Latch nodes in each settled state, for the leakage runs. The master follows D while CLK is low and
+    # holds the stored value while CLK is high, and reset sets the master as it clears the slave.
+    nodesets={"master": "(CLK&!IQ)|(!CLK&!D)", "master_n": "(CLK&IQ)|(!CLK&D)", "slave": "IQ", "slave_n": "!IQ"},
+)
 
 PMOS_WIDTH = 1.65
 
-# Strips, each a stack from its left edge with the nets of its diffusions. The P strips are offset from the N
-# strips so that each straight column and the joins beside it line up; the slack of the row goes to the left
-# margin, which brings CLK and D near Metal2 tracks, and to the gaps before the NANDs.
+# Strips by left edge, with the nets of their diffusions. The P strips are offset so that each straight
+# column and the joins beside it line up, and the spare width goes to the left margin (CLK and D near their
+# Metal2 tracks) and to the gaps before the NANDs. Both strips break between the RESET_B columns, because each
+# NAND pull-up drain drops over the uncontacted series node to a run under the NMOS, which needs the P gates
+# of the NAND within 40 nm of its N gates.
 N_STRIPS = (
     (0.57, ("clk_n", "VSS", "clk_p")),
     (2.74, ("Q", "VSS", "slave_fb", "slave", "master_n", "VSS", "d_n", "master", "master_fb")),
@@ -49,11 +38,13 @@ SERIES_NODES = ("r1", "r2")
 (CLK, CLK_N, OUTPUT, SLAVE_FEEDBACK, SLAVE_GATE_1, SLAVE_GATE_2, MASTER, D, MASTER_GATE_1, MASTER_GATE_2,
  MASTER_N, MASTER_RESET, SLAVE_RESET, SLAVE) = range(14)
 
-# Transmission-gate columns by the clock of their NMOS; the PMOS takes the other clock
+# Transmission-gate columns by the clock of their NMOS, the PMOS taking the other clock. Both halves of a
+# gate then sit over the same gaps, so each internal node crosses the middle on one join.
 NMOS_ON_CLK_N = (SLAVE_GATE_1, MASTER_GATE_1)
 NMOS_ON_CLK_P = (SLAVE_GATE_2, MASTER_GATE_2)
 
-# Metal2 runs, bottom to top
+# Metal2 runs, bottom to top. A Via1 pad of Metal2 is 0.29 tall against 0.20 for a run, so vias on
+# neighbouring runs must not share an x.
 SLAVE_N_RUN = 0.79
 MASTER_RUN = 1.245
 N_PAD_RUN = 1.70
@@ -66,7 +57,7 @@ P_PAD_RUN = 3.98
 # Metal1 under the NMOS
 UNDER_NMOS = 0.42
 
-# Heights where joins step between their N and P positions, each clear of the clock stubs and pads beside it
+# Heights of the join steps
 CLK_N_STEP = 2.72
 CLK_P_STEP = 2.90
 SLAVE_FB_STEP = 2.56
@@ -78,18 +69,18 @@ D_N_STEP = 3.20
 MASTER_STEP = 2.72
 MASTER_FB_STEP = 2.30
 
-# Lone clock pads reach over their gates to these heights, to meet M1.d
+# Lone clock pad ends (M1.d)
 N_PAD_STUB_END = 1.20
 P_PAD_STUB_END = 4.50
 
-# Pin landings, on Metal2 tracks and at heights that none of our Metal2 runs covers
+# Pin landings, on Metal2 tracks at heights that none of our Metal2 runs covers
 CLK_TRACK, CLK_LANDING = 1.20, 2.84
 D_TRACK, D_LANDING = 7.44, 4.60
 Q_TRACK, Q_LANDING = 3.12, 4.60
 RESET_BAR = 3.20
 BAR = 0.29
 
-# Via1 centre to the side of its Metal1 landing
+# Via1 centre to landing side
 VIA1_SIDE = rule("V1.a") / 2 + rule("V1.c")
 
 
@@ -126,7 +117,7 @@ def place_strips(cell, kind, strips, width, length, gate_side):
 
 
 def draw():
-    cell = CellDrawing("gorse_dfrq_1", SITES)
+    cell = CellDrawing(CELL.name, CELL.sites)
     cell.frame()
     draw_core(cell)
     return cell
@@ -162,7 +153,7 @@ def draw_core(cell):
         cell.add("Metal1", *box)
         return box
 
-    # Devices
+    # Transistor strips
     n_gates, n = place_strips(cell, "n", N_STRIPS, t.WIDEST_N, t.LENGTH_N, "top")
     p_gates, p = place_strips(cell, "p", P_STRIPS, PMOS_WIDTH, t.LENGTH_P, "bottom")
 
@@ -177,13 +168,13 @@ def draw_core(cell):
         cell.join(n_gates[index], p_gates[index])
     cell.join(n_gates[CLK_N], p_gates[CLK_N], jog=CLK_N_STEP)
 
-    # Local clock drains, clk_n at the left edge and clk_p across the strip break
+    # Local clock drains
     for x in (n["clk_n"][0], p["clk_n"][0]):
         column(x, n_strap.low, p_strap.high)
     clk_n_drains = snap((n["clk_n"][0] + p["clk_n"][0]) / 2)
     step(n["clk_p"][0], p["clk_p"][0], CLK_P_STEP)
 
-    # Transmission-gate clocks: clk_n pads reach into the middle, clk_p pads take their vias on the pad rows
+    # Transmission-gate clocks
     for index in NMOS_ON_CLK_N:
         column(n_gates[index], n_pad_bottom, CLK_N_LOW)
         column(p_gates[index], P_PAD_RUN, P_PAD_STUB_END)
@@ -195,27 +186,27 @@ def draw_core(cell):
     metal2(N_PAD_RUN, n["clk_p"][0], *(n_gates[index] for index in NMOS_ON_CLK_P))
     metal2(P_PAD_RUN, p["clk_p"][0], *(p_gates[index] for index in NMOS_ON_CLK_N))
 
-    # Output drains, and the two slave_n columns joined by a bar
+    # Output drains and slave_n columns
     step(n["Q"][0], p["Q"][0], OUTPUT_STEP)
     for index in (OUTPUT, SLAVE_FEEDBACK):
         cell.join(n_gates[index], p_gates[index], jog=SLAVE_N_BAR)
     bar(n_gates[OUTPUT], p_gates[SLAVE_FEEDBACK], SLAVE_N_BAR)
 
-    # Nodes joined across the middle in their own gap
+    # Nodes joined across the middle
     step(n["slave_fb"][0], p["slave_fb"][0], SLAVE_FB_STEP)
     step(n["slave"][0], p["slave"][0], SLAVE_STEP)
     step(n["master_n"][0], p["master_n"][0], MASTER_N_STEP)
     step(n["d_n"][0], p["d_n"][0], D_N_STEP)
     step(n["master"][0], p["master"][0], MASTER_STEP)
 
-    # master_fb: the transmission-gate drains across the middle, the NAND drains under the NMOS
+    # master_fb drains
     gate_drain, nand_drain = n["master_fb"]
     step(gate_drain, p["master_fb"][0], MASTER_FB_STEP, bottom=under)
     column(nand_drain, under, n_strap.high)
     column(p["master_fb"][1], under, p_strap.high)
     bar(gate_drain, p["master_fb"][1], UNDER_NMOS)
 
-    # slave_n: the NAND drains under the NMOS
+    # slave_n drains under the NMOS
     slave_n_drain = n["slave_n"][0]
     column(p["slave_n"][0], under, p_strap.high)
     column(slave_n_drain, under, n_strap.high)
@@ -230,7 +221,7 @@ def draw_core(cell):
     metal2(SLAVE_RUN, n["slave"][0], snap((n_gates[SLAVE] + p_gates[SLAVE]) / 2))
     metal2(MASTER_N_RUN, p["master_n"][0], snap((n_gates[MASTER_N] + p_gates[MASTER_N]) / 2))
 
-    # Pins
+    # Pin shapes
     reset_bar = (min(n_gates[MASTER_RESET], p_gates[MASTER_RESET]) - HALF_STRAP, RESET_BAR - BAR / 2,
                  max(n_gates[SLAVE_RESET], p_gates[SLAVE_RESET]) + HALF_STRAP, RESET_BAR + BAR / 2)
     cell.add("Metal1", *reset_bar)

@@ -1,11 +1,12 @@
+from gorse.cells.description import Cell
 from gorse.cells.frame import CellDrawing
 from gorse.cells.ties import solid_ties
 
-SITES = 1
+CELL = Cell("gorse_fill_1", sites=1)
 
 
 def draw():
-    cell = CellDrawing("gorse_fill_1", SITES)
+    cell = CellDrawing(CELL.name, CELL.sites)
     cell.frame(with_rings=False, with_p_select=False)
     solid_ties(cell, middle_contacts=False)
     return cell

@@ -1,9 +1,10 @@
+from gorse.cells.description import Cell
 from gorse.cells.frame import CellDrawing
 
-SITES = 8
+CELL = Cell("gorse_fill_8", sites=8)
 
 
 def draw():
-    cell = CellDrawing("gorse_fill_8", SITES)
+    cell = CellDrawing(CELL.name, CELL.sites)
     cell.frame(with_p_select=False)
     return cell

@@ -1,16 +1,15 @@
 from gorse import template as t
+from gorse.cells.description import Cell
 from gorse.cells.frame import N_DIFFUSION_STRAP, P_DIFFUSION_STRAP, CellDrawing
 
-SITES = 5
-INPUTS = ("A",)
-OUTPUTS = {"Y": "!A"}
+CELL = Cell("gorse_inv_1", sites=5, inputs=("A",), outputs={"Y": "!A"})
 
 
 def draw():
-    cell = CellDrawing("gorse_inv_1", SITES)
+    cell = CellDrawing(CELL.name, CELL.sites)
     cell.frame()
 
-    # Devices, both gates centred on the Metal2 track at x = 1.20
+    # Stacks on the 1.20 track
     cell.place("stack", 0.635, t.N_ACTIV.low, type="n", gates=1, w=t.WIDEST_N, l=t.LENGTH_N, gate_side="top")
     cell.place("stack", 0.66, t.P_ACTIV.low, type="p", gates=1, w=t.WIDEST_P, l=t.LENGTH_P, gate_side="bottom")
 

@@ -1,26 +1,17 @@
 from gorse import template as t
+from gorse.cells.description import Cell
 from gorse.cells.frame import (GATE_COLUMN, HALF_STRAP, N_DIFFUSION_STRAP, P_DIFFUSION_STRAP, SIGNAL_TOP, VIA1_REACH,
                                CellDrawing, diffusion_strap)
 from gorse.kit_rules import rule
 
-SITES = 13
-INPUTS = ("A", "B", "C")
-OUTPUTS = {"X": "(A&B)|(B&C)|(C&A)"}
+CELL = Cell("gorse_maj3_1", sites=13, inputs=("A", "B", "C"), outputs={"X": "(A&B)|(B&C)|(C&A)"})
 
-# Sizes. Every NMOS is 0.90, the full band, and the output PMOS is 1.70 as in gorse_inv_1. The voter PMOS
-# are 1.60, which leaves room for the A run between their contacts and the VDD strap. The gate columns set the
-# width of the cell, so the wide fingers cost no area, and they let the series pairs pull XN about as hard
-# as one finger of half the width would.
-#
-# Only internal nets go on Metal2. The LEF keeps only the top layer of a pin, so an input joined on Metal2
-# would lose its Metal1 in the abstract. That is why the B columns meet under the NMOS, the A columns over
-# the PMOS, and the pull-up puts B next to XN so that no VDD source stands between the A columns.
-
+# The pull-up puts B next to XN, so that no VDD source stands between the A columns.
 VOTER_PMOS_WIDTH = 1.60
 
 
 def draw():
-    cell = CellDrawing("gorse_maj3_1", SITES)
+    cell = CellDrawing(CELL.name, CELL.sites)
     cell.frame()
     draw_voter(cell)
     return cell
@@ -30,7 +21,7 @@ def draw_voter(cell):
     """Devices, wiring and pins of the majority gate, which gorse_tmrdfrq_1 also draws as its voter."""
     voter = diffusion_strap("p", VOTER_PMOS_WIDTH)
 
-    # Devices, gate columns left to right XN B A C B A
+    # Stacks, gate order XN B A C B A
     cell.place("stack", 0.73, t.N_ACTIV.low, type="n", gates=6, w=t.WIDEST_N, l=t.LENGTH_N,
                contacted="1101111", gate_side="top")
     cell.place("stack", 0.36, t.P_ACTIV.low, type="p", gates=1, w=t.WIDEST_P, l=t.LENGTH_P, gate_side="bottom")
@@ -44,7 +35,7 @@ def draw_voter(cell):
     for x in (2.58, 5.57):
         cell.add("Metal1", x - HALF_STRAP, voter.low, x + HALF_STRAP, t.VDD_TIE.low)
 
-    # Gate columns across the middle bars
+    # Gate columns across the middle
     cell.join(1.295, 0.90, 3.00)
     b_column = cell.join(2.125, 2.19)
     cell.join(2.825, 2.97, 2.40)
@@ -54,7 +45,7 @@ def draw_voter(cell):
     cell.join(4.485, 4.53)
     a_column = cell.join(5.315, 5.18)
 
-    # B columns meet under the NMOS on the track at y = 0.42, A columns over the PMOS
+    # Input runs under and over
     b_run = 0.42
     for x in (2.125, 4.485):
         cell.add("Metal1", x - HALF_STRAP, b_run - HALF_STRAP, x + HALF_STRAP, GATE_COLUMN.low)
@@ -64,17 +55,17 @@ def draw_voter(cell):
         cell.add("Metal1", x - HALF_STRAP, GATE_COLUMN.high, x + HALF_STRAP, SIGNAL_TOP)
     cell.add("Metal1", *a_run)
 
-    # XN drains to the output gates on Metal2
+    # XN drains to output gates
     cell.add("Metal1", 1.295 - HALF_STRAP, 1.03 - VIA1_REACH, 1.295 + HALF_STRAP, GATE_COLUMN.low)
     cell.metal2_run(1.03, 1.295, 3.24)
     cell.add("Metal1", 0.90 - HALF_STRAP, GATE_COLUMN.high, 0.90 + HALF_STRAP, 4.60 + VIA1_REACH)
     cell.metal2_run(4.60, 0.90, 4.14)
 
-    # Split series nodes hop over a source on Metal2
+    # Split series nodes on Metal2
     cell.metal2_run(1.03, 4.07, 5.73)
     cell.metal2_run(5.20, 1.80, 3.36)
 
-    # Output joins both drains, stepping left below the XN column's step
+    # Output below the XN step
     cell.add("Metal1", 0.80, N_DIFFUSION_STRAP.high, 0.96, 2.50)
     x_step = (0.43, 2.355, 0.96, 2.645)
     cell.add("Metal1", *x_step)

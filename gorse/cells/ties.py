@@ -10,17 +10,17 @@ def solid_ties(cell, middle_contacts):
     p_height = round(t.P_TIE_BAR.high - t.VSS_TIE.low, 3)
     n_height = round(t.VDD_TIE.high - t.N_TIE_BAR.low, 3)
 
-    # Blocks
+    # Solid tie blocks
     cell.place("tap_row", left, t.VSS_TIE.low, type="ptap1", length=length, width=p_height, contacted=False)
     cell.place("tap_row", left, t.N_TIE_BAR.low, type="ntap1", length=length, width=n_height, contacted=False)
 
-    # Contacted rows under the VSS rail and the VDD strap
+    # Contacted rows at both supplies
     cell.place("tap_row", left, t.VSS_TIE.low, type="ptap1", length=length)
     cell.place("tap_row", left, t.VDD_TIE.low, type="ntap1", length=length)
     if not middle_contacts:
         return
 
-    # Middle bars, each tied to its rail by a strap at the site centre
+    # Middle bars strapped to rails
     cell.place("tap_row", left, t.P_TIE_BAR.low, type="ptap1", length=length)
     cell.place("tap_row", left, t.N_TIE_BAR.low, type="ntap1", length=length)
     centre, reach = cell.width / 2, rule("Cnt.a") / 2 + rule("M1.c1")

@@ -7,14 +7,9 @@ import sys
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from gorse.cells import CELLS as DRAWN
-from gorse.characterise import Parser, grid, measure, netlist, sequential, simulate
-from gorse.characterise.cells import CELLS, arcs, state_key
-from gorse.characterise.grid import significant
+from gorse.cells import DESCRIPTIONS, NAMES
+from gorse.characterise import Parser, netlist, runner, sequential, simulate
 from gorse.characterise.corners import read_corners
-
-TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-ENERGY = {"rise": "rise_energy_pj", "fall": "fall_energy_pj"}
 
 
 def dumps(data):
@@ -23,57 +18,14 @@ def dumps(data):
     return re.sub(r"\[\s*([^\[\]{}\"]*?)\s*\]", lambda found: "[" + " ".join(found.group(1).split()) + "]", text) + "\n"
 
 
-def less_leakage(result, leakage_nw):
-    """Energy tables of one side state with the leakage of the settled state taken off."""
-    tables = {}
-    for edge, key in ENERGY.items():
-        power = leakage_nw[state_key(result["after"][edge])]
-        tables[key] = [
-            [energy - power * window * 1e-6 for energy, window in zip(energies, windows)]
-            for energies, windows in zip(result["tables"][key], result["windows_ns"][edge])
-        ]
-    return tables
+def procedure(name):
+    """The module that measures a cell: flip-flops have their own."""
+    return sequential if DESCRIPTIONS[name].flip_flop else simulate
 
 
 def assemble(cell_name, corner, results):
-    cell = CELLS[cell_name]
     leakage = next(result for result in results if result["job"] == "leakage")["leakage_nw"]
-    if cell.flip_flop:
-        return sequential.assemble(cell_name, corner, results, leakage)
-    leakage_nw = {state_key(entry["state"]): entry["value"] for entry in leakage}
-
-    timing = []
-    for arc in arcs(cell):
-        sides = [result for result in results if result.get("related") == arc.related and result.get("pin") == arc.pin]
-        expected = 1 if arc.walk else len(arc.side_states)
-        if len(sides) != expected:
-            raise simulate.CharacteriseError(cell_name, f"arc {arc.related}->{arc.pin}", corner.name,
-                                             f"{len(sides)} results where {expected} were expected")
-        entry = {"related": arc.related, "pin": arc.pin, "sense": arc.sense}
-        for key in TIMING:
-            entry[key] = significant(measure.worst(side["tables"][key] for side in sides))
-        energies = [less_leakage(side, leakage_nw) for side in sides]
-        for key in ENERGY.values():
-            entry[key] = significant(measure.worst(energy[key] for energy in energies))
-        timing.append(entry)
-
-    pins = {}
-    for pin in cell.inputs:
-        sides = [result for result in results if result.get("related") == pin]
-        if not sides:
-            raise simulate.CharacteriseError(cell_name, f"pin {pin}", corner.name, "no arc starts at this input")
-        pins[pin] = {f"{edge}_capacitance_pf": significant(max(side["capacitance_pf"][edge] for side in sides))
-                     for edge in ("rise", "fall")}
-
-    return {
-        **grid.heading(cell_name, corner),
-        "pins": pins,
-        "arcs": timing,
-        "leakage_nw": [{"state": entry["state"], "value": significant(entry["value"])} for entry in leakage],
-        "runs": {"transients": sum(result["transients"] for result in results),
-                 "ngspice_processes": sum(result["processes"] for result in results)},
-        "core_seconds": round(sum(result["core_seconds"] for result in results), 2),
-    }
+    return procedure(cell_name).assemble(cell_name, corner, results, leakage)
 
 
 def run_job(job, netlists, out):
@@ -83,7 +35,7 @@ def run_job(job, netlists, out):
 
 
 def cell_jobs(name, corner):
-    if CELLS[name].flip_flop:
+    if DESCRIPTIONS[name].flip_flop:
         return sequential.jobs(name, corner) + [simulate.Job(name, corner)]
     return simulate.jobs(name, corner)
 
@@ -99,7 +51,7 @@ def simulate_all(work, netlists, out, workers):
             job = futures[future]
             try:
                 results.setdefault(job.cell, []).append(future.result())
-            except simulate.CharacteriseError as error:
+            except runner.CharacteriseError as error:
                 errors.append(str(error))
             except Exception as error:
                 errors.append(f"{job.cell}, {job.arc}, corner {job.corner.name}: {type(error).__name__}: {error}")
@@ -116,6 +68,7 @@ def refuse(errors):
 
 
 def main(argv=None):
+    # Arguments and cells
     corners = read_corners()
     parser = Parser("gorse.characterise")
     parser.add_argument("--corner", required=True, choices=sorted(corners))
@@ -125,13 +78,13 @@ def main(argv=None):
     parser.add_argument("--netlists", type=Path, default=Path("build/extracted"))
     arguments = parser.parse_args(argv)
     corner = corners[arguments.corner]
-    names = arguments.cells or list(DRAWN)
-    unknown = [name for name in names if name not in CELLS]
+    names = arguments.cells or list(NAMES)
+    unknown = [name for name in names if name not in DESCRIPTIONS]
     if unknown:
         parser.error(f"{', '.join(unknown)} is not a cell of the library")
     if arguments.jobs < 1:
         parser.error(f"--jobs {arguments.jobs} must be at least 1")
-    logic = [name for name in dict.fromkeys(names) if not CELLS[name].physical]
+    logic = [name for name in dict.fromkeys(names) if not DESCRIPTIONS[name].physical]
     if not logic:
         parser.error(f"no cell with outputs among {', '.join(names)}")
 
@@ -141,6 +94,7 @@ def main(argv=None):
     for name in logic:
         (folder / f"{name}.json").unlink(missing_ok=True)
 
+    # Netlist checks
     if not arguments.netlists.is_dir():
         return refuse([f"no netlists folder at {arguments.netlists}; run signoff extract first"])
     refused = []
@@ -152,22 +106,25 @@ def main(argv=None):
     if refused:
         return refuse(refused)
 
+    # Runs and results
     work = [job for name in logic for job in cell_jobs(name, corner)]
     results, errors = simulate_all(work, arguments.netlists.resolve(), arguments.out.resolve(), arguments.jobs)
     written = {}
     if not errors:
         try:
             written = {name: assemble(name, corner, results[name]) for name in logic}
-        except simulate.CharacteriseError as error:
+        except runner.CharacteriseError as error:
             errors.append(str(error))
     if errors:
         return refuse(errors + [f"no tables written for corner {corner.name}"])
 
+    # Parts first, then renames
     for name, data in written.items():
         (folder / f"{name}.json.part").write_text(dumps(data))
     for name in written:
         (folder / f"{name}.json.part").replace(folder / f"{name}.json")
 
+    # Run summary
     rows = [(name, data["runs"]["transients"], data["runs"]["ngspice_processes"], data["core_seconds"])
             for name, data in written.items()]
     rows.append((f"corner {corner.name}", *(sum(row[i] for row in rows) for i in (1, 2, 3))))

@@ -1,52 +1,8 @@
-"""Logic of each cell as the Liberty and the characteriser see it."""
+"""Arcs, walks and settled states derived from a cell's description."""
 
-import importlib
 import itertools
 from collections import deque
-from dataclasses import dataclass, field
-
-from gorse import template
-from gorse.cells import CELLS as LIBRARY
-
-
-@dataclass(frozen=True)
-class Cell:
-    name: str
-    inputs: tuple = ()
-    outputs: dict = field(default_factory=dict)
-    sites: int = 0
-    state: dict = field(default_factory=dict)
-    flip_flop: dict = field(default_factory=dict)
-    nodesets: dict = field(default_factory=dict)
-    tied: tuple = ()
-
-    @property
-    def leaders(self):
-        """{pin: the first pin of its group} for every input that is legal only when equal to another."""
-        return {pin: group[0] for group in self.tied for pin in group[1:]}
-
-    @property
-    def free_inputs(self):
-        return tuple(pin for pin in self.inputs if pin not in self.leaders)
-
-    @property
-    def node(self):
-        """The internal node of a state-holding cell, or None."""
-        if self.flip_flop:
-            return "IQ"
-        if not self.state:
-            return None
-        if len(self.state) != 1:
-            raise ValueError(f"{self.name}: {len(self.state)} internal nodes, the characteriser takes one")
-        return next(iter(self.state))
-
-    @property
-    def area(self):
-        return round(self.sites * template.SITE_WIDTH * template.ROW_HEIGHT, 4)
-
-    @property
-    def physical(self):
-        return not self.outputs
+from dataclasses import dataclass
 
 
 @dataclass(frozen=True)
@@ -67,32 +23,6 @@ class Arc:
     sense: str
     side_states: tuple
     walk: tuple = ()
-
-
-def from_generator(name):
-    """The cell as its generator states it: sites, inputs and output functions."""
-    generator = importlib.import_module(f"gorse.cells.{name}")
-    cell = Cell(name, tuple(getattr(generator, "INPUTS", ())), dict(getattr(generator, "OUTPUTS", {})), generator.SITES,
-                dict(getattr(generator, "STATE", {})), dict(getattr(generator, "FLIP_FLOP", {})),
-                dict(getattr(generator, "NODESETS", {})), tuple(tuple(group) for group in getattr(generator, "TIED", ())))
-    check_tied(cell)
-    return cell
-
-
-def check_tied(cell):
-    if not cell.tied:
-        return
-    if not cell.flip_flop:
-        raise ValueError(f"{cell.name}: tied inputs are taken only in flip-flops")
-    pins = [pin for group in cell.tied for pin in group]
-    if len(set(pins)) != len(pins) or any(len(group) < 2 for group in cell.tied):
-        raise ValueError(f"{cell.name}: tied groups {cell.tied} overlap or hold one pin")
-    unknown = [pin for pin in pins if pin not in cell.inputs]
-    if unknown:
-        raise ValueError(f"{cell.name}: tied pin {unknown[0]} is not an input")
-
-
-CELLS = {name: from_generator(name) for name in LIBRARY}
 
 
 def evaluate(function, state):
@@ -251,7 +181,7 @@ def state_arcs(cell):
     return found
 
 
-# Flip-flops
+# Flip-flops and tied inputs
 
 def flip_flop_states(cell):
     """Every settled state of a flip-flop: the input levels with each stored value that the clear allows."""

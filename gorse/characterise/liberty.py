@@ -6,9 +6,11 @@ import os
 import sys
 from pathlib import Path
 
+from gorse.cells import DESCRIPTIONS
 from gorse.characterise import Parser, grid
-from gorse.characterise.cells import CELLS, arcs, evaluate, leakage_states, state_key, states, when
+from gorse.characterise.cells import arcs, evaluate, leakage_states, state_key, states, when
 from gorse.characterise.corners import LIMITS, read_corners
+
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 ENERGIES = ("rise_energy_pj", "fall_energy_pj")
 DELAY_TEMPLATE = "delay_template_5x5"
@@ -16,7 +18,7 @@ ENERGY_TEMPLATE = "energy_template_5x5"
 CONSTRAINT_TEMPLATE = "constraint_template_3x3"
 CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising")
 
-# A clear arc moves its output one way only
+# A clear arc falls only
 ARC_KEYS = {"clear": ("cell_fall", "fall_transition", "fall_energy_pj")}
 
 
@@ -292,18 +294,8 @@ def logic_cell(cell, results, path):
     name = cell.name
     size = (len(results["index_transition_ns"]), len(results["index_load_pf"]))
     pins = results["pins"]
-    leakage = results["leakage_nw"]
-    expected = [state_key(state) for state in leakage_states(cell)]
-    found = [state_key(entry["state"]) for entry in leakage]
-    if sorted(found) != sorted(expected):
-        raise LibertyError(f"{path}: leakage states {sorted(found)} are not every settled state once")
-    values = [entry["value"] for entry in leakage]
-
     lines = [f"  cell ({name}) {{", f"    area : {number(cell.area)};",
-             f"    cell_leakage_power : {number(sum(values) / len(values))};", *supply_pins()]
-    for entry in leakage:
-        lines += ["    leakage_power () {", f'      when : "{when(entry["state"])}";',
-                  f"      value : {number(entry['value'])};", '      related_pg_pin : "VDD";', "    }"]
+             *leakage_lines(cell, results["leakage_nw"], path)]
 
     if cell.state:
         lines += statetable(cell)
@@ -311,10 +303,7 @@ def logic_cell(cell, results, path):
     for pin in cell.inputs:
         if pin not in pins:
             raise LibertyError(f"{path}: no capacitance for input {pin}")
-        rise, fall = pins[pin]["rise_capacitance_pf"], pins[pin]["fall_capacitance_pf"]
-        lines += [f"    pin ({pin}) {{", "      direction : input;", '      related_power_pin : "VDD";',
-                  '      related_ground_pin : "VSS";', f"      capacitance : {number(max(rise, fall))};",
-                  f"      rise_capacitance : {number(rise)};", f"      fall_capacitance : {number(fall)};", "    }"]
+        lines += [*input_pin(pin, pins[pin]), "    }"]
 
     measured = {(arc["related"], arc["pin"]): arc for arc in results["arcs"]}
     for pin, function in cell.outputs.items():
@@ -438,11 +427,11 @@ def flip_flop_cell(cell, results, path):
 
 def library_text(corner_name, folder, cells=None, limits=LIMITS):
     entry = corner(corner_name, limits)
-    names = list(CELLS) if cells is None else list(cells)
-    unknown = [name for name in names if name not in CELLS]
+    names = list(DESCRIPTIONS) if cells is None else list(cells)
+    unknown = [name for name in names if name not in DESCRIPTIONS]
     if unknown:
         raise LibertyError(f"{', '.join(unknown)} is not a cell of the library")
-    logic = [CELLS[name] for name in names if not CELLS[name].physical]
+    logic = [DESCRIPTIONS[name] for name in names if not DESCRIPTIONS[name].physical]
     results = {cell.name: read_results(folder, cell.name, corner_name) for cell in logic}
     if not results:
         raise LibertyError("no cell with outputs was asked for")
@@ -466,7 +455,7 @@ def library_text(corner_name, folder, cells=None, limits=LIMITS):
     conditions = f"{corner_name}_{vdd:.2f}V_{entry.temp}C".replace(".", "p")
     lines = header(f"gorse_{corner_name}", conditions, entry, index_transition, index_load, index_constraint)
     for name in names:
-        cell = CELLS[name]
+        cell = DESCRIPTIONS[name]
         if cell.physical:
             lines += physical_cell(cell)
         elif cell.flip_flop:

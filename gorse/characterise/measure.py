@@ -91,3 +91,11 @@ def worst(tables):
     if any(np.shape(table) != shape for table in tables):
         raise MeasureError("tables differ in shape")
     return np.max(np.asarray(tables, dtype=float), axis=0).tolist()
+
+
+def less_leakage(energies, windows_ns, leakage_nw):
+    """Energy table in pJ less what the leakage in nW draws over each entry's window in ns."""
+    if np.shape(energies) != np.shape(windows_ns):
+        raise MeasureError(f"energies of shape {np.shape(energies)} against windows of shape {np.shape(windows_ns)}")
+    return [[energy - leakage_nw * window * 1e-6 for energy, window in zip(row, spans)]
+            for row, spans in zip(energies, windows_ns)]

@@ -20,11 +20,11 @@ DRAWN_OPTIONAL = ("ng", "m")
 # smaller, and a value that lost its scale letter is a million times larger.
 LARGEST = {"w": 1e-4, "l": 1e-4, "ad": 1e-10, "as": 1e-10, "pd": 1e-4, "ps": 1e-4}
 
-# Widths are summed over fingers, so they agree to well under the 5 nm drawing grid
+# Width sums and length rounding
 WIDTH_TOLERANCE_UM = 0.001
 LENGTH_DIGITS_UM = 3
 
-# No wire inside one cell comes near 1 pF. A value cut short of its exponent does.
+# No wire inside one cell comes near 1 pF, but a value cut short of its exponent does.
 WIRE_LIMIT_F = 1e-12
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -185,7 +185,7 @@ def check(cell, netlist, schematics=SCHEMATICS):
     drawn, _ = widths(schematic, DRAWN, DRAWN_OPTIONAL, cell)
     schematic = shown(schematic)
 
-    # Fingers of one drawn device come out as several devices, so widths are compared as sums
+    # Widths summed over fingers
     for key in sorted(set(found) | set(drawn)):
         model, length = key
         have, want = found.get(key, 0.0), drawn.get(key, 0.0)

@@ -1,27 +1,31 @@
 """Flip-flops: clock and clear arcs, constraints and pulse widths by bisection, on the extracted netlist."""
 
-import itertools
 from dataclasses import dataclass, field
-from pathlib import Path
 
-from gorse.characterise import grid, measure
-from gorse.characterise.cells import CELLS, clear_pin, followers
+from gorse.cells import DESCRIPTIONS
+from gorse.characterise import grid, measure, runner
+from gorse.characterise.cells import clear_pin, followers
 from gorse.characterise.grid import significant
-from gorse.characterise.simulate import (CONTROL_START, DRIVE_KOHM, RAMP_SHARE, STOP_SHARE,
-                                         CharacteriseError, Timing, edge, header, ngspice, prepare, read_columns)
 
-# Edges of the pins that are not timed have the ramp of this transition
-SIDE_TRANSITION_NS = 0.1
-
-# Each event stands this long after the one before it, except the timed pair
+# Event schedule
+FIRST_EVENT_NS = 0.2
 LEAD_NS = 1.0
+UNTIMED_TRANSITION_NS = 0.1
 
-# Constraint tables are 3 by 3 over these transitions of the clock and of the constrained pin, at this load
+# Q moves up to about 0.7 ns after the clock at ss, so each window waits this much longer than a gate's
+OWN_DELAY_NS = 1.0
+
+# Constraint tables
+CONSTRAINTS = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"),
+               ("recovery", "rise"), ("removal", "rise"))
 CONSTRAINT_TRANSITIONS_NS = (0.03, 0.3, 2.0)
 CONSTRAINT_LOAD_PF = grid.LOADS_PF[1]
 
-# Bisection over the separation of two 50 % crossings, in ns. Both ends are simulated first: the
-# upper one must pass and the lower one fail, so that a constraint outside the range is never printed.
+# Pulse widths take sharper edges, so that a short pulse still reaches both rails
+WIDTHS = (("clock", "high"), ("clock", "low"), ("clear", "active"))
+WIDTH_TRANSITION_NS = 0.03
+
+# Bisection ranges
 BISECTION_STEPS = 8
 RANGES_NS = {
     "setup": (-1.0, 2.5),
@@ -30,25 +34,11 @@ RANGES_NS = {
     "removal": (-1.5, 2.0),
     "width": (0.06, 2.5),
 }
-
-# A run passes when Q ends within this share of the swing from the level it should hold
 PASS_SHARE = 0.1
 
-# Time steps. Delay tables take 20 steps over a guessed output edge. A pass or fail needs only the final
-# level, so bisection runs let ngspice choose its own steps up to this one.
+# A pass or fail needs only the final level, so bisection runs let ngspice choose steps up to this one
 STEPS_PER_OUTPUT_EDGE = 20
 BISECTION_STEP_NS = 0.05
-
-# A flip-flop's output moves up to about 0.7 ns after its clock at ss, later than a gate's after its input,
-# so every window and every pass check waits this much longer than a combinational arc would
-OWN_DELAY_NS = 1.0
-
-# Pulse widths have sharper side edges, so that a short pulse still reaches both rails
-WIDTH_TRANSITION_NS = 0.03
-
-CONSTRAINTS = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"),
-               ("recovery", "rise"), ("removal", "rise"))
-WIDTHS = (("clock", "high"), ("clock", "low"), ("clear", "active"))
 
 
 @dataclass(frozen=True)
@@ -68,9 +58,6 @@ class FlipFlopJob:
     edge: str = ""
     related: str = field(default="", compare=False)
     pin: str = field(default="", compare=False)
-    side: dict = field(default_factory=dict, compare=False, hash=False)
-    leakage = False
-    walk = ()
 
     @property
     def name(self):
@@ -81,7 +68,7 @@ class FlipFlopJob:
         return f"{self.kind} {self.edge}".strip()
 
     def error(self, reason):
-        return CharacteriseError(self.cell, self.arc, self.corner.name, reason)
+        return runner.CharacteriseError(self.cell, self.arc, self.corner.name, reason)
 
 
 def pins(cell):
@@ -95,8 +82,8 @@ def pins(cell):
 
 
 def jobs(cell_name, corner):
-    cell = CELLS[cell_name]
-    data, clock, clear, _ = pins(cell)
+    cell = DESCRIPTIONS[cell_name]
+    _, clock, clear, _ = pins(cell)
     output = next(iter(cell.outputs))
     found = [FlipFlopJob(cell_name, corner, "clock", related=clock, pin=output),
              FlipFlopJob(cell_name, corner, "clear", related=clear, pin=output)]
@@ -105,83 +92,141 @@ def jobs(cell_name, corner):
     return found
 
 
-def ramp(transition_ns):
-    return grid.ramp_ns(transition_ns)
-
-
-def hold_ns(transition_ns, load_pf):
+def settle_ns(transition_ns, load_pf):
     """Time an edge needs to settle: as for a combinational arc, and the flip-flop's own delay on top."""
-    timing = Timing.of(transition_ns, load_pf)
+    timing = runner.Timing.of(transition_ns, load_pf)
     return (timing.second - timing.start) * 1e9 + OWN_DELAY_NS
 
 
-# Event sequences. Every sequence starts with the clear active, clock low and data low, which sets Q low.
+def bisection_step_ns(kind):
+    """Width of the last interval of a bisection, by which a constraint or width can overstate."""
+    low, high = RANGES_NS[kind]
+    return (high - low) / 2 ** BISECTION_STEPS
 
-def released(cell, at):
-    data, clock, clear, active = pins(cell)
-    return [Event(clear, at, 1 - active, ramp(SIDE_TRANSITION_NS))]
+
+# Event sequences
+
+def slot_ns(leads):
+    """Time that lies a number of leads after the first event."""
+    return FIRST_EVENT_NS + leads * LEAD_NS
 
 
-def load_one(cell, at):
-    """Data high and one clock pulse from `at`, which leaves Q high and the clock low."""
+def released(cell):
+    """The clear let go at the first event. Every sequence starts with the clear active and clock and data low,
+    which sets Q low."""
+    _, _, clear, active = pins(cell)
+    return [Event(clear, FIRST_EVENT_NS, 1 - active, grid.ramp_ns(UNTIMED_TRANSITION_NS))]
+
+
+def load_one(cell):
+    """Data high a lead after the first event and one clock pulse after it, which leaves Q high and the clock low."""
     data, clock, _, _ = pins(cell)
-    side = ramp(SIDE_TRANSITION_NS)
-    return [Event(data, at, 1, side), Event(clock, at + LEAD_NS, 1, side), Event(clock, at + 2 * LEAD_NS, 0, side)]
+    untimed = grid.ramp_ns(UNTIMED_TRANSITION_NS)
+    return [Event(data, slot_ns(1), 1, untimed), Event(clock, slot_ns(2), 1, untimed),
+            Event(clock, slot_ns(3), 0, untimed)]
 
 
 def constraint_events(cell, kind, edge, separation, clock_transition, pin_transition):
     """Events of one run and the level Q must end at; the timed clock edge lies at the returned time."""
     data, clock, clear, active = pins(cell)
-    side = ramp(SIDE_TRANSITION_NS)
-    start = 0.2
-    span = RANGES_NS[kind][1] + ramp(max(clock_transition, pin_transition))
-    if kind in ("setup", "hold"):
-        events = released(cell, start)
-        at = start + LEAD_NS
-        if (kind, edge) in (("setup", "fall"), ("hold", "rise")):
-            events += load_one(cell, at)
-            at += 3 * LEAD_NS
-        if kind == "hold":
-            events.append(Event(data, at, 1 if edge == "fall" else 0, side))
-            at += LEAD_NS
-        edge_at = at + span
-        rises = edge == "rise"
-        if kind == "setup":
-            events.append(Event(data, edge_at - separation, int(rises), ramp(pin_transition)))
-            expected = int(rises)
-        else:
-            events.append(Event(data, edge_at + separation, int(rises), ramp(pin_transition)))
-            expected = int(not rises)
-    else:
-        events = [Event(data, start, 1, side)]
-        edge_at = start + LEAD_NS + span
+    untimed = grid.ramp_ns(UNTIMED_TRANSITION_NS)
+    pin_ramp, clock_ramp = grid.ramp_ns(pin_transition), grid.ramp_ns(clock_transition)
+    span = RANGES_NS[kind][1] + grid.ramp_ns(max(clock_transition, pin_transition))
+    rises = edge == "rise"
+
+    # Recovery and removal
+    if kind in ("recovery", "removal"):
+        edge_at = slot_ns(1) + span
         release = edge_at - separation if kind == "recovery" else edge_at + separation
-        events.append(Event(clear, release, 1 - active, ramp(pin_transition)))
-        expected = 1 if kind == "recovery" else 0
-    events.append(Event(clock, edge_at, 1, ramp(clock_transition)))
+        events = [Event(data, FIRST_EVENT_NS, 1, untimed), Event(clear, release, 1 - active, pin_ramp)]
+        events.append(Event(clock, edge_at, 1, clock_ramp))
+        return events, edge_at, 1 if kind == "recovery" else 0
+
+    # Setup and hold
+    events, leads = released(cell), 1
+    if (kind, edge) in (("setup", "fall"), ("hold", "rise")):
+        events += load_one(cell)
+        leads += 3
+    if kind == "hold":
+        events.append(Event(data, slot_ns(leads), int(not rises), untimed))
+        leads += 1
+    edge_at = slot_ns(leads) + span
+    if kind == "setup":
+        events.append(Event(data, edge_at - separation, int(rises), pin_ramp))
+        expected = int(rises)
+    else:
+        events.append(Event(data, edge_at + separation, int(rises), pin_ramp))
+        expected = int(not rises)
+    events.append(Event(clock, edge_at, 1, clock_ramp))
     return events, edge_at, expected
 
 
 def width_events(cell, which, width):
+    """Events of one pulse of the given width, its trailing edge and the level Q must end at."""
     data, clock, clear, active = pins(cell)
-    side = ramp(WIDTH_TRANSITION_NS)
-    start = 0.2
-    events = released(cell, start)
+    sharp = grid.ramp_ns(WIDTH_TRANSITION_NS)
+    events = released(cell)
     if which == "clock_high":
-        events.append(Event(data, start + LEAD_NS, 1, side))
-        first = start + 2 * LEAD_NS
-        events += [Event(clock, first, 1, side), Event(clock, first + width, 0, side)]
+        events.append(Event(data, slot_ns(1), 1, sharp))
+        first = slot_ns(2)
+        events += [Event(clock, first, 1, sharp), Event(clock, first + width, 0, sharp)]
         return events, first + width, 1
     if which == "clock_low":
-        events.append(Event(clock, start + LEAD_NS, 1, side))
-        events.append(Event(data, start + 2 * LEAD_NS, 1, side))
-        first = start + 3 * LEAD_NS
-        events += [Event(clock, first, 0, side), Event(clock, first + width, 1, side)]
+        events.append(Event(clock, slot_ns(1), 1, sharp))
+        events.append(Event(data, slot_ns(2), 1, sharp))
+        first = slot_ns(3)
+        events += [Event(clock, first, 0, sharp), Event(clock, first + width, 1, sharp)]
         return events, first + width, 1
-    events += load_one(cell, start + LEAD_NS)
-    first = start + 4 * LEAD_NS
-    events += [Event(clear, first, active, side), Event(clear, first + width, 1 - active, side)]
+    events += load_one(cell)
+    first = slot_ns(4)
+    events += [Event(clear, first, active, sharp), Event(clear, first + width, 1 - active, sharp)]
     return events, first + width, 0
+
+
+def clock_events(cell, transition_ns, load_pf):
+    """Q rises at one clock edge and falls at the next, then a rising edge leaves Q alone. Each falling
+    edge between them leaves Q alone too.
+
+    Returns the events, the windows (clock edge, end, input rises, output edge or None) and the end.
+    """
+    data, clock, _, _ = pins(cell)
+    untimed, timed = grid.ramp_ns(UNTIMED_TRANSITION_NS), grid.ramp_ns(transition_ns)
+    settle = settle_ns(transition_ns, load_pf)
+    events = released(cell) + [Event(data, slot_ns(1), 1, untimed)]
+    at, windows = slot_ns(2) + timed, []
+    for level, output in ((1, "rise"), (0, None), (1, "fall"), (0, None), (1, None)):
+        events.append(Event(clock, at, level, timed))
+        windows.append((at - timed / 2, at - timed / 2 + settle, bool(level), output))
+        at += settle
+        if output == "rise":
+            events.append(Event(data, at + LEAD_NS / 2, 0, untimed))
+            at += LEAD_NS
+    return events, windows, at
+
+
+def clear_events(cell, transition_ns, load_pf, side_state):
+    """Q set by one clock pulse, data and clock moved to their side state, then the timed clear edges.
+
+    The data and clock edges are drawn even where they keep their level, so that every side state has
+    as many corner points and one deck can run them all.
+    """
+    data, clock, clear, active = pins(cell)
+    untimed, timed = grid.ramp_ns(UNTIMED_TRANSITION_NS), grid.ramp_ns(transition_ns)
+    settle = settle_ns(transition_ns, load_pf)
+    data_level, clock_level = side_state
+    events = released(cell) + load_one(cell)
+    events += [Event(clock, slot_ns(4), clock_level, untimed), Event(data, slot_ns(4.5), data_level, untimed)]
+    at = slot_ns(5.5) + timed
+    events += [Event(clear, at, active, timed), Event(clear, at + settle, 1 - active, timed)]
+    windows = [(at - timed / 2, at - timed / 2 + settle, bool(active), "fall"),
+               (at + settle - timed / 2, at + 2 * settle - timed / 2, not active, None)]
+    return events, windows, at + 2 * settle
+
+
+def arc_events(cell, kind, transition_ns, load_pf, side_state):
+    if kind == "clock":
+        return clock_events(cell, transition_ns, load_pf)
+    return clear_events(cell, transition_ns, load_pf, side_state)
 
 
 def sources(cell, events):
@@ -205,124 +250,130 @@ def sources(cell, events):
     return found
 
 
-def pwl(points, vdd):
-    return " ".join(f"{time * 1e-9:.6g} {vdd * level:.6g}" for time, level in points)
-
+# Deck text
 
 def step_and_stop(events, load_pf, end_ns, coarse):
     if coarse:
         step = BISECTION_STEP_NS
     else:
         fastest = min(event.ramp for event in events)
-        step = (RAMP_SHARE * fastest + DRIVE_KOHM * (load_pf + grid.LOADS_PF[0])) / STEPS_PER_OUTPUT_EDGE
-    step = float(f"{step * 1e-9:.6g}")
-    return step, end_ns * 1e-9 + STOP_SHARE * step
+        step = runner.output_edge_ns(fastest, load_pf) / STEPS_PER_OUTPUT_EDGE
+    step = runner.seconds(step)
+    return step, runner.stop_time(end_ns * 1e-9, step)
 
 
-# Decks
+def probes(cell):
+    return ([f"v({pin})" for pin in cell.inputs] + [f"v({pin})" for pin in cell.outputs]
+            + [f"i(Vpin_{pin})" for pin in cell.inputs] + ["i(Vrail_VDD)"])
+
+
+def source_text(points, vdd):
+    return runner.pwl((time * 1e-9, vdd * level) for time, level in points)
+
 
 def deck(job, ports, runs, load_pf, coarse):
     """One ngspice process for several runs of equal shape: each run is (name, events, end in ns)."""
-    cell = CELLS[job.cell]
+    cell = DESCRIPTIONS[job.cell]
     vdd = job.corner.vdd
-    lines, instance = header(job, ports)
+    lines, instance = runner.header(job, ports)
     first = sources(cell, runs[0][1])
-    lines += [f"Vpin_{pin} {pin} 0 pwl({pwl(points, vdd)})" for pin, points in first.items()]
-    lines += [f"Cload {next(iter(cell.outputs))} 0 {load_pf}p", instance, ""] + CONTROL_START
-    probes = " ".join([f"v({pin})" for pin in cell.inputs] + [f"v({pin})" for pin in cell.outputs]
-                      + [f"i(Vpin_{pin})" for pin in cell.inputs] + ["i(Vrail_VDD)"])
+    lines += [f"Vpin_{pin} {pin} 0 pwl({source_text(points, vdd)})" for pin, points in first.items()]
+    lines += [f"Cload {next(iter(cell.outputs))} 0 {load_pf}p", instance, ""] + runner.CONTROL_START
     for name, events, end_ns in runs:
         points = sources(cell, events)
         if any(len(points[pin]) != len(first[pin]) for pin in cell.inputs):
             raise job.error(f"run {name} has another number of edges than the first")
         step, stop = step_and_stop(events, load_pf, end_ns, coarse)
-        lines += [f"alter @Vpin_{pin}[pwl] = [ {pwl(points[pin], vdd)} ]" for pin in cell.inputs]
-        lines += [f"tran {step} {stop} 0 {step}", f"wrdata {name}.txt {probes}", "destroy all"]
+        lines += [f"alter @Vpin_{pin}[pwl] = [ {source_text(points[pin], vdd)} ]" for pin in cell.inputs]
+        lines += [f"tran {step} {stop} 0 {step}", f"wrdata {name}.txt {' '.join(probes(cell))}", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def simulate_runs(job, ports, folder, runs, load_pf, deck_name, coarse=False):
-    cell = CELLS[job.cell]
+    cell = DESCRIPTIONS[job.cell]
     (folder / f"{deck_name}.sp").write_text(deck(job, ports, runs, load_pf, coarse))
-    core_seconds = ngspice(job, folder, f"{deck_name}.sp", f"{deck_name}.log")
-    names = (["time"] + [f"v({pin})" for pin in cell.inputs] + [f"v({pin})" for pin in cell.outputs]
-             + [f"i(Vpin_{pin})" for pin in cell.inputs] + ["i(Vrail_VDD)"])
+    core_seconds = runner.ngspice(job, folder, f"{deck_name}.sp", f"{deck_name}.log")
     waves = {}
     for name, events, end_ns in runs:
         path = folder / f"{name}.txt"
-        waves[name] = read_columns(job, path, names, least_rows=10)
+        waves[name] = runner.read_columns(job, path, ["time"] + probes(cell), least_rows=10)
         if waves[name]["time"][-1] < end_ns * 1e-9 * (1 - 1e-6):
             raise job.error(f"{path.name} ends at {waves[name]['time'][-1]:.4g} s, before {end_ns:.4g} ns")
     return waves, core_seconds
 
 
-# Bisection
+# Bisection runs
 
 def passes(job, wave, check_ns, expected, vdd):
-    output = next(iter(CELLS[job.cell].outputs))
+    output = next(iter(DESCRIPTIONS[job.cell].outputs))
     final = measure.value_at(wave["time"], wave[f"v({output})"], check_ns * 1e-9)
     return abs(final - vdd * expected) <= PASS_SHARE * vdd
 
 
+def trials(job, ports, folder, build, load_pf, tag, separations):
+    """Pass or fail of each (point, separation), all in one ngspice process, and its core-seconds."""
+    runs, checks = [], []
+    for index, (point, separation) in enumerate(separations):
+        events, check_ns, expected = build(point, separation)
+        runs.append((f"{tag}_{index}", events, check_ns))
+        checks.append((point, separation, check_ns, expected))
+    waves, core_seconds = simulate_runs(job, ports, folder, runs, load_pf, tag, coarse=True)
+    verdicts = [(point, separation, passes(job, waves[name], check_ns, expected, job.corner.vdd))
+                for (name, _, _), (point, separation, check_ns, expected) in zip(runs, checks)]
+    return verdicts, core_seconds
+
+
 def bisect(job, ports, folder, points, build, load_pf):
-    """Least passing separation at each point. `build(point, separation)` gives events, check time and level."""
-    vdd = job.corner.vdd
+    """Least passing separation at each point. `build(point, separation)` gives events, check time and level.
+
+    Both ends of the range are simulated first. The upper one must pass and the lower one fail, so that a
+    constraint outside the range is never printed.
+    """
     low, high = RANGES_NS[job.kind]
-    bounds = {point: [low, high] for point in points}
-    core_seconds, processes = 0.0, 0
-
-    def run(trials, tag):
-        nonlocal core_seconds, processes
-        runs, checks = [], {}
-        for index, (point, separation) in enumerate(trials):
-            events, check_ns, expected = build(point, separation)
-            runs.append((f"{tag}_{index}", events, check_ns))
-            checks[f"{tag}_{index}"] = (point, separation, check_ns, expected)
-        waves, seconds = simulate_runs(job, ports, folder, runs, load_pf, tag, coarse=True)
-        core_seconds += seconds
-        processes += 1
-        return [(checks[name][0], checks[name][1], passes(job, waves[name], *checks[name][2:], vdd)) for name in waves]
-
-    # Both ends first
-    for point, separation, passed in run([(point, value) for point in points for value in (low, high)], "ends"):
+    ends = [(point, value) for point in points for value in (low, high)]
+    verdicts, core_seconds = trials(job, ports, folder, build, load_pf, "ends", ends)
+    for point, separation, passed in verdicts:
         if separation == high and not passed:
             raise job.error(f"point {point}: fails even at {high} ns, the top of the range")
         if separation == low and passed:
             raise job.error(f"point {point}: passes even at {low} ns, the bottom of the range")
 
+    bounds = {point: [low, high] for point in points}
     for step in range(BISECTION_STEPS):
-        trials = [(point, (bounds[point][0] + bounds[point][1]) / 2) for point in points]
-        for point, separation, passed in run(trials, f"step{step}"):
+        middles = [(point, (bounds[point][0] + bounds[point][1]) / 2) for point in points]
+        verdicts, seconds = trials(job, ports, folder, build, load_pf, f"step{step}", middles)
+        core_seconds += seconds
+        for point, separation, passed in verdicts:
             bounds[point][1 if passed else 0] = separation
-    return {point: bounds[point][1] for point in points}, core_seconds, processes
+    return {point: bounds[point][1] for point in points}, core_seconds, 1 + BISECTION_STEPS
 
 
 def constraint(job, ports, folder):
-    cell = CELLS[job.cell]
-    points = [(row, column) for row in range(3) for column in range(3)]
+    cell = DESCRIPTIONS[job.cell]
+    size = len(CONSTRAINT_TRANSITIONS_NS)
+    points = [(row, column) for row in range(size) for column in range(size)]
 
     def build(point, separation):
-        clock_transition = CONSTRAINT_TRANSITIONS_NS[point[0]]
-        pin_transition = CONSTRAINT_TRANSITIONS_NS[point[1]]
-        events, edge_at, expected = constraint_events(cell, job.kind, job.edge, separation, clock_transition,
-                                                      pin_transition)
+        clock_transition, pin_transition = (CONSTRAINT_TRANSITIONS_NS[index] for index in point)
+        events, _, expected = constraint_events(cell, job.kind, job.edge, separation, clock_transition,
+                                                pin_transition)
         last = max(event.time + event.ramp / 2 for event in events)
-        return events, last + hold_ns(max(clock_transition, pin_transition), CONSTRAINT_LOAD_PF), expected
+        return events, last + settle_ns(max(clock_transition, pin_transition), CONSTRAINT_LOAD_PF), expected
 
     found, core_seconds, processes = bisect(job, ports, folder, points, build, CONSTRAINT_LOAD_PF)
-    table = [[found[(row, column)] for column in range(3)] for row in range(3)]
+    table = [[found[(row, column)] for column in range(size)] for row in range(size)]
     return {"job": job.name, "kind": job.kind, "edge": job.edge, "table": table,
             "transients": 2 * len(points) + BISECTION_STEPS * len(points), "processes": processes,
             "core_seconds": core_seconds}
 
 
 def width(job, ports, folder):
-    cell = CELLS[job.cell]
+    cell = DESCRIPTIONS[job.cell]
 
     def build(point, separation):
         events, last_edge, expected = width_events(cell, job.edge, separation)
-        return events, last_edge + hold_ns(WIDTH_TRANSITION_NS, CONSTRAINT_LOAD_PF), expected
+        return events, last_edge + settle_ns(WIDTH_TRANSITION_NS, CONSTRAINT_LOAD_PF), expected
 
     found, core_seconds, processes = bisect(job, ports, folder, [(0, 0)], build, CONSTRAINT_LOAD_PF)
     return {"job": job.name, "kind": job.kind, "edge": job.edge, "width_ns": found[(0, 0)],
@@ -331,134 +382,119 @@ def width(job, ports, folder):
 
 # Clock and clear arcs
 
-def clock_events(cell, transition_ns, load_pf, side=None):
-    """Q rises at one clock edge and falls at the next, then a rising edge leaves Q alone. Each falling
-    edge between them leaves Q alone too.
-
-    Returns the events, the windows (clock edge, end, input rises, output edge or None) and the end.
-    """
-    data, clock, _, _ = pins(cell)
-    side, timed = ramp(SIDE_TRANSITION_NS), ramp(transition_ns)
-    hold = hold_ns(transition_ns, load_pf)
-    events = released(cell, 0.2) + [Event(data, 1.2, 1, side)]
-    at, windows = 2.2 + timed, []
-    for level, output in ((1, "rise"), (0, None), (1, "fall"), (0, None), (1, None)):
-        events.append(Event(clock, at, level, timed))
-        windows.append((at - timed / 2, at - timed / 2 + hold, bool(level), output))
-        at += hold
-        if output == "rise":
-            events.append(Event(data, at + LEAD_NS / 2, 0, side))
-            at += LEAD_NS
-    return events, windows, at
+def blank():
+    return [[None] * len(grid.LOADS_PF) for _ in grid.TRANSITIONS_NS]
 
 
-def clear_events(cell, transition_ns, load_pf, side=(1, 0)):
-    """Q set by one clock pulse, data and clock moved to the side state, then the timed clear edges.
+def keep_worse(table, row, column, value):
+    """Enters a value unless an earlier side state gave a larger one."""
+    old = table[row][column]
+    table[row][column] = value if old is None else max(old, value)
 
-    The side edges are drawn even where they keep their level, so that every side state has as many
-    corner points and one deck can run them all.
-    """
-    data, clock, clear, active = pins(cell)
-    timed, side_ramp = ramp(transition_ns), ramp(SIDE_TRANSITION_NS)
-    hold = hold_ns(transition_ns, load_pf)
-    events = released(cell, 0.2) + load_one(cell, 1.2)
-    events += [Event(clock, 4.2, side[1], side_ramp), Event(data, 4.7, side[0], side_ramp)]
-    at = 5.7 + timed
-    events += [Event(clear, at, active, timed), Event(clear, at + hold, 1 - active, timed)]
-    windows = [(at - timed / 2, at - timed / 2 + hold, bool(active), "fall"),
-               (at + hold - timed / 2, at + 2 * hold - timed / 2, not active, None)]
-    return events, windows, at + 2 * hold
+
+def add_quiet(job, result, wave, row, column, window):
+    """Supply energy of a window in which Q holds, and at the capacitance point the related pin's
+    capacitance, which replaces any that an earlier window gave."""
+    vdd = job.corner.vdd
+    begin, end, rising, _ = window
+    key = "rise" if rising else "fall"
+    supply = -vdd * measure.integral(wave["time"], wave["i(Vrail_VDD)"], begin * 1e-9, end * 1e-9)
+    result["quiet_energy_pj"].setdefault(key, blank())[row][column] = supply * 1e12
+    if (row, column) == (grid.CAPACITANCE_TRANSITION, grid.CAPACITANCE_LOAD):
+        capacitance = runner.pin_capacitance_pf(wave, job.related, rising, begin * 1e-9, end * 1e-9, vdd)
+        result["capacitance_pf"][key] = capacitance
+
+
+def add_edge(job, result, wave, row, column, window):
+    """Delay, slew and energy of an output edge, each the worse over side states, and at the capacitance
+    point the related pin's capacitance unless an earlier window gave it."""
+    begin, end, rising, output = window
+    target, found = runner.measure_edge(job, wave, job.corner.vdd, grid.LOADS_PF[column], rising, output == "rise",
+                                        begin * 1e-9, end * 1e-9)
+    if (row, column) == (grid.CAPACITANCE_TRANSITION, grid.CAPACITANCE_LOAD):
+        result["capacitance_pf"].setdefault(found["input"], found["capacitance"])
+    for key, value in ((f"cell_{target}", found["delay"]), (f"{target}_transition", found["slew"]),
+                       (f"{target}_energy_pj", found["energy"])):
+        keep_worse(result["tables"].setdefault(key, blank()), row, column, value)
+    result["windows_ns"].setdefault(target, blank())[row][column] = found["window_ns"]
+
+
+def add_point(job, result, wave, row, column, windows):
+    """Everything that the windows of one grid point measure, added to the tables of the arc."""
+    for window in windows:
+        begin, end, rising, output = window
+        if (row, column) == (grid.CAPACITANCE_TRANSITION, grid.CAPACITANCE_LOAD):
+            for pin, found in result["tied_capacitance_pf"].items():
+                capacitance = runner.pin_capacitance_pf(wave, pin, rising, begin * 1e-9, end * 1e-9, job.corner.vdd)
+                found.setdefault("rise" if rising else "fall", capacitance)
+        try:
+            if output is None:
+                add_quiet(job, result, wave, row, column, window)
+            else:
+                add_edge(job, result, wave, row, column, window)
+        except measure.MeasureError as error:
+            where = f"transition {grid.TRANSITIONS_NS[row]} ns, load {grid.LOADS_PF[column]} pF"
+            raise job.error(f"{where}: {error}") from None
 
 
 def delay_tables(job, ports, folder):
     """5 by 5 tables of the clock or clear arc, the energy of each edge and the related pin's capacitance."""
-    cell = CELLS[job.cell]
-    build = clock_events if job.kind == "clock" else clear_events
-    vdd = job.corner.vdd
-    size = (len(grid.TRANSITIONS_NS), len(grid.LOADS_PF))
-    tables, energies, windows_ns = {}, {}, {}
-    capacitance, quiet = {}, {}
-    tied = {pin: {} for pin in followers(cell, job.related)[1:]}
-    core_seconds, processes = 0.0, 0
+    cell = DESCRIPTIONS[job.cell]
+    result = {"job": job.name, "kind": job.kind, "related": job.related, "pin": job.pin,
+              "tables": {}, "windows_ns": {}, "quiet_energy_pj": {}, "capacitance_pf": {},
+              "tied_capacitance_pf": {pin: {} for pin in followers(cell, job.related)[1:]},
+              "side_delays_ns": {}, "processes": 0, "core_seconds": 0.0}
 
-    # A clear arc is run over the grid in the side states of data and clock that give the slowest edge and the
-    # largest energy at the middle of the grid, and each entry keeps the worse of them
-    sides, probe = [None], {}
+    # Worst side states first
+    side_states = [None]
     if job.kind == "clear":
-        sides, probe, seconds = worst_sides(job, ports, folder)
-        core_seconds += seconds
-        processes += 1
+        side_states, result["side_delays_ns"], result["core_seconds"] = worst_side_states(job, ports, folder)
+        result["processes"] += 1
 
     # One process for each load, since the load cannot be altered together with the sources here
     for column, load in enumerate(grid.LOADS_PF):
-        runs = []
+        runs, windows = [], {}
         for row, transition in enumerate(grid.TRANSITIONS_NS):
-            for index, side in enumerate(sides):
-                events, _, end = build(cell, transition, load, side)
+            for index, side_state in enumerate(side_states):
+                events, windows[row, index], end = arc_events(cell, job.kind, transition, load, side_state)
                 runs.append((f"point_{row}_{column}_{index}", events, end))
         waves, seconds = simulate_runs(job, ports, folder, runs, load, f"load_{column}")
-        core_seconds += seconds
-        processes += 1
-        for (row, transition), (index, side) in itertools.product(enumerate(grid.TRANSITIONS_NS), enumerate(sides)):
-            wave = waves[f"point_{row}_{column}_{index}"]
-            _, windows, _ = build(cell, transition, load, side)
-            where = f"transition {transition} ns, load {load} pF"
-            for begin, end, rising, output in windows:
-                if (row, column) == (grid.CAPACITANCE_TRANSITION, grid.CAPACITANCE_LOAD):
-                    for pin, found in tied.items():
-                        charge = -measure.integral(wave["time"], wave[f"i(Vpin_{pin})"], begin * 1e-9, end * 1e-9)
-                        found.setdefault("rise" if rising else "fall", (charge if rising else -charge) / vdd * 1e12)
-                try:
-                    if output is None:
-                        supply = -vdd * measure.integral(wave["time"], wave["i(Vrail_VDD)"], begin * 1e-9, end * 1e-9)
-                        charge = -measure.integral(wave["time"], wave[f"i(Vpin_{job.related})"], begin * 1e-9,
-                                                   end * 1e-9)
-                        key = "rise" if rising else "fall"
-                        quiet.setdefault(key, [[None] * size[1] for _ in range(size[0])])[row][column] = supply * 1e12
-                        if (row, column) == (grid.CAPACITANCE_TRANSITION, grid.CAPACITANCE_LOAD):
-                            capacitance[key] = (charge if rising else -charge) / vdd * 1e12
-                        continue
-                    target, found = edge(job, wave, vdd, load, rising, output == "rise", begin * 1e-9, end * 1e-9)
-                except measure.MeasureError as error:
-                    raise job.error(f"{where}: {error}") from None
-                if (row, column) == (grid.CAPACITANCE_TRANSITION, grid.CAPACITANCE_LOAD):
-                    capacitance.setdefault(found["input"], found["capacitance"])
-                for key, value in ((f"cell_{target}", found["delay"]), (f"{target}_transition", found["slew"]),
-                                   (f"{target}_energy_pj", found["energy"])):
-                    entries = tables.setdefault(key, [[None] * size[1] for _ in range(size[0])])
-                    entries[row][column] = value if entries[row][column] is None else max(entries[row][column], value)
-                windows_ns.setdefault(target, [[None] * size[1] for _ in range(size[0])])[row][column] = found["window_ns"]
-    return {"job": job.name, "kind": job.kind, "related": job.related, "pin": job.pin, "tables": tables,
-            "windows_ns": windows_ns, "quiet_energy_pj": quiet, "capacitance_pf": capacitance,
-            "tied_capacitance_pf": tied, "side_delays_ns": probe,
-            "transients": size[0] * size[1] * len(sides) + len(probe), "processes": processes,
-            "core_seconds": core_seconds}
+        result["core_seconds"] += seconds
+        result["processes"] += 1
+        for row, index in windows:
+            add_point(job, result, waves[f"point_{row}_{column}_{index}"], row, column, windows[row, index])
+
+    result["transients"] = len(grid.TRANSITIONS_NS) * len(grid.LOADS_PF) * len(side_states)
+    result["transients"] += len(result["side_delays_ns"])
+    return result
 
 
-def worst_sides(job, ports, folder):
-    """The side states of data and clock with the slowest clear edge and with its largest energy at the middle
-    grid point, the delay and energy of each side state there, and the core-seconds of the one process."""
-    cell = CELLS[job.cell]
-    vdd = job.corner.vdd
+def worst_side_states(job, ports, folder):
+    """The side states of data and clock with the slowest clear edge and with its largest energy at the
+    capacitance point, the delay and energy of each side state there, and the core-seconds of the one process."""
+    cell = DESCRIPTIONS[job.cell]
     transition = grid.TRANSITIONS_NS[grid.CAPACITANCE_TRANSITION]
     load = grid.LOADS_PF[grid.CAPACITANCE_LOAD]
-    sides = [(data, clock) for data in (0, 1) for clock in (0, 1)]
-    runs = [(f"side_{data}{clock}", *clear_events(cell, transition, load, (data, clock))[::2]) for data, clock in sides]
-    waves, seconds = simulate_runs(job, ports, folder, runs, load, "sides")
+    side_states = [(data, clock) for data in (0, 1) for clock in (0, 1)]
+    runs, windows = [], {}
+    for data, clock in side_states:
+        events, windows[data, clock], end = clear_events(cell, transition, load, (data, clock))
+        runs.append((f"side_{data}{clock}", events, end))
+    waves, core_seconds = simulate_runs(job, ports, folder, runs, load, "sides")
+
     delays, energies = {}, {}
-    for data, clock in sides:
-        _, windows, _ = clear_events(cell, transition, load, (data, clock))
-        begin, end, rising, output = windows[0]
+    for data, clock in side_states:
+        begin, end, rising, output = windows[data, clock][0]
         try:
-            _, found = edge(job, waves[f"side_{data}{clock}"], vdd, load, rising, output == "rise", begin * 1e-9,
-                            end * 1e-9)
+            _, found = runner.measure_edge(job, waves[f"side_{data}{clock}"], job.corner.vdd, load, rising,
+                                           output == "rise", begin * 1e-9, end * 1e-9)
         except measure.MeasureError as error:
             raise job.error(f"side state data {data}, clock {clock}: {error}") from None
         delays[data, clock], energies[data, clock] = found["delay"], found["energy"]
     chosen = list(dict.fromkeys((largest(delays), largest(energies))))
     probe = {f"data {data} clock {clock}": {"delay_ns": delays[data, clock], "energy_pj": energies[data, clock]}
-             for data, clock in sides}
-    return chosen, probe, seconds
+             for data, clock in side_states}
+    return chosen, probe, core_seconds
 
 
 def largest(values):
@@ -470,59 +506,43 @@ def largest(values):
 
 def data_capacitance(job, ports, folder):
     """Pin capacitance of the data pin, from its own edges while the clock is low."""
-    cell = CELLS[job.cell]
+    cell = DESCRIPTIONS[job.cell]
     data, _, _, _ = pins(cell)
-    vdd = job.corner.vdd
-    timed = ramp(grid.TRANSITIONS_NS[grid.CAPACITANCE_TRANSITION])
-    events = released(cell, 0.2) + [Event(data, 1.2 + timed, 1, timed), Event(data, 3.2 + 2 * timed, 0, timed)]
-    end = 5.2 + 3 * timed
-    waves, seconds = simulate_runs(job, ports, folder, [("data", events, end)], grid.LOADS_PF[0], "data")
-    wave = waves["data"]
+    timed = grid.ramp_ns(grid.TRANSITIONS_NS[grid.CAPACITANCE_TRANSITION])
+    rise, fall = Event(data, slot_ns(1) + timed, 1, timed), Event(data, slot_ns(3) + 2 * timed, 0, timed)
+    runs = [("data", released(cell) + [rise, fall], slot_ns(5) + 3 * timed)]
+    waves, core_seconds = simulate_runs(job, ports, folder, runs, grid.LOADS_PF[0], "data")
     found = {}
-    for key, event in (("rise", events[-2]), ("fall", events[-1])):
-        begin, end_ns = event.time - timed / 2, event.time - timed / 2 + LEAD_NS + timed
-        charge = -measure.integral(wave["time"], wave[f"i(Vpin_{data})"], begin * 1e-9, end_ns * 1e-9)
-        found[key] = (charge if key == "rise" else -charge) / vdd * 1e12
-    return found, seconds
+    for key, event in (("rise", rise), ("fall", fall)):
+        begin = event.time - timed / 2
+        end = begin + LEAD_NS + timed
+        found[key] = runner.pin_capacitance_pf(waves["data"], data, key == "rise", begin * 1e-9, end * 1e-9,
+                                               job.corner.vdd)
+    return found, core_seconds
 
 
 def run(job, netlists, out):
-    folder = Path(out) / job.corner.name / job.cell / job.name
-    ports = prepare(job, netlists, folder)
-    if job.kind in ("clock", "clear"):
-        result = delay_tables(job, ports, folder)
-        if job.kind == "clock":
-            result["data_capacitance_pf"], seconds = data_capacitance(job, ports, folder)
-            result["core_seconds"] += seconds
-            result["processes"] += 1
-            result["transients"] += 1
-        return result
+    folder, ports = runner.prepare(job, netlists, out)
     if job.kind == "width":
         return width(job, ports, folder)
-    return constraint(job, ports, folder)
+    if job.kind not in ("clock", "clear"):
+        return constraint(job, ports, folder)
+    result = delay_tables(job, ports, folder)
+    if job.kind == "clock":
+        result["data_capacitance_pf"], seconds = data_capacitance(job, ports, folder)
+        result["core_seconds"] += seconds
+        result["processes"] += 1
+        result["transients"] += 1
+    return result
 
 
-# Results
+# JSON results
 
-def assemble(cell_name, corner, results, leakage_nw):
-    """The JSON results of a flip-flop, with the leakage of the settled state taken off each energy."""
-    cell = CELLS[cell_name]
+def arc_entries(cell, by_name, leakage_nw):
+    """Clock and clear arcs, with the leakage taken off each energy; pins tied to the clear take its arc."""
     data, clock, clear, _ = pins(cell)
     output = next(iter(cell.outputs))
-    by_name = {result["job"]: result for result in results}
-    expected = [job.name for job in jobs(cell_name, corner)] + ["leakage"]
-    missing = [name for name in expected if name not in by_name]
-    if missing:
-        raise CharacteriseError(cell_name, missing[0], corner.name, "no result")
-    mean_leakage = sum(entry["value"] for entry in leakage_nw) / len(leakage_nw)
-
-    def less_leakage(tables, windows):
-        return [[energy - mean_leakage * window * 1e-6 for energy, window in zip(energies, spans)]
-                for energies, spans in zip(tables, windows)]
-
-    # Pins tied to the clear take its arc, constraints and width, each measured with the whole group moving
-    clears = followers(cell, clear)
-    arcs = []
+    found = []
     for kind, related, edges, sense, timing_type in (("clock", clock, ("rise", "fall"), "non_unate", "rising_edge"),
                                                     ("clear", clear, ("fall",), "positive_unate", "clear")):
         result = by_name[kind]
@@ -530,26 +550,52 @@ def assemble(cell_name, corner, results, leakage_nw):
         for target in edges:
             for key in (f"cell_{target}", f"{target}_transition"):
                 entry[key] = significant(result["tables"][key])
-            entry[f"{target}_energy_pj"] = significant(less_leakage(result["tables"][f"{target}_energy_pj"],
-                                                                   result["windows_ns"][target]))
-        arcs += [{**entry, "related": pin} for pin in (clears if kind == "clear" else (related,))]
+            energy = measure.less_leakage(result["tables"][f"{target}_energy_pj"], result["windows_ns"][target],
+                                          leakage_nw)
+            entry[f"{target}_energy_pj"] = significant(energy)
+        found += [{**entry, "related": pin} for pin in (followers(cell, clear) if kind == "clear" else (related,))]
+    return found
 
+
+def constraint_entries(cell, by_name):
+    """Setup and hold of the data pin, recovery and removal of the clear and every pin tied to it."""
+    data, clock, clear, _ = pins(cell)
+    found = []
+    for kind, pin, edges in (("setup", data, ("rise", "fall")), ("hold", data, ("rise", "fall")),
+                             ("recovery", clear, ("rise",)), ("removal", clear, ("rise",))):
+        entry = {"pin": pin, "related": clock, "type": f"{kind}_rising"}
+        for edge in edges:
+            entry[f"{edge}_constraint"] = significant(by_name[f"{kind}_{edge}"]["table"])
+        found += [{**entry, "pin": other} for other in (followers(cell, clear) if pin == clear else (pin,))]
+    return found
+
+
+def pulse_widths(cell, by_name):
+    _, clock, clear, active = pins(cell)
+    found = {clock: {"high": by_name["width_clock_high"]["width_ns"], "low": by_name["width_clock_low"]["width_ns"]}}
+    for pin in followers(cell, clear):
+        found[pin] = {"low" if active == 0 else "high": by_name["width_clear_active"]["width_ns"]}
+    return found
+
+
+def assemble(cell_name, corner, results, leakage):
+    """The JSON results of a flip-flop, with the mean leakage over its settled states taken off each energy."""
+    cell = DESCRIPTIONS[cell_name]
+    data, clock, clear, _ = pins(cell)
+    by_name = {result["job"]: result for result in results}
+    expected = [job.name for job in jobs(cell_name, corner)] + ["leakage"]
+    missing = [name for name in expected if name not in by_name]
+    if missing:
+        raise runner.CharacteriseError(cell_name, missing[0], corner.name, "no result")
+    leakage_nw = sum(entry["value"] for entry in leakage) / len(leakage)
+
+    # Clock energy
     clock_result = by_name["clock"]
-    hold = [[hold_ns(transition, load) for load in grid.LOADS_PF] for transition in grid.TRANSITIONS_NS]
-    clock_energy = {key: significant(less_leakage(clock_result["quiet_energy_pj"][key], hold))
+    settle = [[settle_ns(transition, load) for load in grid.LOADS_PF] for transition in grid.TRANSITIONS_NS]
+    clock_energy = {key: significant(measure.less_leakage(clock_result["quiet_energy_pj"][key], settle, leakage_nw))
                     for key in ("rise", "fall")}
 
-    constraints = []
-    for kind, pin, edge_list in (("setup", data, ("rise", "fall")), ("hold", data, ("rise", "fall")),
-                                 ("recovery", clear, ("rise",)), ("removal", clear, ("rise",))):
-        entry = {"pin": pin, "related": clock, "type": f"{kind}_rising"}
-        for edge_name in edge_list:
-            entry[f"{edge_name}_constraint"] = significant(by_name[f"{kind}_{edge_name}"]["table"])
-        constraints += [{**entry, "pin": other} for other in (clears if pin == clear else (pin,))]
-
-    widths = {clock: {"high": by_name["width_clock_high"]["width_ns"], "low": by_name["width_clock_low"]["width_ns"]}}
-    for pin in clears:
-        widths[pin] = {"low" if pins(cell)[3] == 0 else "high": by_name["width_clear_active"]["width_ns"]}
+    # Pin capacitance
     capacitances = {
         data: clock_result["data_capacitance_pf"],
         clock: clock_result["capacitance_pf"],
@@ -558,18 +604,19 @@ def assemble(cell_name, corner, results, leakage_nw):
     }
     for pin, found in capacitances.items():
         if set(found) != {"rise", "fall"}:
-            raise CharacteriseError(cell_name, f"pin {pin}", corner.name, "no capacitance of both edges")
+            raise runner.CharacteriseError(cell_name, f"pin {pin}", corner.name, "no capacitance of both edges")
 
     return {
         **grid.heading(cell_name, corner),
         "constraint_index_ns": list(CONSTRAINT_TRANSITIONS_NS),
         "pins": {pin: {f"{key}_capacitance_pf": significant(value) for key, value in found.items()}
                  for pin, found in capacitances.items()},
-        "arcs": arcs,
-        "constraints": constraints,
-        "pulse_widths_ns": {pin: {key: significant(value) for key, value in found.items()} for pin, found in widths.items()},
+        "arcs": arc_entries(cell, by_name, leakage_nw),
+        "constraints": constraint_entries(cell, by_name),
+        "pulse_widths_ns": {pin: {key: significant(value) for key, value in found.items()}
+                            for pin, found in pulse_widths(cell, by_name).items()},
         "clock_energy_pj": clock_energy,
-        "leakage_nw": [{"state": entry["state"], "value": significant(entry["value"])} for entry in leakage_nw],
+        "leakage_nw": [{"state": entry["state"], "value": significant(entry["value"])} for entry in leakage],
         "runs": {"transients": sum(result["transients"] for result in results),
                  "ngspice_processes": sum(result["processes"] for result in results)},
         "core_seconds": round(sum(result["core_seconds"] for result in results), 2),

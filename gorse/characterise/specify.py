@@ -15,7 +15,7 @@ NOTIFIER = "notifier"
 TRANSITION_INDEX, LOAD_INDEX = 2, 2
 CONSTRAINT_INDEX = 1
 
-# Timing checks of each Liberty constraint type: the task, and whether the constrained pin comes first
+# Task of each constraint, and whether the constrained pin comes first
 CHECKS = {
     "setup_rising": ("$setup", True),
     "hold_rising": ("$hold", False),
@@ -23,7 +23,7 @@ CHECKS = {
     "removal_rising": ("$removal", True),
 }
 
-# The edge that ends a clear, by the edge that starts it
+# Release edge by clear edge
 RELEASE = {"negedge": "posedge", "posedge": "negedge"}
 
 

@@ -16,7 +16,7 @@ def parse_sides(text):
 
 
 def least_hole(kind):
-    # The hole must keep Activ apart, and for ptap1 also the pSD on either side of it.
+    """Least hole that keeps the Activ apart, and for ptap1 also the pSD on either side."""
     least = rule("Act.b")
     if kind == "ptap1":
         least = max(least, rule("pSD.b") + 2 * rule("pSD.c1"))
@@ -48,7 +48,7 @@ def draw_ring(cell, kind, inner_width, inner_height, pitch=template.TIE_CONTACT_
     for run in runs.values():
         add_nm(cell, "Activ", run)
 
-    # Contacts and Metal1 on the contacted runs
+    # Contacts on the contacted runs
     cont, cap = nm(rule("Cnt.a")), nm(rule("M1.c1"))
     for side in sides:
         run = runs[side]

@@ -1,4 +1,4 @@
-"""Small layouts for tests/test_hardening.py, in micrometres on the kit's layers."""
+"""Small layouts for the hardening and picture tests, in micrometres on the kit's layers."""
 
 import klayout.db as db
 

@@ -4,16 +4,14 @@ import argparse
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import klayout.db as db
+import klayout.lay as lay
 
-import klayout.db as db  # noqa: E402
-import klayout.lay as lay  # noqa: E402
-
-from gorse.block.branches import branch  # noqa: E402
-from gorse.cells import well_breaks  # noqa: E402
-from gorse.gds import GdsError, read_gds, reason  # noqa: E402
-from gorse.layers import LAYERS  # noqa: E402
-from gorse.lefdef import PLACED, Refusal, read_def, read_lef  # noqa: E402
+from gorse.block.branches import branch
+from gorse.cells import well_breaks
+from gorse.gds import GdsError, read_gds, reason
+from gorse.layers import LAYERS
+from gorse.lefdef import PLACED, Refusal, read_def, read_lef
 
 # Marker layers, outside the kit's numbers, one for each branch and one for the well breaks
 MARKERS = {0: (1000, 0), 1: (1001, 0), 2: (1002, 0), "wellbreak": (1003, 0)}
@@ -82,7 +80,7 @@ def draw(gds, def_path, lef_path, out):
 
 
 def main():
-    parser = argparse.ArgumentParser(prog="python block/picture.py")
+    parser = argparse.ArgumentParser(prog="python -m gorse.block.picture")
     parser.add_argument("gds", type=Path)
     parser.add_argument("def_path", type=Path, metavar="def")
     parser.add_argument("lef", type=Path)

@@ -14,7 +14,7 @@ class HardeningRule:
 
     @property
     def section(self):
-        # Our rules have no section in the kit's Layout Rules, so each one stands as its own.
+        # Our rules have no section in the kit's Layout Rules, so each one stands as its own
         return self.name
 
 

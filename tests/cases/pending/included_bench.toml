@@ -1,0 +1,3 @@
+[[bench]]
+name = "glitch"
+command = "make glitch"

@@ -21,7 +21,11 @@ Make stops with one line if `PDK_ROOT` does not hold the kit, and the bank's fir
 
 `JOBS` sets how many ngspice runs characterisation keeps going at once, and how many workers `signoff run -j` uses. It defaults to the number of cores that `nproc` reports, for example `make test JOBS=2`. Each ngspice run uses one thread.
 
-`make update` copies the built LEF, Liberty and Verilog models over the committed ones in `lef/`, `lib/` and `cells/`, which are committed as generated files.
+`make update` copies the built LEF, Liberty and Verilog models over the committed ones in `lef/`, `lib/` and `cells/`, which are committed as generated files, and writes the cell lists of the sign-off configuration, `signoff/gorse.cells.toml`, from the cell descriptions.
+
+## Adding a cell
+
+Each cell is described and drawn by one module, `gorse/cells/CELL.py`. Its `CELL` description gives the sites, pins, logic function, stored state, node sets, tied pins and Metal2 pins, and its `draw()` draws the layout on the row template. The folder `cells/CELL/` holds the schematic, the Verilog model and a short `README.md`. The library's cell list, in library order, is `NAMES` in `gorse/cells/__init__.py`, and every other list is derived from it: the make variables (`python -m gorse.lists make`), the block platform, the hardening deck and the sign-off lists (`python -m gorse.lists signoff`). A new cell therefore takes its module, its folder, its name in `NAMES` and a `make update`, and `tests/test_lists.py` fails while the committed sign-off lists lag behind the package.
 
 ## Outputs
 
@@ -38,6 +42,7 @@ Make stops with one line if `PDK_ROOT` does not hold the kit, and the bank's fir
 | picture of the routed bank | `build/block/regbank16.png` | not committed |
 | log of the bank's gate-level run | `build/block/sim/regbank16.log` | not committed |
 | sign-off report | `build/signoff/gorse/report.json` | not committed |
+| cell lists, legal lines and hardening bench of the sign-off configuration | | `signoff/gorse.cells.toml`, written by `make update` |
 
 ## Tools
 
@@ -45,7 +50,7 @@ The flow calls these tools from PATH. The versions are those found on the machin
 
 | tool | version | used for |
 |---|---|---|
-| Python with `klayout`, `liberty-parser` and `pytest` | 3.11.7, klayout 0.30.12, liberty-parser 0.0.29, pytest 9.2.0 | cell generators, PCells, the hardening deck (`rules/hardening.py`), Liberty read-back, unit tests |
+| Python with `klayout`, `liberty-parser` and `pytest` | 3.11.7, klayout 0.30.12, liberty-parser 0.0.29, pytest 9.2.0 | cell generators, PCells, the hardening deck (`python -m gorse.hardening`), Liberty read-back, unit tests |
 | GNU Make | 4.4.1 | the build |
 | GNU time (`/usr/bin/time`) | 1.9 | the core-seconds of each CI stage |
 | Magic | 8.3.629 | LEF abstracts (`lef/write.tcl`) |
