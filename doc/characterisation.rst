@@ -27,7 +27,7 @@ The corners come from the locked limits file.
 Runs
 ----
 
-A job is one arc with one side state, one walk of a state-holding cell (see below), or the leakage of one cell. Each job runs in its own folder under ``build/characterise/CORNER/CELL/`` as one ngspice process with one thread. It loops over all 25 grid points with ``alter`` on the load and the input source, so the models load once. The input is a straight ramp that spans the full swing in the table's transition divided by 0.6, and each point applies one pulse, which gives both output edges. The jobs of all cells run in parallel on a pool of workers.
+A job is one arc with one side state, one walk of a state-holding cell (see below), or the leakage of one cell. Each job runs in its own folder under ``build/characterise/CORNER/CELL/`` as one ngspice process with one thread. It loops over all 25 grid points with ``alter`` on the load and the input source, so the models load once. The input is a straight ramp that spans the full swing in the table's transition divided by 0.6, and each point applies one pulse, which gives both output edges. The jobs of all cells run in parallel on a pool of workers. As the last job of a cell finishes, the command prints a line with the jobs done and left and the core-seconds so far, so that ``make`` shows its progress.
 
 Before any ngspice run, each netlist must be the one that ``signoff extract`` wrote for the cell. Every device line must be an ``sg13_hv_nmos`` or ``sg13_hv_pmos`` with the parameters that extraction writes (w, l, ad, as, pd and ps), and the widths of each model and length must add up to those of the cell's schematic, so that fingers pass and a dropped or cut device does not. Without this check, a netlist cut short inside a device line still simulated and gave wrong delays and leakage. Now it is refused with the line that is wrong. The check does not compare connections, which sign-off's LVS of the layout does.
 
@@ -70,7 +70,9 @@ The Liberty describes the cell with a ``statetable`` group on the internal node 
 Flip-flops
 ----------
 
-A flip-flop's description declares an ``ff`` group (``flip_flop={"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"}``), and ``gorse/characterise/sequential.py`` measures it. Every run starts with the clear active, so Q is known, and each event of a run is a straight edge at a stated 50 % crossing. Pins that are not timed move with the ramp of a 0.1 ns transition, at least 1 ns from each other.
+A flip-flop's description declares an ``ff`` group (``flip_flop={"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"}``), and ``gorse/characterise/sequential.py`` measures it. Each event of a run is a straight edge at a stated 50 % crossing, and pins that are not timed move with the ramp of a 0.1 ns transition, at least 1 ns from each other.
+
+The clock and clear arcs, setup and hold start in the settled state just before their first timed edge: D, CLK and RESET_B at their levels and Q stored high or low. An operating point finds that state, steered by nodesets on Q and on the latch nodes of the cell's description, as in the leakage runs, and the first timed edge begins 0.2 ns later. A run fails unless Q begins within 2 % of the swing of its stored level, and an ngspice error in a run names the start it was given. Recovery, removal and the pulse widths still start with the clear active and bring the cell into its state with edges of their own (data high, and for a stored one a clock pulse), because starting them from the settled state moved a few of their boundaries by one bisection step (below).
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +92,7 @@ A flip-flop's description declares an ``ff`` group (``flip_flop={"next_state": "
    * - leakage
      - an operating point in each settled state, steered by nodesets on Q and on the latch nodes that the cell's description names
 
-Every window and every pass check of a flip-flop waits 1 ns longer than a combinational arc would, because CLK to Q alone is about 0.7 ns at ss. A bisection run passes when Q ends within 10 % of the swing from the level it should hold: the new value after a setup or recovery, the old one after a hold or removal. Both ends of the range are simulated first. The top must pass and the bottom must fail, or the job stops and prints no value, so a constraint outside the range is never written. Then 8 steps halve the range, and the passing end is written. All nine grid points of one constraint share each ngspice process, so a constraint costs 9 processes. A pass needs only the final level, so bisection runs let ngspice choose its own time step up to 50 ps, while the delay tables take 20 steps over a guessed output edge. On ``gorse_tmrdfrq_1`` at tt, in trials made while the cell was added (before 6a389c6, whose runs were not kept), a 50 ps step instead of 20 ps moved 5 of the 54 constraint entries by one bisection step (13.7 ps) and left the rest and the pulse widths as they were. The whole cell took 548 core-seconds against 819 in the trial before, though the two runs shared the machine with other work in different measure.
+Every window and every pass check of a flip-flop waits 1 ns longer than a combinational arc would, because CLK to Q alone is about 0.7 ns at ss. A bisection run passes when Q ends within 10 % of the swing from the level it should hold: the new value after a setup or recovery, the old one after a hold or removal. Both ends of the range are simulated first. The top must pass and the bottom must fail, or the job stops and prints no value, so a constraint outside the range is never written. Then 8 steps halve the range, and the passing end is written. All nine grid points of one constraint share each ngspice process, so a constraint costs 9 processes. A pass needs only the final level, so bisection runs let ngspice choose its own time step up to 50 ps. The delay tables take 20 steps over a guessed output edge, but never less than 6 ps. At the two smallest loads the guess gave steps of 1.25 to 2 ps, far finer than the cell's own internal edges need. The 25 grid points of a clock or clear arc with one side state run in one ngspice process, with ``alter`` on the load as well as on the sources. Runs of the TMR flip-flop's clock arc at 0.12 pF gave byte-equal waves with the load altered from 2 fF and in a process of its own, and ``gorse_dfrq_1`` at tt gave the same tables in both ways. On ``gorse_tmrdfrq_1`` at tt, in trials made while the cell was added (before 6a389c6, whose runs were not kept), a 50 ps step instead of 20 ps moved 5 of the 54 constraint entries by one bisection step (13.7 ps) and left the rest and the pulse widths as they were. The whole cell took 548 core-seconds against 819 in the trial before, though the two runs shared the machine with other work in different measure.
 
 The clear arc has four side states of D and CLK. In trials on both flip-flops before 6a389c6, whose runs were not kept, they changed the clear delay by under 2 % and its slew by up to 7 %, but the largest energy was up to 1.8 times the smallest, so one run at the middle grid point times all four, and the tables are then run in two of them, the one with the slowest clear edge and the one with the largest energy (one, where they agree). Each entry keeps the worse of the two. In the same trials at tt, the tables of both flip-flops came out within 0.04 % of a run over all four side states, at half the cost. The delay and energy of all four at the middle point are kept in the job's results as ``side_delays_ns``.
 

@@ -276,7 +276,7 @@ Reading, judging and reporting are kept apart, so that each rule is one function
 Tests
 -----
 
-``tests/test_hardening.py`` draws its layouts at test time with ``tests/cases/hardening/draw.py`` into pytest's temporary folder, so that no GDS is committed, and runs the deck as ``python -m gorse.hardening`` on them. The netlists and DEFs that it reads are in ``tests/cases/hardening``. Distances are in micrometres.
+``tests/test_hardening.py`` draws its layouts at test time with ``tests/cases/hardening/draw.py`` into pytest's temporary folder, so that no GDS is committed, and calls the deck's command line in the test process on them. It runs ``python -m gorse.hardening`` as a process of its own on the layouts that ``make`` builds. The netlists and DEFs that it reads are in ``tests/cases/hardening``. Distances are in micrometres.
 
 .. list-table::
    :header-rows: 1

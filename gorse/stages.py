@@ -6,11 +6,11 @@ from pathlib import Path
 
 # Core-seconds and weight per line
 BUDGET = [
-    ("set-up and unit tests", ("setup", "unit-tests"), 200, 1),
+    ("set-up and unit tests", ("setup", "unit-tests"), 150, 1),
     ("GDS, extraction, LEF", ("library",), 100, 1),
-    ("characterisation", ("characterisation",), 1700, 1),
-    ("single-event study", ("seu",), 1600, 1),
-    ("glitch study", ("glitch",), 900, 1),
+    ("characterisation", ("characterisation",), 1100, 1),
+    ("single-event study", ("seu",), 2000, 1),
+    ("glitch study", ("glitch",), 1150, 1),
     ("register bank", ("block", "block-slack"), 150, 2),
     ("signoff run itself", ("signoff",), 600, 1),
 ]

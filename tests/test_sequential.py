@@ -12,6 +12,7 @@ from gorse.characterise.specify import checks
 FLOP = Cell("gorse_dfrq_1", sites=1, inputs=("D", "CLK", "RESET_B"), outputs={"Q": "IQ"},
             flip_flop={"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"})
 VDD = 3.3
+PORTS = ["D", "CLK", "RESET_B", "Q", "VDD", "VSS"]
 
 
 @pytest.fixture
@@ -22,18 +23,21 @@ def flop(monkeypatch):
 
 def stub_runs(monkeypatch, passing):
     """ngspice replaced by Q ending right wherever `passing(separation)` holds; the separation rides on the first event."""
-    def simulate_runs(job, ports, folder, runs, load_pf, deck_name, coarse=False):
+    def simulate_runs(job, ports, folder, runs, deck_name, coarse=False):
         waves = {}
-        for name, events, check_ns in runs:
-            separation, expected = events[0].time, events[0].level
+        for run in runs:
+            separation, expected = run.events[0].time, run.events[0].level
             level = expected if passing(separation) else 1 - expected
-            waves[name] = {"time": [0.0, 2 * check_ns * 1e-9], "v(Q)": [VDD * level, VDD * level]}
+            waves[run.name] = {"time": [0.0, 2 * run.end_ns * 1e-9], "v(Q)": [VDD * level, VDD * level]}
         return waves, 0.0
     monkeypatch.setattr(sequential, "simulate_runs", simulate_runs)
 
 
+RELEASED = sequential.Start((("D", 0), ("CLK", 0), ("RESET_B", 1)), 0)
+
+
 def build(point, separation):
-    return [Event("D", separation, 1, 0.1)], 10.0, 1
+    return RELEASED, [Event("D", separation, 1, 0.1)], 10.0, 1
 
 
 # Bisection over stubbed runs
@@ -75,10 +79,9 @@ def test_bisection_step_is_the_range_over_two_to_the_steps():
 
 def test_missing_output_of_a_run_fails(flop, monkeypatch, tmp_path):
     monkeypatch.setattr(runner, "ngspice", lambda job, folder, deck, log: 0.0)
-    events = [Event("RESET_B", 0.2, 1, 0.1)]
+    events = [Event("D", 0.2, 1, 0.1)]
     with pytest.raises(CharacteriseError, match="ngspice wrote no run.txt"):
-        sequential.simulate_runs(flop, ["D", "CLK", "RESET_B", "Q", "VDD", "VSS"], tmp_path, [("run", events, 2.0)],
-                                 0.007, "deck")
+        sequential.simulate_runs(flop, PORTS, tmp_path, [sequential.Run("run", RELEASED, events, 2.0, 0.007)], "deck")
 
 
 def test_garbled_output_of_a_run_fails(flop, monkeypatch, tmp_path):
@@ -86,16 +89,15 @@ def test_garbled_output_of_a_run_fails(flop, monkeypatch, tmp_path):
         (folder / "run.txt").write_text("time v(D)\n0 0\n1e-9 x\n")
         return 0.0
     monkeypatch.setattr(runner, "ngspice", garbled)
-    events = [Event("RESET_B", 0.2, 1, 0.1)]
+    events = [Event("D", 0.2, 1, 0.1)]
     with pytest.raises(CharacteriseError, match="has no column|does not parse"):
-        sequential.simulate_runs(flop, ["D", "CLK", "RESET_B", "Q", "VDD", "VSS"], tmp_path, [("run", events, 2.0)],
-                                 0.007, "deck")
+        sequential.simulate_runs(flop, PORTS, tmp_path, [sequential.Run("run", RELEASED, events, 2.0, 0.007)], "deck")
 
 
 def test_overlapping_edges_of_one_pin_are_refused():
     events = [Event("CLK", 1.0, 1, 0.2), Event("CLK", 1.1, 0, 0.2)]
     with pytest.raises(ValueError, match="overlaps the one before it"):
-        sequential.sources(FLOP, events)
+        sequential.sources(FLOP, RELEASED, events)
 
 
 # Event sequences
@@ -105,16 +107,16 @@ def test_overlapping_edges_of_one_pin_are_refused():
     ("recovery", "rise", 1), ("removal", "rise", 0),
 ])
 def test_each_constraint_checks_the_level_it_should(kind, edge, expected):
-    events, edge_at, found = sequential.constraint_events(FLOP, kind, edge, 0.2, 0.3, 0.3)
+    start, events, edge_at, found = sequential.constraint_events(FLOP, kind, edge, 0.2, 0.3, 0.3)
     assert found == expected
     timed = [event for event in events if event.pin == "CLK" and event.time == edge_at]
     assert len(timed) == 1 and timed[0].level == 1
-    sequential.sources(FLOP, events)
+    sequential.sources(FLOP, start, events)
 
 
 @pytest.mark.parametrize("kind, sign", [("setup", -1), ("hold", 1), ("recovery", -1), ("removal", 1)])
 def test_separation_falls_before_or_after_the_clock_by_kind(kind, sign):
-    events, edge_at, _ = sequential.constraint_events(FLOP, kind, "rise", 0.4, 0.3, 0.3)
+    _, events, edge_at, _ = sequential.constraint_events(FLOP, kind, "rise", 0.4, 0.3, 0.3)
     pin = "RESET_B" if kind in ("recovery", "removal") else "D"
     timed = [event for event in events if event.pin == pin][-1]
     assert timed.time == pytest.approx(edge_at + sign * 0.4)
@@ -122,9 +124,9 @@ def test_separation_falls_before_or_after_the_clock_by_kind(kind, sign):
 
 def test_pins_that_are_not_timed_move_with_the_ramp_of_a_0_1_ns_transition():
     # A 0.1 ns transition from 20 to 80 % is a full-swing ramp of 0.1 / 0.6 ns
-    events, edge_at, _ = sequential.constraint_events(FLOP, "setup", "rise", 0.4, 2.0, 2.0)
+    _, events, edge_at, _ = sequential.constraint_events(FLOP, "removal", "rise", 0.4, 2.0, 2.0)
     timed = [event for event in events if (event.pin == "CLK" and event.time == edge_at) or
-             (event.pin == "D" and event.time == pytest.approx(edge_at - 0.4))]
+             (event.pin == "RESET_B" and event.time == pytest.approx(edge_at + 0.4))]
     untimed = [event for event in events if event not in timed]
     assert len(timed) == 2 and untimed
     assert all(event.ramp == pytest.approx(2.0 / 0.6) for event in timed)
@@ -197,7 +199,8 @@ def test_legal_states_hold_tied_pins_equal():
 
 def test_tied_pins_take_the_edges_of_their_first_pin():
     events = [Event("R0", 1.0, 1, 0.1), Event("D", 2.0, 1, 0.1), Event("R1", 3.0, 0, 0.1)]
-    points = sequential.sources(TMR, events)
+    start = sequential.Start((("D", 0), ("CLK", 0), ("R0", 0)), 0)
+    points = sequential.sources(TMR, start, events)
     assert points["R1"] == points["R2"] == points["R0"]
     assert points["R0"][0] == (0.0, 0) and points["R0"][-1][1] == 1
 
@@ -235,9 +238,118 @@ def test_table_entry_keeps_the_worse_side_state_in_either_order(values, expected
     assert table[0][0] is None
 
 
-# Clear arc schedule
+# Starts and schedules
 
-def test_clear_arc_events_fall_on_whole_and_half_leads():
-    events, _, _ = sequential.clear_events(FLOP, 0.1, 0.007, (1, 0))
-    untimed = [event.time for event in events if event.pin != "RESET_B" or event.time < 1.0]
-    assert untimed == pytest.approx([0.2, 1.2, 2.2, 3.2, 4.2, 4.7])
+def test_clear_arc_starts_held_high_in_its_side_state():
+    start, events, windows, end = sequential.clear_events(FLOP, 0.1, 0.007, (1, 0))
+    assert dict(start.levels) == {"D": 1, "CLK": 0, "RESET_B": 1} and start.stored == 1
+    assert [event.pin for event in events] == ["RESET_B", "RESET_B"]
+    ramp = 0.1 / 0.6
+    assert events[0].time - ramp / 2 == pytest.approx(sequential.FIRST_EVENT_NS)
+    assert windows[0][0] == pytest.approx(sequential.FIRST_EVENT_NS) and end == pytest.approx(windows[1][1] + ramp / 2)
+    assert windows[1][0] == pytest.approx(windows[0][1])
+
+
+@pytest.mark.parametrize("kind, edge, data, stored", [
+    ("setup", "rise", 0, 0), ("setup", "fall", 1, 1), ("hold", "rise", 0, 1), ("hold", "fall", 1, 0),
+])
+def test_setup_and_hold_start_from_the_value_the_data_edge_must_change(kind, edge, data, stored):
+    start, events, edge_at, expected = sequential.constraint_events(FLOP, kind, edge, 0.4, 0.3, 0.3)
+    assert dict(start.levels) == {"D": data, "CLK": 0, "RESET_B": 1}
+    assert start.stored == stored == 1 - expected
+    assert min(event.time - event.ramp / 2 for event in events) == pytest.approx(sequential.FIRST_EVENT_NS)
+
+
+@pytest.mark.parametrize("separation", [-0.8, 0.0, 1.3])
+def test_earlier_timed_edge_comes_first_at_any_separation(separation):
+    for kind in ("setup", "hold"):
+        _, events, _, _ = sequential.constraint_events(FLOP, kind, "rise", separation, 0.03, 2.0)
+        first = min(event.time - event.ramp / 2 for event in events)
+        assert first == pytest.approx(sequential.FIRST_EVENT_NS)
+
+
+def test_recovery_starts_cleared_with_data_rising_first():
+    start, events, edge_at, _ = sequential.constraint_events(FLOP, "recovery", "rise", 0.4, 0.3, 0.3)
+    assert dict(start.levels)["RESET_B"] == 0 and start.stored == 0
+    assert events[0] == Event("D", sequential.FIRST_EVENT_NS, 1, 0.1 / 0.6)
+
+
+# Nodesets and the check of the start
+
+DFRQ = sequential.DESCRIPTIONS["gorse_dfrq_1"]
+
+
+def test_nodesets_follow_the_description_at_the_start():
+    start = sequential.Start((("D", 1), ("CLK", 0), ("RESET_B", 1)), 1)
+    lines = sequential.nodesets(DFRQ, start, VDD)
+    # master = (CLK&!IQ)|(!CLK&!D), master_n = (CLK&IQ)|(!CLK&D), slave = IQ, slave_n = !IQ
+    assert lines == [".nodeset v(Q)=3.3", ".nodeset v(x0.master)=0.0", ".nodeset v(x0.master_n)=3.3",
+                     ".nodeset v(x0.slave)=3.3", ".nodeset v(x0.slave_n)=0.0"]
+
+
+def test_active_clear_needs_no_nodesets():
+    start = sequential.Start((("D", 1), ("CLK", 0), ("RESET_B", 0)), 0)
+    assert sequential.nodesets(DFRQ, start, VDD) == []
+
+
+def test_runs_of_one_deck_from_two_starts_are_refused(flop):
+    other = sequential.Start((("D", 1), ("CLK", 0), ("RESET_B", 1)), 1)
+    runs = [sequential.Run("a", RELEASED, [Event("D", 0.3, 1, 0.1)], 2.0, 0.007),
+            sequential.Run("b", other, [Event("D", 0.3, 0, 0.1)], 2.0, 0.007)]
+    with pytest.raises(CharacteriseError, match="run b starts from D=1, CLK=0, RESET_B=1, Q stored 1"):
+        sequential.deck(flop, PORTS, runs, coarse=True)
+
+
+def test_load_is_altered_only_where_it_changes(flop):
+    runs = [sequential.Run(name, RELEASED, [Event("D", 0.3, 1, 0.1)], 2.0, load)
+            for name, load in (("a", 0.002), ("b", 0.002), ("c", 0.12), ("d", 0.12), ("e", 0.007))]
+    text = sequential.deck(flop, PORTS, runs, coarse=False)
+    assert "Cload Q 0 0.002p" in text
+    assert [line for line in text.splitlines() if line.startswith("alter Cload")] == [
+        "alter Cload = 1.2e-13", "alter Cload = 7e-15"]
+
+
+def wave_file(folder, q_start):
+    header = "time v(D) v(CLK) v(RESET_B) v(Q) i(Vpin_D) i(Vpin_CLK) i(Vpin_RESET_B) i(Vrail_VDD)"
+    rows = [f"{index * 0.25e-9} 0 0 3.3 {q_start if index == 0 else 0.0} 0 0 0 0" for index in range(12)]
+    (folder / "run.txt").write_text("\n".join([header] + rows) + "\n")
+
+
+@pytest.mark.parametrize("q_start, fails", [(0.0, False), (0.065, False), (0.067, True), (3.3, True)])
+def test_run_that_does_not_begin_in_its_start_fails(flop, monkeypatch, tmp_path, q_start, fails):
+    def ngspice(job, folder, deck, log):
+        wave_file(folder, q_start)
+        return 0.0
+    monkeypatch.setattr(runner, "ngspice", ngspice)
+    runs = [sequential.Run("run", RELEASED, [Event("D", 0.3, 1, 0.1)], 2.0, 0.007)]
+    if not fails:
+        sequential.simulate_runs(flop, PORTS, tmp_path, runs, "deck")
+        return
+    with pytest.raises(CharacteriseError, match=r"operating point missed the start D=0, CLK=0, RESET_B=1, Q stored 0"):
+        sequential.simulate_runs(flop, PORTS, tmp_path, runs, "deck")
+
+
+def test_operating_point_that_fails_names_cell_corner_and_start(flop, monkeypatch, tmp_path):
+    def ngspice(job, folder, deck, log):
+        raise job.error("ngspice reported 'Error: no convergence in DC operating point'")
+    monkeypatch.setattr(runner, "ngspice", ngspice)
+    runs = [sequential.Run("run", RELEASED, [Event("D", 0.3, 1, 0.1)], 2.0, 0.007)]
+    with pytest.raises(CharacteriseError) as raised:
+        sequential.simulate_runs(flop, PORTS, tmp_path, runs, "deck")
+    assert str(raised.value) == ("gorse_dfrq_1, setup rise, corner tt: from D=0, CLK=0, RESET_B=1, Q stored 0: "
+                                 "ngspice reported 'Error: no convergence in DC operating point'")
+
+
+# Time steps
+
+@pytest.mark.parametrize("load, step", [(0.002, 0.006), (0.02, 0.006), (0.05, (0.1 / 6 * 0.1 + 5 * 0.052) / 20),
+                                        (0.12, (0.1 / 6 * 0.1 + 5 * 0.122) / 20)])
+def test_fine_step_follows_the_output_edge_down_to_the_finest(load, step):
+    events = [Event("CLK", 1.0, 1, 0.03 / 0.6)]
+    found, _ = sequential.step_and_stop(events, load, 5.0, coarse=False)
+    assert found == pytest.approx(step * 1e-9, rel=1e-5)
+
+
+def test_step_keeps_to_the_untimed_ramp_when_every_edge_is_slower():
+    slow, fast = [Event("CLK", 3.0, 1, 2.0 / 0.6)], [Event("CLK", 3.0, 1, 0.1 / 0.6)]
+    assert sequential.step_and_stop(slow, 0.12, 20.0, False) == sequential.step_and_stop(fast, 0.12, 20.0, False)

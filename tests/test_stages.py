@@ -27,7 +27,7 @@ def test_table_sums_user_and_system(tmp_path):
     write(tmp_path, "setup", "setup 20.5 4.5 40\n")
     write(tmp_path, "unit-tests", "unit-tests 3 1 5\n")
     rows, totals = table(tmp_path)
-    assert rows[0] == ("set-up and unit tests", 29.0, 29.0, 29.0, 200)
+    assert rows[0] == ("set-up and unit tests", 29.0, 29.0, 29.0, 150)
     assert totals == {"core": 29.0, "counted": 29.0, "projected": 29.0}
     assert rows[1][1] is None
 
@@ -42,7 +42,7 @@ def test_one_thread_stage_counts_twice(tmp_path):
 
 
 def test_budget_lines_add_up_to_the_total():
-    # 200 + 100 + 1700 + 1600 + 900 + 2 x 150 + 600, which leaves a fifth of 2 cores for an hour spare
+    # 150 + 100 + 1100 + 2000 + 1150 + 2 x 150 + 600, which leaves a fifth of 2 cores for an hour spare
     assert sum(budget * weight for _, _, budget, weight in BUDGET) == TOTAL_BUDGET == 5400
 
 

@@ -24,9 +24,9 @@ module gorse_tmrdfrq_1 (D, CLK, RESET_B0, RESET_B1, RESET_B2, Q);
     // Checks from the constraint tables at their middle point, the larger of rise and fall, and from the pulse widths
     specify
         (posedge CLK => (Q +: D)) = (0.6916, 0.6961);
-        (negedge RESET_B0 => (Q +: RESET_B0)) = (0.4494, 0.4494);
-        (negedge RESET_B1 => (Q +: RESET_B1)) = (0.4494, 0.4494);
-        (negedge RESET_B2 => (Q +: RESET_B2)) = (0.4494, 0.4494);
+        (negedge RESET_B0 => (Q +: RESET_B0)) = (0.4495, 0.4495);
+        (negedge RESET_B1 => (Q +: RESET_B1)) = (0.4495, 0.4495);
+        (negedge RESET_B2 => (Q +: RESET_B2)) = (0.4495, 0.4495);
         $setup(D, posedge CLK, 0.0801, notifier);
         $hold(posedge CLK, D, 0.0176, notifier);
         $width(posedge CLK, 0.2125, 0, notifier);

@@ -40,9 +40,18 @@ def cell_jobs(name, corner):
     return simulate.jobs(name, corner)
 
 
+def progress(cell, corner, done, total, core_seconds):
+    """The line printed as the last job of a cell finishes."""
+    return (f"gorse.characterise: {cell} at {corner} done, {done} of {total} jobs done, {total - done} left, "
+            f"{core_seconds:.1f} core-s so far")
+
+
 def simulate_all(work, netlists, out, workers):
-    """Results of every job by cell, and the errors of those that failed."""
+    """Results of every job by cell, and the errors of those that failed. A line is printed as each cell's
+    last job finishes."""
     results, errors = {}, []
+    left = {job.cell: sum(1 for other in work if other.cell == job.cell) for job in work}
+    done, core_seconds = 0, 0.0
     with ProcessPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(run_job, job, netlists, out): job for job in work}
         for future in as_completed(futures):
@@ -50,7 +59,13 @@ def simulate_all(work, netlists, out, workers):
                 continue
             job = futures[future]
             try:
-                results.setdefault(job.cell, []).append(future.result())
+                result = future.result()
+                results.setdefault(job.cell, []).append(result)
+                done += 1
+                core_seconds += result["core_seconds"]
+                left[job.cell] -= 1
+                if not left[job.cell]:
+                    print(progress(job.cell, job.corner.name, done, len(work), core_seconds), flush=True)
             except runner.CharacteriseError as error:
                 errors.append(str(error))
             except Exception as error:

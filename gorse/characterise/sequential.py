@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 from gorse.cells import DESCRIPTIONS
 from gorse.characterise import grid, measure, runner
-from gorse.characterise.cells import clear_pin, followers
+from gorse.characterise.cells import clear_pin, evaluate, followers
 from gorse.characterise.grid import significant
 
 # Event schedule
@@ -40,6 +40,10 @@ PASS_SHARE = 0.1
 STEPS_PER_OUTPUT_EDGE = 20
 BISECTION_STEP_NS = 0.05
 
+# The output edge into the smallest loads is far shorter than any internal edge, and a step under this one
+# moved no delay by as much as 1 ps in trials at tt
+FINEST_STEP_NS = 0.006
+
 
 @dataclass(frozen=True)
 class Event:
@@ -47,6 +51,26 @@ class Event:
     time: float
     level: int
     ramp: float
+
+
+@dataclass(frozen=True)
+class Start:
+    """Settled state that a run begins in: the level of each leading input and the stored value."""
+    levels: tuple
+    stored: int
+
+    def text(self):
+        return ", ".join(f"{pin}={level}" for pin, level in self.levels) + f", Q stored {self.stored}"
+
+
+@dataclass(frozen=True)
+class Run:
+    """One transient: its events from a start, the time its last window ends and its load."""
+    name: str
+    start: Start
+    events: list
+    end_ns: float
+    load_pf: float
 
 
 @dataclass(frozen=True)
@@ -106,14 +130,51 @@ def bisection_step_ns(kind):
 
 # Event sequences
 
+def first_edge_ns(ramp):
+    """Centre of the first edge of a run, whose ramp then begins FIRST_EVENT_NS after the start."""
+    return FIRST_EVENT_NS + ramp / 2
+
+
+def start(cell, data_level, clock_level, cleared, stored):
+    data, clock, clear, active = pins(cell)
+    levels = ((data, data_level), (clock, clock_level), (clear, active if cleared else 1 - active))
+    return Start(levels, stored)
+
+
+def constraint_events(cell, kind, edge, separation, clock_transition, pin_transition):
+    """Start, events of one run and the level Q must end at; the timed clock edge lies at the returned time.
+
+    The earlier of the two timed edges comes first, so a run is only as long as its separation needs.
+    """
+    data, clock, clear, active = pins(cell)
+    pin_ramp, clock_ramp = grid.ramp_ns(pin_transition), grid.ramp_ns(clock_transition)
+    rises = edge == "rise"
+
+    # Recovery and removal still start from the clear, with the whole range before the clock edge. Runs from
+    # the first timed edge moved three of 18 boundaries of gorse_dfrq_1 at tt by one bisection step.
+    if kind in ("recovery", "removal"):
+        untimed = grid.ramp_ns(UNTIMED_TRANSITION_NS)
+        edge_at = slot_ns(1) + (RANGES_NS[kind][1] + max(pin_ramp, clock_ramp))
+        release = edge_at - separation if kind == "recovery" else edge_at + separation
+        events = [Event(data, FIRST_EVENT_NS, 1, untimed), Event(clear, release, 1 - active, pin_ramp),
+                  Event(clock, edge_at, 1, clock_ramp)]
+        return start(cell, 0, 0, True, 0), events, edge_at, 1 if kind == "recovery" else 0
+
+    # Setup and hold, each from the stored value that the timed data edge must change
+    expected = int(rises) if kind == "setup" else int(not rises)
+    before = separation if kind == "setup" else -separation
+    edge_at = max(first_edge_ns(clock_ramp), first_edge_ns(pin_ramp) + before)
+    events = [Event(data, edge_at - before, int(rises), pin_ramp), Event(clock, edge_at, 1, clock_ramp)]
+    return start(cell, int(not rises), 0, False, 1 - expected), events, edge_at, expected
+
+
 def slot_ns(leads):
-    """Time that lies a number of leads after the first event."""
+    """Time that lies a number of leads after the first event of a run from the clear."""
     return FIRST_EVENT_NS + leads * LEAD_NS
 
 
 def released(cell):
-    """The clear let go at the first event. Every sequence starts with the clear active and clock and data low,
-    which sets Q low."""
+    """The clear let go at the first event, with clock and data low, which leaves Q low."""
     _, _, clear, active = pins(cell)
     return [Event(clear, FIRST_EVENT_NS, 1 - active, grid.ramp_ns(UNTIMED_TRANSITION_NS))]
 
@@ -126,74 +187,44 @@ def load_one(cell):
             Event(clock, slot_ns(3), 0, untimed)]
 
 
-def constraint_events(cell, kind, edge, separation, clock_transition, pin_transition):
-    """Events of one run and the level Q must end at; the timed clock edge lies at the returned time."""
-    data, clock, clear, active = pins(cell)
-    untimed = grid.ramp_ns(UNTIMED_TRANSITION_NS)
-    pin_ramp, clock_ramp = grid.ramp_ns(pin_transition), grid.ramp_ns(clock_transition)
-    span = RANGES_NS[kind][1] + grid.ramp_ns(max(clock_transition, pin_transition))
-    rises = edge == "rise"
-
-    # Recovery and removal
-    if kind in ("recovery", "removal"):
-        edge_at = slot_ns(1) + span
-        release = edge_at - separation if kind == "recovery" else edge_at + separation
-        events = [Event(data, FIRST_EVENT_NS, 1, untimed), Event(clear, release, 1 - active, pin_ramp)]
-        events.append(Event(clock, edge_at, 1, clock_ramp))
-        return events, edge_at, 1 if kind == "recovery" else 0
-
-    # Setup and hold
-    events, leads = released(cell), 1
-    if (kind, edge) in (("setup", "fall"), ("hold", "rise")):
-        events += load_one(cell)
-        leads += 3
-    if kind == "hold":
-        events.append(Event(data, slot_ns(leads), int(not rises), untimed))
-        leads += 1
-    edge_at = slot_ns(leads) + span
-    if kind == "setup":
-        events.append(Event(data, edge_at - separation, int(rises), pin_ramp))
-        expected = int(rises)
-    else:
-        events.append(Event(data, edge_at + separation, int(rises), pin_ramp))
-        expected = int(not rises)
-    events.append(Event(clock, edge_at, 1, clock_ramp))
-    return events, edge_at, expected
-
-
 def width_events(cell, which, width):
-    """Events of one pulse of the given width, its trailing edge and the level Q must end at."""
+    """Start, events of one pulse of the given width, its trailing edge and the level Q must end at.
+
+    Pulse widths still start from the clear and bring the cell into its state by their own edges. A run from
+    the settled state moved the CLK low width of gorse_tmrdfrq_1 at ss by one bisection step.
+    """
     data, clock, clear, active = pins(cell)
     sharp = grid.ramp_ns(WIDTH_TRANSITION_NS)
+    cleared = start(cell, 0, 0, True, 0)
     events = released(cell)
     if which == "clock_high":
         events.append(Event(data, slot_ns(1), 1, sharp))
         first = slot_ns(2)
         events += [Event(clock, first, 1, sharp), Event(clock, first + width, 0, sharp)]
-        return events, first + width, 1
+        return cleared, events, first + width, 1
     if which == "clock_low":
         events.append(Event(clock, slot_ns(1), 1, sharp))
         events.append(Event(data, slot_ns(2), 1, sharp))
         first = slot_ns(3)
         events += [Event(clock, first, 0, sharp), Event(clock, first + width, 1, sharp)]
-        return events, first + width, 1
+        return cleared, events, first + width, 1
     events += load_one(cell)
     first = slot_ns(4)
     events += [Event(clear, first, active, sharp), Event(clear, first + width, 1 - active, sharp)]
-    return events, first + width, 0
+    return cleared, events, first + width, 0
 
 
 def clock_events(cell, transition_ns, load_pf):
     """Q rises at one clock edge and falls at the next, then a rising edge leaves Q alone. Each falling
     edge between them leaves Q alone too.
 
-    Returns the events, the windows (clock edge, end, input rises, output edge or None) and the end.
+    Returns the start, the events, the windows (clock edge, end, input rises, output edge or None) and the end.
     """
     data, clock, _, _ = pins(cell)
     untimed, timed = grid.ramp_ns(UNTIMED_TRANSITION_NS), grid.ramp_ns(transition_ns)
     settle = settle_ns(transition_ns, load_pf)
-    events = released(cell) + [Event(data, slot_ns(1), 1, untimed)]
-    at, windows = slot_ns(2) + timed, []
+    events = []
+    at, windows = first_edge_ns(timed), []
     for level, output in ((1, "rise"), (0, None), (1, "fall"), (0, None), (1, None)):
         events.append(Event(clock, at, level, timed))
         windows.append((at - timed / 2, at - timed / 2 + settle, bool(level), output))
@@ -201,26 +232,20 @@ def clock_events(cell, transition_ns, load_pf):
         if output == "rise":
             events.append(Event(data, at + LEAD_NS / 2, 0, untimed))
             at += LEAD_NS
-    return events, windows, at
+    return start(cell, 1, 0, False, 0), events, windows, at
 
 
 def clear_events(cell, transition_ns, load_pf, side_state):
-    """Q set by one clock pulse, data and clock moved to their side state, then the timed clear edges.
-
-    The data and clock edges are drawn even where they keep their level, so that every side state has
-    as many corner points and one deck can run them all.
-    """
-    data, clock, clear, active = pins(cell)
-    untimed, timed = grid.ramp_ns(UNTIMED_TRANSITION_NS), grid.ramp_ns(transition_ns)
+    """Q held high with data and clock at their side state, then the timed clear edges."""
+    _, _, clear, active = pins(cell)
+    timed = grid.ramp_ns(transition_ns)
     settle = settle_ns(transition_ns, load_pf)
     data_level, clock_level = side_state
-    events = released(cell) + load_one(cell)
-    events += [Event(clock, slot_ns(4), clock_level, untimed), Event(data, slot_ns(4.5), data_level, untimed)]
-    at = slot_ns(5.5) + timed
-    events += [Event(clear, at, active, timed), Event(clear, at + settle, 1 - active, timed)]
+    at = first_edge_ns(timed)
+    events = [Event(clear, at, active, timed), Event(clear, at + settle, 1 - active, timed)]
     windows = [(at - timed / 2, at - timed / 2 + settle, bool(active), "fall"),
                (at + settle - timed / 2, at + 2 * settle - timed / 2, not active, None)]
-    return events, windows, at + 2 * settle
+    return start(cell, data_level, clock_level, False, 1), events, windows, at + 2 * settle
 
 
 def arc_events(cell, kind, transition_ns, load_pf, side_state):
@@ -229,16 +254,14 @@ def arc_events(cell, kind, transition_ns, load_pf, side_state):
     return clear_events(cell, transition_ns, load_pf, side_state)
 
 
-def sources(cell, events):
-    """Piecewise-linear corner points of each input, from every input low but the clear, which starts active.
-
-    A pin tied to another takes that pin's edges.
-    """
-    _, _, clear, active = pins(cell)
+def sources(cell, start, events):
+    """Piecewise-linear corner points of each input, from its level at the start. A pin tied to another takes
+    that pin's level and edges."""
+    levels = dict(start.levels)
     found = {}
     for pin in cell.inputs:
         leader = cell.leaders.get(pin, pin)
-        level = active if leader == clear else 0
+        level = levels[leader]
         points = [(0.0, level)]
         for event in sorted((event for event in events if event.pin == leader), key=lambda event: event.time):
             begin = event.time - event.ramp / 2
@@ -256,8 +279,8 @@ def step_and_stop(events, load_pf, end_ns, coarse):
     if coarse:
         step = BISECTION_STEP_NS
     else:
-        fastest = min(event.ramp for event in events)
-        step = runner.output_edge_ns(fastest, load_pf) / STEPS_PER_OUTPUT_EDGE
+        fastest = min([event.ramp for event in events] + [grid.ramp_ns(UNTIMED_TRANSITION_NS)])
+        step = max(runner.output_edge_ns(fastest, load_pf) / STEPS_PER_OUTPUT_EDGE, FINEST_STEP_NS)
     step = runner.seconds(step)
     return step, runner.stop_time(end_ns * 1e-9, step)
 
@@ -271,35 +294,73 @@ def source_text(points, vdd):
     return runner.pwl((time * 1e-9, vdd * level) for time, level in points)
 
 
-def deck(job, ports, runs, load_pf, coarse):
-    """One ngspice process for several runs of equal shape: each run is (name, events, end in ns)."""
+def nodesets(cell, start, vdd):
+    """Nodeset lines that steer the operating point into the start: Q and the latch nodes that the cell's
+    description names. An active clear decides the state alone and takes none."""
+    _, _, clear, active = pins(cell)
+    if dict(start.levels)[clear] == active:
+        return []
+    levels = {pin: dict(start.levels)[cell.leaders.get(pin, pin)] for pin in cell.inputs}
+    state = {**levels, cell.node: start.stored}
+    found = [(pin, evaluate(function, state)) for pin, function in cell.outputs.items()]
+    found += [(f"x0.{node}", evaluate(function, state)) for node, function in cell.nodesets.items()]
+    return [f".nodeset v({node})={vdd * level}" for node, level in found]
+
+
+def deck(job, ports, runs, coarse):
+    """One ngspice process for several runs of equal shape from one start. The load is altered between runs
+    where it changes, which gives the same waves as a process of its own."""
     cell = DESCRIPTIONS[job.cell]
     vdd = job.corner.vdd
     lines, instance = runner.header(job, ports)
-    first = sources(cell, runs[0][1])
+    begin = runs[0].start
+    first = sources(cell, begin, runs[0].events)
     lines += [f"Vpin_{pin} {pin} 0 pwl({source_text(points, vdd)})" for pin, points in first.items()]
-    lines += [f"Cload {next(iter(cell.outputs))} 0 {load_pf}p", instance, ""] + runner.CONTROL_START
-    for name, events, end_ns in runs:
-        points = sources(cell, events)
+    lines += nodesets(cell, begin, vdd)
+    load = runs[0].load_pf
+    lines += [f"Cload {next(iter(cell.outputs))} 0 {load}p", instance, ""] + runner.CONTROL_START
+    for run in runs:
+        if run.start != begin:
+            raise job.error(f"run {run.name} starts from {run.start.text()}, the first from {begin.text()}")
+        points = sources(cell, run.start, run.events)
         if any(len(points[pin]) != len(first[pin]) for pin in cell.inputs):
-            raise job.error(f"run {name} has another number of edges than the first")
-        step, stop = step_and_stop(events, load_pf, end_ns, coarse)
+            raise job.error(f"run {run.name} has another number of edges than the first")
+        if run.load_pf != load:
+            load = run.load_pf
+            lines.append(f"alter Cload = {load * 1e-12:.6g}")
+        step, stop = step_and_stop(run.events, load, run.end_ns, coarse)
         lines += [f"alter @Vpin_{pin}[pwl] = [ {source_text(points[pin], vdd)} ]" for pin in cell.inputs]
-        lines += [f"tran {step} {stop} 0 {step}", f"wrdata {name}.txt {' '.join(probes(cell))}", "destroy all"]
+        lines += [f"tran {step} {stop} 0 {step}", f"wrdata {run.name}.txt {' '.join(probes(cell))}", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def simulate_runs(job, ports, folder, runs, load_pf, deck_name, coarse=False):
+def simulate_runs(job, ports, folder, runs, deck_name, coarse=False):
+    """Waves of each run, after checking that each began in its start, and the core-seconds of the process."""
     cell = DESCRIPTIONS[job.cell]
-    (folder / f"{deck_name}.sp").write_text(deck(job, ports, runs, load_pf, coarse))
-    core_seconds = runner.ngspice(job, folder, f"{deck_name}.sp", f"{deck_name}.log")
+    vdd = job.corner.vdd
+    begin = runs[0].start
+    (folder / f"{deck_name}.sp").write_text(deck(job, ports, runs, coarse))
+    try:
+        core_seconds = runner.ngspice(job, folder, f"{deck_name}.sp", f"{deck_name}.log")
+    except runner.CharacteriseError as error:
+        raise job.error(f"from {begin.text()}: {error.reason}") from None
+
     waves = {}
-    for name, events, end_ns in runs:
+    for run in runs:
+        name = run.name
         path = folder / f"{name}.txt"
         waves[name] = runner.read_columns(job, path, ["time"] + probes(cell), least_rows=10)
-        if waves[name]["time"][-1] < end_ns * 1e-9 * (1 - 1e-6):
-            raise job.error(f"{path.name} ends at {waves[name]['time'][-1]:.4g} s, before {end_ns:.4g} ns")
+        if waves[name]["time"][-1] < run.end_ns * 1e-9 * (1 - 1e-6):
+            raise job.error(f"{path.name} ends at {waves[name]['time'][-1]:.4g} s, before {run.end_ns:.4g} ns")
+
+        # The operating point must have found the start, or every figure of the run would be of another state
+        for pin, function in cell.outputs.items():
+            expected = vdd * evaluate(function, {cell.node: begin.stored})
+            found = waves[name][f"v({pin})"][0]
+            if abs(found - expected) > runner.SETTLED_SHARE * vdd:
+                raise job.error(f"{path.name}: {pin} starts at {found:.4g} V, not at {expected:g} V, so the "
+                                f"operating point missed the start {begin.text()}")
     return waves, core_seconds
 
 
@@ -315,17 +376,18 @@ def trials(job, ports, folder, build, load_pf, tag, separations):
     """Pass or fail of each (point, separation), all in one ngspice process, and its core-seconds."""
     runs, checks = [], []
     for index, (point, separation) in enumerate(separations):
-        events, check_ns, expected = build(point, separation)
-        runs.append((f"{tag}_{index}", events, check_ns))
+        run_start, events, check_ns, expected = build(point, separation)
+        runs.append(Run(f"{tag}_{index}", run_start, events, check_ns, load_pf))
         checks.append((point, separation, check_ns, expected))
-    waves, core_seconds = simulate_runs(job, ports, folder, runs, load_pf, tag, coarse=True)
-    verdicts = [(point, separation, passes(job, waves[name], check_ns, expected, job.corner.vdd))
-                for (name, _, _), (point, separation, check_ns, expected) in zip(runs, checks)]
+    waves, core_seconds = simulate_runs(job, ports, folder, runs, tag, coarse=True)
+    verdicts = [(point, separation, passes(job, waves[run.name], check_ns, expected, job.corner.vdd))
+                for run, (point, separation, check_ns, expected) in zip(runs, checks)]
     return verdicts, core_seconds
 
 
 def bisect(job, ports, folder, points, build, load_pf):
-    """Least passing separation at each point. `build(point, separation)` gives events, check time and level.
+    """Least passing separation at each point. `build(point, separation)` gives the start, events, check time
+    and level.
 
     Both ends of the range are simulated first. The upper one must pass and the lower one fail, so that a
     constraint outside the range is never printed.
@@ -356,10 +418,10 @@ def constraint(job, ports, folder):
 
     def build(point, separation):
         clock_transition, pin_transition = (CONSTRAINT_TRANSITIONS_NS[index] for index in point)
-        events, _, expected = constraint_events(cell, job.kind, job.edge, separation, clock_transition,
-                                                pin_transition)
+        run_start, events, _, expected = constraint_events(cell, job.kind, job.edge, separation, clock_transition,
+                                                           pin_transition)
         last = max(event.time + event.ramp / 2 for event in events)
-        return events, last + settle_ns(max(clock_transition, pin_transition), CONSTRAINT_LOAD_PF), expected
+        return run_start, events, last + settle_ns(max(clock_transition, pin_transition), CONSTRAINT_LOAD_PF), expected
 
     found, core_seconds, processes = bisect(job, ports, folder, points, build, CONSTRAINT_LOAD_PF)
     table = [[found[(row, column)] for column in range(size)] for row in range(size)]
@@ -372,8 +434,8 @@ def width(job, ports, folder):
     cell = DESCRIPTIONS[job.cell]
 
     def build(point, separation):
-        events, last_edge, expected = width_events(cell, job.edge, separation)
-        return events, last_edge + settle_ns(WIDTH_TRANSITION_NS, CONSTRAINT_LOAD_PF), expected
+        run_start, events, last_edge, expected = width_events(cell, job.edge, separation)
+        return run_start, events, last_edge + settle_ns(WIDTH_TRANSITION_NS, CONSTRAINT_LOAD_PF), expected
 
     found, core_seconds, processes = bisect(job, ports, folder, [(0, 0)], build, CONSTRAINT_LOAD_PF)
     return {"job": job.name, "kind": job.kind, "edge": job.edge, "width_ns": found[(0, 0)],
@@ -449,20 +511,26 @@ def delay_tables(job, ports, folder):
     side_states = [None]
     if job.kind == "clear":
         side_states, result["side_delays_ns"], result["core_seconds"] = worst_side_states(job, ports, folder)
-        result["processes"] += 1
+        result["processes"] += len(result["side_delays_ns"])
 
-    # One process for each load, since the load cannot be altered together with the sources here
-    for column, load in enumerate(grid.LOADS_PF):
-        runs, windows = [], {}
-        for row, transition in enumerate(grid.TRANSITIONS_NS):
-            for index, side_state in enumerate(side_states):
-                events, windows[row, index], end = arc_events(cell, job.kind, transition, load, side_state)
-                runs.append((f"point_{row}_{column}_{index}", events, end))
-        waves, seconds = simulate_runs(job, ports, folder, runs, load, f"load_{column}")
+    # One process for each side state, since the nodesets of a start cannot be altered
+    waves, windows = {}, {}
+    for index, side_state in enumerate(side_states):
+        runs = []
+        for column, load in enumerate(grid.LOADS_PF):
+            for row, transition in enumerate(grid.TRANSITIONS_NS):
+                run_start, events, windows[row, column, index], end = arc_events(cell, job.kind, transition, load,
+                                                                                side_state)
+                runs.append(Run(f"point_{row}_{column}_{index}", run_start, events, end, load))
+        found, seconds = simulate_runs(job, ports, folder, runs, "grid" if index == 0 else f"grid_{index}")
+        waves.update(found)
         result["core_seconds"] += seconds
         result["processes"] += 1
-        for row, index in windows:
-            add_point(job, result, waves[f"point_{row}_{column}_{index}"], row, column, windows[row, index])
+
+    # Earlier side states first at each point, as the capacitance of a quiet window replaces an earlier one
+    for column in range(len(grid.LOADS_PF)):
+        for row, index in sorted((row, index) for row, at, index in windows if at == column):
+            add_point(job, result, waves[f"point_{row}_{column}_{index}"], row, column, windows[row, column, index])
 
     result["transients"] = len(grid.TRANSITIONS_NS) * len(grid.LOADS_PF) * len(side_states)
     result["transients"] += len(result["side_delays_ns"])
@@ -471,16 +539,18 @@ def delay_tables(job, ports, folder):
 
 def worst_side_states(job, ports, folder):
     """The side states of data and clock with the slowest clear edge and with its largest energy at the
-    capacitance point, the delay and energy of each side state there, and the core-seconds of the one process."""
+    capacitance point, the delay and energy of each side state there, and the core-seconds of their processes."""
     cell = DESCRIPTIONS[job.cell]
     transition = grid.TRANSITIONS_NS[grid.CAPACITANCE_TRANSITION]
     load = grid.LOADS_PF[grid.CAPACITANCE_LOAD]
     side_states = [(data, clock) for data in (0, 1) for clock in (0, 1)]
-    runs, windows = [], {}
+    waves, windows, core_seconds = {}, {}, 0.0
     for data, clock in side_states:
-        events, windows[data, clock], end = clear_events(cell, transition, load, (data, clock))
-        runs.append((f"side_{data}{clock}", events, end))
-    waves, core_seconds = simulate_runs(job, ports, folder, runs, load, "sides")
+        run_start, events, windows[data, clock], end = clear_events(cell, transition, load, (data, clock))
+        name = f"side_{data}{clock}"
+        found, seconds = simulate_runs(job, ports, folder, [Run(name, run_start, events, end, load)], name)
+        waves.update(found)
+        core_seconds += seconds
 
     delays, energies = {}, {}
     for data, clock in side_states:
@@ -509,9 +579,10 @@ def data_capacitance(job, ports, folder):
     cell = DESCRIPTIONS[job.cell]
     data, _, _, _ = pins(cell)
     timed = grid.ramp_ns(grid.TRANSITIONS_NS[grid.CAPACITANCE_TRANSITION])
-    rise, fall = Event(data, slot_ns(1) + timed, 1, timed), Event(data, slot_ns(3) + 2 * timed, 0, timed)
-    runs = [("data", released(cell) + [rise, fall], slot_ns(5) + 3 * timed)]
-    waves, core_seconds = simulate_runs(job, ports, folder, runs, grid.LOADS_PF[0], "data")
+    at = first_edge_ns(timed)
+    rise, fall = Event(data, at, 1, timed), Event(data, at + 2 * LEAD_NS + timed, 0, timed)
+    runs = [Run("data", start(cell, 0, 0, False, 0), [rise, fall], fall.time + 2 * LEAD_NS + timed, grid.LOADS_PF[0])]
+    waves, core_seconds = simulate_runs(job, ports, folder, runs, "data")
     found = {}
     for key, event in (("rise", rise), ("fall", fall)):
         begin = event.time - timed / 2

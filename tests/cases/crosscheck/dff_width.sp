@@ -11,6 +11,8 @@ Vclk clk 0 PWL(0 0 3n 0 {3n + ramp} {vdd} {3n + width} {vdd} {3n + width + ramp}
 X0 d clk reset_b q vdd 0 gorse_dfrq_1
 Cload q 0 {load}
 
-.tran 1p 8n
-.meas tran q_end find v(q) at=8n
+* Steps of 10 ps gave the levels of 1 ps steps at the tabled width and one bisection step short of it
+.tran 10p 5n
+.meas tran q_end find v(q) at=5n
+.include runs.sp
 .end

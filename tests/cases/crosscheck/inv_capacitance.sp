@@ -12,4 +12,5 @@ Cload y 0 {load}
 .tran 0.5p 12n
 .meas tran rise_charge integ i(va) from=0.5n to=5.5n
 .meas tran fall_charge integ i(va) from=5.5n to=11.5n
+.include runs.sp
 .end

@@ -14,4 +14,5 @@ Cload y 0 {load}
 .meas tran rise_delay trig v(a) val={vdd/2} fall=1 targ v(y) val={vdd/2} rise=1
 .meas tran fall_slew trig v(y) val={0.8*vdd} fall=1 targ v(y) val={0.2*vdd} fall=1
 .meas tran rise_slew trig v(y) val={0.2*vdd} rise=1 targ v(y) val={0.8*vdd} rise=1
+.include runs.sp
 .end

@@ -12,6 +12,8 @@ Vclk clk 0 PWL(0 0 {clock - ramp / 2} 0 {clock + ramp / 2} {vdd})
 X0 d clk reset_b reset_b reset_b q vdd 0 gorse_tmrdfrq_1
 Cload q 0 {load}
 
-.tran 1p 9n
-.meas tran q_end find v(q) at=9n
+* Steps of 10 ps gave the levels of 1 ps steps at the tabled separations and one bisection step short of them
+.tran 10p 7n
+.meas tran q_end find v(q) at=7n
+.include runs.sp
 .end
