@@ -82,7 +82,7 @@ The clock and clear arcs, setup and hold start in the settled state just before 
    * - CLK to Q
      - one run for each grid point, in which Q rises at one clock edge and falls at the next, and a third rising edge leaves Q alone. That edge and the falling edges between give the clock pin's own energy
    * - RESET_B to Q
-     - Q is set by a clock pulse, D and CLK are moved to a side state, and RESET_B falls and rises with the timed ramp. The side states are chosen at the middle grid point, and each entry keeps the worse of them (below)
+     - Q starts stored high with D and CLK in a side state, and RESET_B falls and rises with the timed ramp. The side states are chosen at the middle grid point, and each entry keeps the worse of them (below)
    * - setup and hold of D, both edges
      - bisection over the time between the 50 % crossings of D and CLK, on a 3 by 3 grid of CLK and D transitions (0.03, 0.3 and 2.0 ns) at 7 fF
    * - recovery and removal of RESET_B

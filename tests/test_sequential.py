@@ -353,3 +353,22 @@ def test_fine_step_follows_the_output_edge_down_to_the_finest(load, step):
 def test_step_keeps_to_the_untimed_ramp_when_every_edge_is_slower():
     slow, fast = [Event("CLK", 3.0, 1, 2.0 / 0.6)], [Event("CLK", 3.0, 1, 0.1 / 0.6)]
     assert sequential.step_and_stop(slow, 0.12, 20.0, False) == sequential.step_and_stop(fast, 0.12, 20.0, False)
+
+
+# Where a clear run may stop
+
+CAPACITANCE_POINT = (sequential.grid.CAPACITANCE_TRANSITION, sequential.grid.CAPACITANCE_LOAD)
+
+
+@pytest.mark.parametrize("kind, point, kept", [
+    ("clear", (0, 0), 1), ("clear", (4, 4), 1), ("clear", CAPACITANCE_POINT, 2), ("clock", (0, 0), 5),
+])
+def test_only_the_clear_capacitance_point_runs_through_the_release(kind, point, kept):
+    job = FlipFlopJob("gorse_dfrq_1", read_corners()["tt"], kind)
+    if kind == "clear":
+        _, _, windows, end = sequential.clear_events(FLOP, 0.3, 0.002, (0, 0))
+    else:
+        _, _, windows, end = sequential.clock_events(FLOP, 0.3, 0.002)
+    found, stop = sequential.measured_windows(job, *point, windows, end)
+    assert found == windows[:kept]
+    assert stop == (end if kept == len(windows) else windows[0][1])

@@ -499,6 +499,15 @@ def add_point(job, result, wave, row, column, windows):
             raise job.error(f"{where}: {error}") from None
 
 
+def measured_windows(job, row, column, windows, end):
+    """The windows of a run that fill a table, and where the run may stop. The clear's release leaves Q alone
+    and gives only the clear pin's capacitance, so away from the capacitance point a clear run stops as its
+    timed edge's window ends."""
+    if job.kind != "clear" or (row, column) == (grid.CAPACITANCE_TRANSITION, grid.CAPACITANCE_LOAD):
+        return windows, end
+    return windows[:1], windows[0][1]
+
+
 def delay_tables(job, ports, folder):
     """5 by 5 tables of the clock or clear arc, the energy of each edge and the related pin's capacitance."""
     cell = DESCRIPTIONS[job.cell]
@@ -519,8 +528,9 @@ def delay_tables(job, ports, folder):
         runs = []
         for column, load in enumerate(grid.LOADS_PF):
             for row, transition in enumerate(grid.TRANSITIONS_NS):
-                run_start, events, windows[row, column, index], end = arc_events(cell, job.kind, transition, load,
-                                                                                side_state)
+                run_start, events, found, end = arc_events(cell, job.kind, transition, load, side_state)
+                found, end = measured_windows(job, row, column, found, end)
+                windows[row, column, index] = found
                 runs.append(Run(f"point_{row}_{column}_{index}", run_start, events, end, load))
         found, seconds = simulate_runs(job, ports, folder, runs, "grid" if index == 0 else f"grid_{index}")
         waves.update(found)
@@ -546,7 +556,8 @@ def worst_side_states(job, ports, folder):
     side_states = [(data, clock) for data in (0, 1) for clock in (0, 1)]
     waves, windows, core_seconds = {}, {}, 0.0
     for data, clock in side_states:
-        run_start, events, windows[data, clock], end = clear_events(cell, transition, load, (data, clock))
+        run_start, events, found, _ = clear_events(cell, transition, load, (data, clock))
+        windows[data, clock], end = found[:1], found[0][1]
         name = f"side_{data}{clock}"
         found, seconds = simulate_runs(job, ports, folder, [Run(name, run_start, events, end, load)], name)
         waves.update(found)
