@@ -244,7 +244,7 @@ The flip-flops get decks of their own on their extracted netlists at tt. For ``g
 Budget
 ------
 
-Our budget now allows 1,700 core-seconds for the characterisation of the whole first release (``gorse/stages.py``). The line was 900 until ``gorse_tmrdfrq_1`` was measured. With the cuts above, which halve the clear arc's runs, drop one clock edge and let bisection runs take 50 ps steps, the TMR flip-flop still took about 1,100 core-seconds at both corners in ``bash .ci/run`` at cdabcd9, so the line took 800 from those of the sign-off run and the register bank, which ran far below theirs. The table gives what ``python3 -m gorse.characterise`` printed in that run, on a clean clone pinned to 2 cores.
+Our budget allows 1,100 core-seconds for the characterisation of the whole first release (``gorse/stages.py``). The five logic cells of today take 720.2 of them in ``bash .ci/run`` at d0eaeab, on a clean clone pinned to 2 cores, against 1,582.3 in the same command at 01934ae. The table gives what ``python3 -m gorse.characterise`` printed in that run.
 
 .. list-table::
    :header-rows: 1
@@ -254,30 +254,94 @@ Our budget now allows 1,700 core-seconds for the characterisation of the whole f
      - ngspice processes per corner
      - core-seconds at tt
      - core-seconds at ss
+     - core-seconds per transient, both corners
    * - ``gorse_inv_1``
      - 25
      - 2
-     - 2.1
-     - 1.1
+     - 1.0
+     - 1.0
+     - 0.04
    * - ``gorse_maj3_1``
      - 150
      - 7
-     - 31.2
-     - 33.4
+     - 27.2
+     - 27.5
+     - 0.18
    * - ``gorse_cel2_1``
      - 50
      - 4
-     - 20.8
-     - 19.9
+     - 17.0
+     - 17.2
+     - 0.34
    * - ``gorse_dfrq_1``
      - 650
-     - 97
-     - 164.7
-     - 175.9
+     - 93
+     - 66.0
+     - 67.8
+     - 0.10
    * - ``gorse_tmrdfrq_1``
      - 650
-     - 97
-     - 549.5
-     - 545.7
+     - 93
+     - 239.0
+     - 244.8
+     - 0.37
 
-A walk of the C-element runs four edges at each grid point, two of them measured, so its 50 transients take longer each than those of the combinational cells. The stage took 1,567 core-seconds in that run, of which the TMR flip-flop took 1,095. Each of its transients simulates three cores and a voter, so it costs about three times one of ``gorse_dfrq_1``. The cells still to come must share about 130 core-seconds, or the line must be revisited again with the single-event and glitch studies.
+A flip-flop's transients differ widely in length. The bisection runs take 50 ps steps, while the clock and clear arcs take steps of 6 to 31 ps over up to 60 ns. Most of the time goes to the arcs and the constraints of ``gorse_tmrdfrq_1``, whose transients simulate three cores and a voter, and a walk of the C-element runs four edges at each grid point.
+
+Speed
+-----
+
+The characterisation of these five cells took 1,582.3 core-seconds in ``bash .ci/run`` at 01934ae. We cut it with five changes to the flip-flop runs and none to those of the other cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - what it saves
+   * - the clock and clear arcs, setup and hold start in their settled state instead of from the clear
+     - the 1.2 to 5.7 ns that each run spent bringing the cell into that state, at the fine step of the delay tables
+   * - setup and hold place the earlier of the two timed edges first
+     - the quiet time that each run spent ahead of the clock edge, up to the top of the range
+   * - the fine step is never under 6 ps
+     - steps of 1.25 to 2 ps at the two smallest loads
+   * - the 25 points of an arc share one ngspice process, with the load altered between runs
+     - four of every five process starts of the delay tables
+   * - a clear run stops as its timed edge's window ends, except at the capacitance point
+     - the release window, which leaves Q alone and gives only the clear pin's capacitance
+
+We also looked at two ways that did not fit. Every ``tran`` computes its own operating point, but in one transient of a TMR constraint at tt (``rusage all`` in ngspice) it took 58 of 466 iterations, and starting an ngspice process costs about ten such operating points, so computing it once per state in a process of its own would save nothing. Running several bisection trials in one transient, with the cell brought back to a known state between them, changes the numbers of every run that follows the first, and any change to the runs of recovery, removal or the pulse widths moved some boundaries by one bisection step (three of 18 recovery and removal entries of ``gorse_dfrq_1`` at tt, and the CLK low width of ``gorse_tmrdfrq_1`` at ss). Their runs therefore stay as they were, and their decks are byte-equal to those before the change. A step floor of 10 ps instead of 6 ps moved three fall transitions of ``gorse_dfrq_1`` at the smallest load by 1.1 ps, so we kept 6 ps.
+
+Same answers
+------------
+
+``python3 -m gorse.characterise.compare BEFORE AFTER`` compares two Liberty files table by table. A value passes when it lies within 1 % of the value before it, or 1 ps for times, whichever is larger. We compared the Liberty files committed at 01934ae with those that ``make update`` wrote at 54035eb, which ``bash .ci/run`` at d0eaeab rebuilt byte for byte. The combinational cells, every constraint, the pulse widths, leakage, area and the capacitance limits came out with no difference at either corner. The table gives the largest difference of the other kinds, as a share of each value's own limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table kind
+     - tt
+     - ss
+   * - pin capacitance
+     - 0.4 %
+     - 0.4 %
+   * - ``cell_rise``
+     - 5.5 %, 0.65 ps
+     - 2.1 %, 0.30 ps
+   * - ``cell_fall``
+     - 10 %, 0.69 ps
+     - 178 %, 14.6 ps (1.78 %)
+   * - ``rise_transition``
+     - 38 %, 0.38 ps
+     - 23 %, 0.23 ps
+   * - ``fall_transition``
+     - 47 %, 0.47 ps
+     - 31 %, 0.31 ps
+   * - ``rise_power``
+     - 4.9 %
+     - 3.0 %
+   * - ``fall_power``
+     - 29 %
+     - 175 % (1.75 %)
+
+At tt every value passes. At ss, 12 values of the clear arc (``cell_fall`` and ``fall_power`` at the largest load and the three fastest transitions, in ``gorse_dfrq_1`` and on the three resets of ``gorse_tmrdfrq_1``) lie 1.0 to 1.8 % from the old ones. The old values were wrong. Their runs set Q with a clock pulse 3.5 ns before the clear edge, and at ss with 0.12 pF Q had reached only 2.95 V of 3.0 V by then (the run folder of ``gorse_dfrq_1`` at ss in ``bash .ci/run`` at 01934ae), so the clear had less to discharge. The same runs with 10 ns more before the clear edge give the new values to within 0.2 ps and 0.05 % (``gorse_dfrq_1`` at ss, the code of 01934ae with the clear arc's schedule moved by ten leads, run once outside CI).
