@@ -3,8 +3,9 @@
 import re
 from dataclasses import dataclass, field
 from fractions import Fraction
-from pathlib import Path
 from typing import NamedTuple
+
+from gorse.text import TextError, read_text
 
 
 class Refusal(Exception):
@@ -47,14 +48,9 @@ def integer(word, where):
 
 def read_lines(path):
     try:
-        data = Path(path).read_bytes()
-    except OSError as error:
-        raise Refusal(f"cannot read {path}: {error.strerror}") from None
-    try:
-        text = data.decode("utf-8")
-    except UnicodeDecodeError as error:
-        line_number = data.count(b"\n", 0, error.start) + 1
-        raise Refusal(f"{path}:{line_number}: byte 0x{data[error.start]:02x} is not UTF-8 text") from None
+        text = read_text(path)
+    except TextError as error:
+        raise Refusal(str(error)) from None
     return list(enumerate(text.splitlines(), 1))
 
 

@@ -4,9 +4,9 @@ import math
 import re
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from gorse.characterise import Parser
+from gorse.text import TextError, read_text
 
 RELATIVE = 0.01
 TIME_UNIT = "1ns"
@@ -142,14 +142,9 @@ def parse(text, path):
 
 def read(path):
     try:
-        data = Path(path).read_bytes()
-    except OSError as error:
-        raise ReadError(f"cannot read {path} ({error.strerror})") from None
-    try:
-        text = data.decode("utf-8")
-    except UnicodeDecodeError as error:
-        line = data.count(b"\n", 0, error.start) + 1
-        raise ReadError(f"{path}:{line}: byte 0x{data[error.start]:02x} is not UTF-8 text") from None
+        text = read_text(path)
+    except TextError as error:
+        raise ReadError(str(error)) from None
     library = parse(text, path)
 
     units = [attribute for attribute in library.attributes if attribute.name == "time_unit"]
