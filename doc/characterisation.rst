@@ -239,7 +239,7 @@ Second simulation
 
 ``tests/test_crosscheck.py`` runs two plain ngspice decks of its own (``tests/cases/crosscheck/``) with ``.meas`` on the extracted inverter at tt. The delay deck checks rise and fall delay and slew at 0.8 ns and 7 fF, a point that sign-off did not pick at tt in our runs, and the capacitance deck checks the charge over swing of pin A. Each must agree within 3 % for timing and 5 % for capacitance. Rise and fall delay at that point differ by a factor of two, so a swapped edge fails the test.
 
-The flip-flops get decks of their own on their extracted netlists at tt. For ``gorse_dfrq_1`` they check CLK to Q and its energy, and that a CLK pulse of the tabled high width captures D while one of half that width does not. For ``gorse_tmrdfrq_1``, whose constraints sign-off does not simulate (see the TMR flip-flop document), they check setup, hold, recovery and removal at the middle of each table, where the cell must capture or ignore the edge as the constraint says, and three bisection steps short of it, where it must not. The same pulse width check runs on it too.
+The flip-flops get decks of their own on their extracted netlists at tt. For ``gorse_dfrq_1`` they check CLK to Q and its energy. On both flip-flops they check that a CLK pulse of the tabled high or low width stores a 1 into a cell that holds a 0 and a 0 into one that holds a 1, with 0.03 ns edges on every pin, and that a pulse of half that width leaves Q as it was. The low pulse fails to store a 0 on both cells and stays in the tests as a strict expected failure, because the characteriser bisects the low width with a stored 1 only. For ``gorse_tmrdfrq_1``, whose constraints sign-off does not simulate (see the TMR flip-flop document), they check setup, hold, recovery and removal at the middle of each table, where the cell must capture or ignore the edge as the constraint says, and three bisection steps short of it, where it must not.
 
 Budget
 ------

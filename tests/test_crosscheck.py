@@ -30,9 +30,9 @@ MEASURED = {
     "inv_delay.sp": ("fall_delay", "rise_delay", "fall_slew", "rise_slew"),
     "inv_capacitance.sp": ("rise_charge", "fall_charge"),
     "dff_clock.sp": ("rise_delay", "supply_charge", "q_end"),
-    "dff_width.sp": ("q_end",),
+    "dff_pulse.sp": ("q_end",),
     "tmr_constraint.sp": ("q_end",),
-    "tmr_width.sp": ("q_end",),
+    "tmr_pulse.sp": ("q_end",),
 }
 TROUBLE = re.compile(r"\berror\b|\bfatal\b|aborted|timestep too small", re.I)
 
@@ -145,30 +145,40 @@ def test_flip_flop_clock_to_q_and_energy_match_a_plain_deck(tmp_path):
     assert close(arc["rise_energy_pj"][2][1], energy, 0.1), (arc["rise_energy_pj"][2][1], energy)
 
 
-WIDTH_CELLS = {"gorse_dfrq_1": (FLOP_RESULTS, FLOP_NETLIST, "dff_width.sp"),
-               "gorse_tmrdfrq_1": (TMR_RESULTS, TMR_NETLIST, "tmr_width.sp")}
-SHARES = (1.0, 0.5)
+PULSE_CELLS = {"gorse_dfrq_1": (FLOP_RESULTS, FLOP_NETLIST, "dff_pulse.sp"),
+               "gorse_tmrdfrq_1": (TMR_RESULTS, TMR_NETLIST, "tmr_pulse.sp")}
+PULSE_CASES = [(level, stored, share) for level in ("high", "low") for stored in (1, 0) for share in (1.0, 0.5)]
 
 
 @pytest.fixture(scope="module")
-def width_levels(tmp_path_factory):
-    """Width of each share of the tabled clock pulse and the level Q ends at, {(cell, share): (ns, volts)}."""
+def pulse_levels(tmp_path_factory):
+    """Width and the level Q ends at after a CLK pulse of a share of the tabled width that should store a
+    value, {(cell, level, stored, share): (ns, volts)}, from one ngspice process for each cell."""
     levels = {}
-    for cell, (path, netlist, deck) in WIDTH_CELLS.items():
-        widths = [results(path, netlist)["pulse_widths_ns"]["CLK"]["high"] * share for share in SHARES]
-        runs = {f"share{index}": {"width": f"{width:.6g}n"} for index, width in enumerate(widths)}
+    for cell, (path, netlist, deck) in PULSE_CELLS.items():
+        tabled = results(path, netlist)["pulse_widths_ns"]["CLK"]
+        widths = [tabled[level] * share for level, _, share in PULSE_CASES]
+        runs = {f"case{index}": {"high": int(level == "high"), "stored": stored, "width": f"{width:.6g}n"}
+                for index, ((level, stored, _), width) in enumerate(zip(PULSE_CASES, widths))}
         folder = tmp_path_factory.mktemp(cell)
         found = measure(deck, folder, WIDTH_TRANSITION_NS, CONSTRAINT_LOAD_PF, netlist, runs)
-        for index, (share, width) in enumerate(zip(SHARES, widths)):
-            levels[cell, share] = width, found[f"share{index}"]["q_end"]
+        for index, (case, width) in enumerate(zip(PULSE_CASES, widths)):
+            levels[(cell, *case)] = width, found[f"case{index}"]["q_end"]
     return levels
 
 
-@pytest.mark.parametrize("share, captured", [(1.0, True), (0.5, False)])
-@pytest.mark.parametrize("cell", ["gorse_dfrq_1", "gorse_tmrdfrq_1"])
-def test_tabled_clock_pulse_width_captures_and_half_of_it_does_not(width_levels, cell, share, captured):
-    width, q_end = width_levels[cell, share]
-    assert (q_end > 0.9 * VDD) == captured, (width, q_end)
+# The CLK low width is bisected with a stored 1 only, and the master takes longer to accept a 0
+LOW_WIDTH_MISS = pytest.mark.xfail(strict=True, reason="the tabled CLK low width is too short to store a 0")
+
+
+@pytest.mark.parametrize("level, stored, share", [
+    pytest.param(*case, marks=LOW_WIDTH_MISS) if case == ("low", 0, 1.0) else case for case in PULSE_CASES])
+@pytest.mark.parametrize("cell", list(PULSE_CELLS))
+def test_tabled_clock_pulse_width_stores_either_value_and_half_of_it_does_not(pulse_levels, cell, level, stored,
+                                                                             share):
+    width, q_end = pulse_levels[cell, level, stored, share]
+    target = stored if share == 1.0 else 1 - stored
+    assert abs(q_end - target * VDD) <= 0.1 * VDD, (width, q_end)
 
 
 # TMR constraints
