@@ -70,9 +70,9 @@ The Liberty describes the cell with a ``statetable`` group on the internal node 
 Flip-flops
 ----------
 
-A flip-flop's description declares an ``ff`` group (``flip_flop={"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"}``), and ``gorse/characterise/sequential.py`` measures it. Each event of a run is a straight edge at a stated 50 % crossing, and pins that are not timed move with the ramp of a 0.1 ns transition, at least 1 ns from each other.
+A flip-flop's description declares an ``ff`` group (``flip_flop={"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"}``), and ``gorse/characterise/sequential.py`` measures it. Each event of a run is a straight edge at a stated 50 % crossing, and outside the pulse width runs (below) pins that are not timed move with the ramp of a 0.1 ns transition, at least 1 ns from each other.
 
-The clock and clear arcs, setup and hold start in the settled state just before their first timed edge: D, CLK and RESET_B at their levels and Q stored high or low. An operating point finds that state, steered by nodesets on Q and on the latch nodes of the cell's description, as in the leakage runs, and the first timed edge begins 0.2 ns later. A run fails unless Q begins within 2 % of the swing of its stored level, and an ngspice error in a run names the start it was given. Recovery, removal and the pulse widths still start with the clear active and bring the cell into its state with edges of their own (data high, and for a stored one a clock pulse), because starting them from the settled state moved a few of their boundaries by one bisection step (below).
+The clock and clear arcs, setup and hold start in the settled state just before their first timed edge: D, CLK and RESET_B at their levels and Q stored high or low. An operating point finds that state, steered by nodesets on Q and on the latch nodes of the cell's description, as in the leakage runs, and the first timed edge begins 0.2 ns later. A run fails unless Q begins within 2 % of the swing of its stored level, and an ngspice error in a run names the start it was given. Recovery, removal and the pulse widths still start with the clear active and bring the cell into its state with edges of their own (data high, and where Q must first hold a 1, a clock pulse), because starting them from the settled state moved a few of their boundaries by one bisection step (below).
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +88,7 @@ The clock and clear arcs, setup and hold start in the settled state just before 
    * - recovery and removal of RESET_B
      - the same bisection with RESET_B rising against CLK
    * - CLK high, CLK low and RESET_B low pulse widths
-     - the same bisection over the pulse width, with sharper 0.03 ns edges on the pins that are not timed
+     - the same bisection over the pulse width, with 0.03 ns edges on every pin, the pulse included. Each CLK pulse is run twice, once storing a 1 into a cell that holds a 0 and once storing a 0 into one that holds a 1, and the Liberty keeps the larger width, because the master latch accepts a 0 later than a 1. D moves to the value to store while CLK sits at its level before the pulse
    * - leakage
      - an operating point in each settled state, steered by nodesets on Q and on the latch nodes that the cell's description names
 
@@ -239,7 +239,7 @@ Second simulation
 
 ``tests/test_crosscheck.py`` runs two plain ngspice decks of its own (``tests/cases/crosscheck/``) with ``.meas`` on the extracted inverter at tt. The delay deck checks rise and fall delay and slew at 0.8 ns and 7 fF, a point that sign-off did not pick at tt in our runs, and the capacitance deck checks the charge over swing of pin A. Each must agree within 3 % for timing and 5 % for capacitance. Rise and fall delay at that point differ by a factor of two, so a swapped edge fails the test.
 
-The flip-flops get decks of their own on their extracted netlists at tt. For ``gorse_dfrq_1`` they check CLK to Q and its energy. On both flip-flops they check that a CLK pulse of the tabled high or low width stores a 1 into a cell that holds a 0 and a 0 into one that holds a 1, with 0.03 ns edges on every pin, and that a pulse of half that width leaves Q as it was. The low pulse fails to store a 0 on both cells and stays in the tests as a strict expected failure, because the characteriser bisects the low width with a stored 1 only. For ``gorse_tmrdfrq_1``, whose constraints sign-off does not simulate (see the TMR flip-flop document), they check setup, hold, recovery and removal at the middle of each table, where the cell must capture or ignore the edge as the constraint says, and three bisection steps short of it, where it must not.
+The flip-flops get decks of their own on their extracted netlists at tt. For ``gorse_dfrq_1`` they check CLK to Q and its energy. On both flip-flops they check that a CLK pulse of the tabled high or low width stores a 1 into a cell that holds a 0 and a 0 into one that holds a 1, with 0.03 ns edges on every pin, and that a pulse of half that width leaves Q as it was. For ``gorse_tmrdfrq_1``, whose constraints sign-off does not simulate (see the TMR flip-flop document), they check setup, hold, recovery and removal at the middle of each table, where the cell must capture or ignore the edge as the constraint says, and three bisection steps short of it, where it must not.
 
 Budget
 ------
@@ -309,7 +309,7 @@ The characterisation of these five cells took 1,582.3 core-seconds in ``bash .ci
    * - a clear run stops as its timed edge's window ends, except at the capacitance point
      - the release window, which leaves Q alone and gives only the clear pin's capacitance
 
-We also looked at two ways that did not fit. Every ``tran`` computes its own operating point, but in one transient of a TMR constraint at tt (``rusage all`` in ngspice) it took 58 of 466 iterations, and starting an ngspice process costs about ten such operating points, so computing it once per state in a process of its own would save nothing. Running several bisection trials in one transient, with the cell brought back to a known state between them, changes the numbers of every run that follows the first, and any change to the runs of recovery, removal or the pulse widths moved some boundaries by one bisection step (three of 18 recovery and removal entries of ``gorse_dfrq_1`` at tt, and the CLK low width of ``gorse_tmrdfrq_1`` at ss). Their runs therefore stay as they were, and their decks are byte-equal to those before the change. A step floor of 10 ps instead of 6 ps moved three fall transitions of ``gorse_dfrq_1`` at the smallest load by 1.1 ps, so we kept 6 ps.
+We also looked at two ways that did not fit. Every ``tran`` computes its own operating point, but in one transient of a TMR constraint at tt (``rusage all`` in ngspice) it took 58 of 466 iterations, and starting an ngspice process costs about ten such operating points, so computing it once per state in a process of its own would save nothing. Running several bisection trials in one transient, with the cell brought back to a known state between them, changes the numbers of every run that follows the first, and any change to the runs of recovery, removal or the pulse widths moved some boundaries by one bisection step (three of 18 recovery and removal entries of ``gorse_dfrq_1`` at tt, and the CLK low width of ``gorse_tmrdfrq_1`` at ss). Their runs therefore still start from the clear, and the decks of recovery and removal are byte-equal to those before the change. A step floor of 10 ps instead of 6 ps moved three fall transitions of ``gorse_dfrq_1`` at the smallest load by 1.1 ps, so we kept 6 ps.
 
 Same answers
 ------------

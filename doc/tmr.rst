@@ -101,6 +101,6 @@ The cell covers 63.36 by 7.56, which is 479.0 µm². The three cores take 326.6 
 Sign-off and checks
 -------------------
 
-Sign-off's configuration declares the resets ``legal`` only when equal and gives the cell a sequence of ``vectors``. Without them its logic check found that its sampled inputs never gave Q two known levels, and it asked for vectors. With vectors, sign-off simulates the delays, slews, energies, pin capacitances and leakage of the cell but not its constraints. ``tests/test_crosscheck.py`` therefore runs a plain ngspice deck of its own on the extracted cell at tt, one for each of setup, hold, recovery and removal at the middle of its table. The cell must capture or ignore the edge at the tabled value, and do the opposite three bisection steps (41 ps) short of it. Sign-off simulates no pulse width, so a further deck checks that a CLK pulse of the tabled high width captures D and one of half that width does not.
+Sign-off's configuration declares the resets ``legal`` only when equal and gives the cell a sequence of ``vectors``. Without them its logic check found that its sampled inputs never gave Q two known levels, and it asked for vectors. With vectors, sign-off simulates the delays, slews, energies, pin capacitances and leakage of the cell but not its constraints. ``tests/test_crosscheck.py`` therefore runs a plain ngspice deck of its own on the extracted cell at tt, one for each of setup, hold, recovery and removal at the middle of its table. The cell must capture or ignore the edge at the tabled value, and do the opposite three bisection steps (41 ps) short of it. Sign-off simulates no pulse width, so a further deck checks that a CLK pulse of the tabled high or low width stores either value and one of half that width does not.
 
 Our hardening deck judges the cores as copies and the voter as their voter. ``tests/test_hardening.py`` holds the built cell to HR3 and HR4, and sign-off plants two faults in the generator (core 2 one site nearer core 1, and NWell across the gap between them), each of which must fail its row of the ``hardening`` bench, and fails those tests too. The hardening document has the figures.

@@ -167,12 +167,7 @@ def pulse_levels(tmp_path_factory):
     return levels
 
 
-# The CLK low width is bisected with a stored 1 only, and the master takes longer to accept a 0
-LOW_WIDTH_MISS = pytest.mark.xfail(strict=True, reason="the tabled CLK low width is too short to store a 0")
-
-
-@pytest.mark.parametrize("level, stored, share", [
-    pytest.param(*case, marks=LOW_WIDTH_MISS) if case == ("low", 0, 1.0) else case for case in PULSE_CASES])
+@pytest.mark.parametrize("level, stored, share", PULSE_CASES)
 @pytest.mark.parametrize("cell", list(PULSE_CELLS))
 def test_tabled_clock_pulse_width_stores_either_value_and_half_of_it_does_not(pulse_levels, cell, level, stored,
                                                                              share):

@@ -274,6 +274,57 @@ def test_recovery_starts_cleared_with_data_rising_first():
     assert events[0] == Event("D", sequential.FIRST_EVENT_NS, 1, 0.1 / 0.6)
 
 
+def ideal_q(start, events, before_ns):
+    """Q of an ideal flip-flop with an active-low clear, after the events that lie before a time."""
+    levels, stored = dict(start.levels), start.stored
+    for event in sorted(events, key=lambda event: event.time):
+        if event.time >= before_ns:
+            break
+        if event.pin == "CLK" and event.level == 1 and levels["CLK"] == 0:
+            stored = levels["D"]
+        levels[event.pin] = event.level
+        if levels["RESET_B"] == 0:
+            stored = 0
+    return stored
+
+
+@pytest.mark.parametrize("which", list(sequential.WIDTHS))
+def test_each_pulse_stores_its_value_into_a_cell_that_holds_the_other(which):
+    pulse, stored = sequential.WIDTHS[which]
+    start, events, last_edge, expected = sequential.width_events(FLOP, which, 0.2)
+    first_edge = last_edge - 0.2
+    pin = "RESET_B" if pulse == "clear_active" else "CLK"
+    timed = [event for event in events if event.pin == pin and event.time in (first_edge, last_edge)]
+    assert len(timed) == 2 and expected == stored
+    assert ideal_q(start, events, first_edge) == 1 - stored
+    assert ideal_q(start, events, float("inf")) == stored
+    assert ideal_q(start, [event for event in events if event not in timed], float("inf")) == 1 - stored
+    assert all(event.ramp == pytest.approx(0.03 / 0.6) for event in events)
+    sequential.sources(FLOP, start, events)
+
+
+def test_each_clock_pulse_is_a_job_for_each_stored_value():
+    found = [job.name for job in sequential.jobs("gorse_dfrq_1", read_corners()["tt"]) if job.kind == "width"]
+    assert found == ["width_clock_high_stores_1", "width_clock_high_stores_0", "width_clock_low_stores_1",
+                     "width_clock_low_stores_0", "width_clear_active_stores_0"]
+
+
+@pytest.mark.parametrize("one, zero", [(0.19, 0.21), (0.21, 0.19)])
+def test_clock_width_keeps_the_larger_of_both_stored_values_in_either_order(one, zero):
+    found = {"clock_high_stores_1": one, "clock_high_stores_0": zero, "clock_low_stores_1": zero,
+             "clock_low_stores_0": one, "clear_active_stores_0": 0.13}
+    by_name = {f"width_{name}": {"width_ns": value} for name, value in found.items()}
+    assert sequential.pulse_widths(FLOP, by_name) == {"CLK": {"high": 0.21, "low": 0.21}, "RESET_B": {"low": 0.13}}
+
+
+def test_flip_flop_without_the_width_that_stores_a_0_fails():
+    corner = read_corners()["tt"]
+    results = [{"job": job.name} for job in sequential.jobs("gorse_dfrq_1", corner)
+               if job.name != "width_clock_low_stores_0"]
+    with pytest.raises(CharacteriseError, match="width_clock_low_stores_0"):
+        sequential.assemble("gorse_dfrq_1", corner, results + [{"job": "leakage"}], [])
+
+
 # Nodesets and the check of the start
 
 DFRQ = sequential.DESCRIPTIONS["gorse_dfrq_1"]

@@ -17,7 +17,7 @@ module gorse_dfrq_1 (D, CLK, RESET_B, Q);
         $setup(D, posedge CLK, 0.0801, notifier);
         $hold(posedge CLK, D, 0.0176, notifier);
         $width(posedge CLK, 0.2125, 0, notifier);
-        $width(negedge CLK, 0.1934, 0, notifier);
+        $width(negedge CLK, 0.2125, 0, notifier);
         $width(negedge RESET_B, 0.1363, 0, notifier);
         $recovery(posedge RESET_B, posedge CLK, -0.2754, notifier);
         $removal(posedge RESET_B, posedge CLK, 0.2910, notifier);

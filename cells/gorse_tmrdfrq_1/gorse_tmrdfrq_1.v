@@ -30,7 +30,7 @@ module gorse_tmrdfrq_1 (D, CLK, RESET_B0, RESET_B1, RESET_B2, Q);
         $setup(D, posedge CLK, 0.0801, notifier);
         $hold(posedge CLK, D, 0.0176, notifier);
         $width(posedge CLK, 0.2125, 0, notifier);
-        $width(negedge CLK, 0.1934, 0, notifier);
+        $width(negedge CLK, 0.2125, 0, notifier);
         $width(negedge RESET_B0, 0.1363, 0, notifier);
         $recovery(posedge RESET_B0, posedge CLK, -0.2754, notifier);
         $removal(posedge RESET_B0, posedge CLK, 0.2910, notifier);

@@ -21,8 +21,11 @@ CONSTRAINTS = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", 
 CONSTRAINT_TRANSITIONS_NS = (0.03, 0.3, 2.0)
 CONSTRAINT_LOAD_PF = grid.LOADS_PF[1]
 
-# Pulse widths take sharper edges, so that a short pulse still reaches both rails
-WIDTHS = (("clock", "high"), ("clock", "low"), ("clear", "active"))
+# Pulse widths take sharper edges on every pin, so that a short pulse still reaches both rails. A clock pulse
+# is run for each value it stores, because the master latch accepts a 0 later than a 1.
+WIDTHS = {f"{pulse}_stores_{stored}": (pulse, stored)
+          for pulse, stored in (("clock_high", 1), ("clock_high", 0), ("clock_low", 1), ("clock_low", 0),
+                                ("clear_active", 0))}
 WIDTH_TRANSITION_NS = 0.03
 
 # Bisection ranges
@@ -112,7 +115,7 @@ def jobs(cell_name, corner):
     found = [FlipFlopJob(cell_name, corner, "clock", related=clock, pin=output),
              FlipFlopJob(cell_name, corner, "clear", related=clear, pin=output)]
     found += [FlipFlopJob(cell_name, corner, kind, edge) for kind, edge in CONSTRAINTS]
-    found += [FlipFlopJob(cell_name, corner, "width", f"{pin}_{level}") for pin, level in WIDTHS]
+    found += [FlipFlopJob(cell_name, corner, "width", name) for name in WIDTHS]
     return found
 
 
@@ -173,45 +176,49 @@ def slot_ns(leads):
     return FIRST_EVENT_NS + leads * LEAD_NS
 
 
-def released(cell):
+def released(cell, ramp):
     """The clear let go at the first event, with clock and data low, which leaves Q low."""
     _, _, clear, active = pins(cell)
-    return [Event(clear, FIRST_EVENT_NS, 1 - active, grid.ramp_ns(UNTIMED_TRANSITION_NS))]
+    return [Event(clear, FIRST_EVENT_NS, 1 - active, ramp)]
 
 
-def load_one(cell):
+def load_one(cell, ramp):
     """Data high a lead after the first event and one clock pulse after it, which leaves Q high and the clock low."""
     data, clock, _, _ = pins(cell)
-    untimed = grid.ramp_ns(UNTIMED_TRANSITION_NS)
-    return [Event(data, slot_ns(1), 1, untimed), Event(clock, slot_ns(2), 1, untimed),
-            Event(clock, slot_ns(3), 0, untimed)]
+    return [Event(data, slot_ns(1), 1, ramp), Event(clock, slot_ns(2), 1, ramp), Event(clock, slot_ns(3), 0, ramp)]
 
 
 def width_events(cell, which, width):
     """Start, events of one pulse of the given width, its trailing edge and the level Q must end at.
 
-    Pulse widths still start from the clear and bring the cell into its state by their own edges. A run from
-    the settled state moved the CLK low width of gorse_tmrdfrq_1 at ss by one bisection step.
+    Pulse widths start from the clear and bring the cell into its state by their own edges. A run from the
+    settled state moved the CLK low width of gorse_tmrdfrq_1 at ss by one bisection step. Where the pulse must
+    store a 0, a clock pulse with data high first stores a 1. Data then moves to the value to store while the
+    clock sits at its level before the pulse.
     """
     data, clock, clear, active = pins(cell)
+    pulse, stored = WIDTHS[which]
     sharp = grid.ramp_ns(WIDTH_TRANSITION_NS)
     cleared = start(cell, 0, 0, True, 0)
-    events = released(cell)
-    if which == "clock_high":
-        events.append(Event(data, slot_ns(1), 1, sharp))
-        first = slot_ns(2)
-        events += [Event(clock, first, 1, sharp), Event(clock, first + width, 0, sharp)]
-        return cleared, events, first + width, 1
-    if which == "clock_low":
-        events.append(Event(clock, slot_ns(1), 1, sharp))
-        events.append(Event(data, slot_ns(2), 1, sharp))
-        first = slot_ns(3)
-        events += [Event(clock, first, 0, sharp), Event(clock, first + width, 1, sharp)]
-        return cleared, events, first + width, 1
-    events += load_one(cell)
-    first = slot_ns(4)
-    events += [Event(clear, first, active, sharp), Event(clear, first + width, 1 - active, sharp)]
-    return cleared, events, first + width, 0
+    events = released(cell, sharp)
+    slot = 1
+    if stored == 0:
+        events += load_one(cell, sharp)
+        slot = 4
+
+    if pulse == "clear_active":
+        first = slot_ns(slot)
+        events += [Event(clear, first, active, sharp), Event(clear, first + width, 1 - active, sharp)]
+        return cleared, events, first + width, 0
+
+    level = 1 if pulse == "clock_high" else 0
+    if level == 0:
+        events.append(Event(clock, slot_ns(slot), 1, sharp))
+        slot += 1
+    events.append(Event(data, slot_ns(slot), stored, sharp))
+    first = slot_ns(slot + 1)
+    events += [Event(clock, first, level, sharp), Event(clock, first + width, 1 - level, sharp)]
+    return cleared, events, first + width, stored
 
 
 def clock_events(cell, transition_ns, load_pf):
@@ -653,10 +660,12 @@ def constraint_entries(cell, by_name):
 
 
 def pulse_widths(cell, by_name):
+    """Least pulse widths of each pin. A clock pulse takes the larger of the widths that store a 1 and a 0."""
     _, clock, clear, active = pins(cell)
-    found = {clock: {"high": by_name["width_clock_high"]["width_ns"], "low": by_name["width_clock_low"]["width_ns"]}}
+    found = {clock: {level: max(by_name[f"width_clock_{level}_stores_{stored}"]["width_ns"] for stored in (1, 0))
+                     for level in ("high", "low")}}
     for pin in followers(cell, clear):
-        found[pin] = {"low" if active == 0 else "high": by_name["width_clear_active"]["width_ns"]}
+        found[pin] = {"low" if active == 0 else "high": by_name["width_clear_active_stores_0"]["width_ns"]}
     return found
 
 
