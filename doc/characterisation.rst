@@ -244,7 +244,7 @@ The flip-flops get decks of their own on their extracted netlists at tt. For ``g
 Budget
 ------
 
-Our budget allows 1,100 core-seconds for the characterisation of the whole first release (``gorse/stages.py``). The five logic cells of today take 720.2 of them in ``bash .ci/run`` at d0eaeab, on a clean clone pinned to 2 cores, against 1,582.3 in the same command at 01934ae. The table gives what ``python3 -m gorse.characterise`` printed in that run.
+Our budget allows 1,100 core-seconds for the characterisation of the whole first release (``gorse/stages.py``). The five logic cells of today take 983.9 of them in ``bash .ci/run`` at 7d80032, on a clean clone pinned to 2 cores, and the table gives what ``python3 -m gorse.characterise`` printed in that run. The figure moves from run to run by more than any change since d0eaeab explains. The same command gave 884.6 at 7d80032 while other work ran on the other cores of the machine, and 720.2 at d0eaeab, though the four width jobs that store a 0, the only runs added since, take 27 core-seconds at both corners together (each job run once outside CI, two at a time on 2 cores).
 
 .. list-table::
    :header-rows: 1
@@ -258,33 +258,33 @@ Our budget allows 1,100 core-seconds for the characterisation of the whole first
    * - ``gorse_inv_1``
      - 25
      - 2
-     - 1.0
-     - 1.0
-     - 0.04
+     - 1.1
+     - 1.4
+     - 0.05
    * - ``gorse_maj3_1``
      - 150
      - 7
-     - 27.2
-     - 27.5
-     - 0.18
+     - 32.9
+     - 37.0
+     - 0.23
    * - ``gorse_cel2_1``
      - 50
      - 4
-     - 17.0
-     - 17.2
-     - 0.34
+     - 18.5
+     - 23.4
+     - 0.42
    * - ``gorse_dfrq_1``
-     - 650
-     - 93
-     - 66.0
-     - 67.8
-     - 0.10
+     - 670
+     - 111
+     - 81.7
+     - 117.0
+     - 0.15
    * - ``gorse_tmrdfrq_1``
-     - 650
-     - 93
-     - 239.0
-     - 244.8
-     - 0.37
+     - 670
+     - 111
+     - 313.2
+     - 340.9
+     - 0.49
 
 A flip-flop's transients differ widely in length. The bisection runs take 50 ps steps, while the clock and clear arcs take steps of 6 to 31 ps over up to 60 ns. Most of the time goes to the arcs and the constraints of ``gorse_tmrdfrq_1``, whose transients simulate three cores and a voter, and a walk of the C-element runs four edges at each grid point.
 
