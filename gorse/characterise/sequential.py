@@ -660,12 +660,15 @@ def constraint_entries(cell, by_name):
 
 
 def pulse_widths(cell, by_name):
-    """Least pulse widths of each pin. A clock pulse takes the larger of the widths that store a 1 and a 0."""
+    """Least pulse widths of each pin, each the larger over the values that its pulse stores."""
     _, clock, clear, active = pins(cell)
-    found = {clock: {level: max(by_name[f"width_clock_{level}_stores_{stored}"]["width_ns"] for stored in (1, 0))
-                     for level in ("high", "low")}}
+    least = {}
+    for name, (pulse, _) in WIDTHS.items():
+        width = by_name[f"width_{name}"]["width_ns"]
+        least[pulse] = max(least.get(pulse, width), width)
+    found = {clock: {"high": least["clock_high"], "low": least["clock_low"]}}
     for pin in followers(cell, clear):
-        found[pin] = {"low" if active == 0 else "high": by_name["width_clear_active_stores_0"]["width_ns"]}
+        found[pin] = {"low" if active == 0 else "high": least["clear_active"]}
     return found
 
 
